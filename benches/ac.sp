@@ -1,0 +1,53 @@
+HIMRA ac bench
+* ----------------------------------------------------------------------
+* ac.sp    input match, gain and operating point
+* ----------------------------------------------------------------------
+.include ../spice/himra_core.spice
+.include ../spice/himra.spice
+
+* supply and enable
+VDD   vdd   0    {vdd}
+VEN   enin  0    {vdd}
+REN   enin  en   1k
+
+* 50 ohm port, EMF of 2 so that the available voltage is 1
+VSRC  src   0    dc 0 ac 2
+RSRC  src   rfin 50
+
+* lna and mixer-gate load
+XDUT  rfin  rfout en vdd 0 himra
+XCL   rfout 0    cap_cmim w=10u l=10u m=1
+
+* operating point guess
+* The first operating point starts near the live state, the second from the
+* zero-current state, so a start-up that fails in DC shows as two answers.
+.param zero_start=0
+.nodeset v(xdut.xcore.pbias)={zero_start > 0.5 ? vdd : vdd - 0.5}
+.nodeset v(xdut.xcore.nbias)={zero_start > 0.5 ? 0 : 0.35}
+.nodeset v(xdut.xcore.gn)={zero_start > 0.5 ? 0 : 0.9}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* live operating point
+op
+let stack_a = i(l.xdut.ltn)
+let cgg_mn = @n.xdut.xcore.xstack.xmn.nsg13_lv_nmos[cgg]
+let cgg_mp = @n.xdut.xcore.xstack.xmp.nsg13_lv_pmos[cgg]
+let gn_v = v(xdut.xcore.gn)
+print stack_a cgg_mn cgg_mp gn_v > op_live.txt
+
+* operating point from the zero state
+alterparam zero_start=1
+reset
+op
+let stack_a = i(l.xdut.ltn)
+print stack_a > op_zero.txt
+
+* small signal
+ac dec 200 1e8 1e10
+wrdata ac.txt v(rfin) i(vsrc) v(rfout) v(xdut.xcore.gn) v(xdut.xcore.xstack.xs)
+.endc
+.end

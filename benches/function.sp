@@ -1,0 +1,48 @@
+HIMRA function bench
+* ----------------------------------------------------------------------
+* function.sp    whole LNA in transient from enable to tone
+* ----------------------------------------------------------------------
+.include ../spice/himra_core.spice
+.include ../spice/himra.spice
+
+* supply and enable at 0.2 us
+VDD   vdd   0    {vdd}
+VEN   enin  0    dc {vdd} pwl(0 0 200n 0 201n {vdd})
+REN   enin  en   1k
+
+* -40 dBm tone from 2.3 us
+* An EMF of 6.325 mV peak into 50 ohm is -40 dBm available.
+VSRC  src   0    dc 0 ac 2 sin(0 6.3246m 2.2g 2.3u)
+RSRC  src   rfin 50
+
+* step control
+* The tone sets no breakpoints and is too small to bound the step, so an
+* unconnected 20 GHz RC keeps it short from just before the tone on.
+VTICK tick  0    sin(0 1 20g 2.299u)
+RTICK tick  tickc 1k
+XCTICK tickc 0   cap_cmim w=3u l=3u m=1
+
+* lna and mixer-gate load
+XDUT  rfin  rfout en vdd 0 himra
+XCL   rfout 0    cap_cmim w=10u l=10u m=1
+
+.nodeset v(xdut.xcore.pbias)={vdd - 0.5} v(xdut.xcore.nbias)=0.35 v(xdut.xcore.gn)=0.9
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* small-signal gain of the same circuit
+op
+let stack_a = i(l.xdut.ltn)
+print stack_a > op_live.txt
+ac lin 1 2.2e9 2.2e9
+let ac_gain = mag(v(rfout))
+print ac_gain > ac.txt
+
+tran 1n 2.3192u 0 5n
+let stack_a = i(l.xdut.ltn)
+wrdata tran.txt v(src) v(rfout) stack_a
+.endc
+.end

@@ -1,0 +1,57 @@
+HIMRA loop bench
+* ----------------------------------------------------------------------
+* loop.sp    replica bias loop gain by double injection
+* ----------------------------------------------------------------------
+* The loop is broken at the error amplifier's output, between the amplifier
+* and everything it drives (Cdec, MN and the replica gate), so this deck wires
+* the five blocks itself as himra_core and himra do, with the probe between.
+
+* supply and enable
+VDD   vdd   0    {vdd}
+VEN   enin  0    {vdd}
+REN   enin  en   1k
+
+* core with the probe at the amplifier output
+Xstack  rfin dn dp gn outc 0             himra_stack
+Xref    pbias nbias enb vdd 0            himra_ref
+Xbias   pbias nbias amp gn enb vdd 0     himra_bias
+Xbuffer outc rfout pbias nbias vdd 0     himra_buffer
+Xpd     en enb gn pbias nbias vdd 0      himra_pd
+
+* double injection, Tian
+VINJ  gn    amp  dc 0 ac 0
+IINJ  0     gn   dc 0 ac 0
+
+* tanks, pad, port and load as in himra
+LTN   vdd   tn   6n
+RTN   tn    dn   8.294
+LTP   dp    tp   6n
+RTP   tp    0    8.294
+XCPAD rfin  0    cparasitic C=100f
+RSRC  0     rfin 50
+XCL   rfout 0    cap_cmim w=10u l=10u m=1
+
+.nodeset v(pbias)={vdd - 0.5} v(nbias)=0.35 v(gn)=0.9
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+op
+let stack_a = i(ltn)
+print stack_a > op_live.txt
+
+* voltage injection
+alter @vinj[acmag]=1
+alter @iinj[acmag]=0
+ac dec 40 1e3 1e10
+wrdata voltage.txt v(amp) v(gn) i(vinj)
+
+* current injection
+alter @vinj[acmag]=0
+alter @iinj[acmag]=1
+ac dec 40 1e3 1e10
+wrdata current.txt v(amp) v(gn) i(vinj)
+.endc
+.end

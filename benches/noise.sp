@@ -1,0 +1,44 @@
+HIMRA noise bench
+* ----------------------------------------------------------------------
+* noise.sp    noise figure at 2.2 GHz
+* ----------------------------------------------------------------------
+.include ../spice/himra_core.spice
+.include ../spice/himra.spice
+
+* supply and enable
+VDD   vdd   0    {vdd}
+VEN   enin  0    {vdd}
+REN   enin  en   1k
+
+* noiseless 50 ohm port
+* An instance temp= on a resistor is offset by TNOM in ngspice, so the source
+* is made noiseless and its 290 K noise is added from the gain of this run.
+VSRC  src   0    dc 0 ac 1
+RSRC  src   rfin 50 noisy=0
+
+* lna and mixer-gate load
+XDUT  rfin  rfout en vdd 0 himra
+XCL   rfout 0    cap_cmim w=10u l=10u m=1
+
+.nodeset v(xdut.xcore.pbias)={vdd - 0.5} v(xdut.xcore.nbias)=0.35 v(xdut.xcore.gn)=0.9
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+op
+let stack_a = i(l.xdut.ltn)
+print stack_a > op_live.txt
+
+* gain from the source EMF
+ac lin 1 2.2e9 2.2e9
+let emf_gain = mag(v(rfout))
+print emf_gain > gain.txt
+
+* every noise source at the output
+noise v(rfout) vsrc lin 1 2.2e9 2.2e9 1
+setplot noise1
+print all > noise.txt
+.endc
+.end

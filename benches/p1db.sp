@@ -1,0 +1,34 @@
+HIMRA p1db bench
+* ----------------------------------------------------------------------
+* p1db.sp    single-tone power sweep at 2.2 GHz
+* ----------------------------------------------------------------------
+.include ../spice/himra_core.spice
+.include ../spice/himra.spice
+
+* supply and enable
+VDD   vdd   0    {vdd}
+VEN   enin  0    {vdd}
+REN   enin  en   1k
+
+* stepped tone
+* Each level lasts 64 whole periods, so the steps fall on zero crossings of
+* the tone; meas/p1db.py reads the last 20 periods of every level.
+.param freq=2.2e9 level_periods=64 first_dbm=-40 step_db=2 levels=16
+.param slot={level_periods/freq}
+BSRC  src   0    V = sqrt(0.4*pow(10, (first_dbm + step_db*min(floor(time/slot), levels-1))/10)) * sin(6.283185307179586*freq*time)
+RSRC  src   rfin 50
+
+* lna and mixer-gate load
+XDUT  rfin  rfout en vdd 0 himra
+XCL   rfout 0    cap_cmim w=10u l=10u m=1
+
+.nodeset v(xdut.xcore.pbias)={vdd - 0.5} v(xdut.xcore.nbias)=0.35 v(xdut.xcore.gn)=0.9
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p 465.455n 0 11.36p
+wrdata tran.txt v(src) v(rfout)
+.endc
+.end

@@ -1,0 +1,46 @@
+HIMRA startup bench
+* ----------------------------------------------------------------------
+* startup.sp    start-up after enable and after a supply ramp
+* ----------------------------------------------------------------------
+.include ../spice/himra_core.spice
+.include ../spice/himra.spice
+
+* three enables
+* EN rises at 0.2 us, again after 1 us off and again after 100 ns off.
+VDD   vdd   0    {vdd}
+VEN   enin  0    dc {vdd} pwl(0 0 200n 0 201n {vdd} 3.2u {vdd} 3.201u 0 4.2u 0 4.201u {vdd}
++                7.2u {vdd} 7.201u 0 7.3u 0 7.301u {vdd})
+REN   enin  en   1k
+RSRC  0     rfin 50
+XDUT  rfin  rfout en vdd 0 himra
+XCL   rfout 0    cap_cmim w=10u l=10u m=1
+
+* supply ramp with EN tied high
+* A second copy sees VDD rise from 0 to 1.14 V in 10 us with EN held high
+* through 1 kohm, so its start-up has no EN edge to act on.
+VRAMP vramp 0    pwl(0 0 10u 1.14)
+RRAMP vramp enr  1k
+RSRR  0     rfinr 50
+XRAMP rfinr rfoutr enr vramp 0 himra
+XCLR  rfoutr 0   cap_cmim w=10u l=10u m=1
+
+.nodeset v(xdut.xcore.pbias)={vdd - 0.5} v(xdut.xcore.nbias)=0.35 v(xdut.xcore.gn)=0.9
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* live operating point with EN high
+op
+let stack_a = i(l.xdut.ltn)
+let replica_a = @n.xdut.xcore.xbias.xmrn.nsg13_lv_nmos[ids]
+let gn_v = v(xdut.xcore.gn)
+print stack_a replica_a gn_v > op_live.txt
+
+tran 2n 13.3u 0 5n
+let stack_a = i(l.xdut.ltn)
+let ramp_a = i(l.xramp.ltn)
+wrdata tran.txt v(en) stack_a v(xdut.xcore.gn) v(vdd) ramp_a v(vramp)
+.endc
+.end

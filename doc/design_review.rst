@@ -1,0 +1,138 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst    review findings and the runs that cover them
+.. ----------------------------------------------------------------------
+
+=====================
+HIMRA design review
+=====================
+
+The plan was reviewed before design work by reviewers who had no part in it
+and had only the requirements and the plan. They worked concrete cases by
+hand and by the kit's model cards; no circuit was simulated for that review.
+The table below keeps each finding with its failing case, its severity, the
+fix taken into the plan, and the test or run that covers it. "Open" marks a
+run that is not built yet; every such item stands in ``signoff/pending``.
+
+1 Findings on the plan
+======================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - 600 uA at 20 S/A needs about 600 um of MN and MP and puts 0.54 to
+       0.58 pF on XS; worst S11 from 2.0 to 2.5 GHz is -7.6 dB at tt.
+     - high
+     - Stack sized from its gate capacitance: MP at minimum L, MN at
+       L = 0.3 um, about 700 uA, Cin of 10 pF.
+     - ac bench at every corner, ff_cold included, prints ``s11_max_db``,
+       ``s11_worst_ghz``, ``cgg_mn_ff`` and ``cgg_mp_ff``.
+   * - DR-2
+     - The replica drain X has a gain of 17 to 29 from GN, so the loop
+       crosses over at 35 to 110 MHz with 20 to 42 degrees of margin.
+     - high
+     - An rppd resistor at X holds A_X near 3 (it goes to VDD, see CR-3
+       below); Cdec is not raised alone.
+     - loop bench at every corner prints ``pm_deg`` and ``crossover_mhz``.
+   * - DR-3
+     - 500 uA in the buffer, 200 to 220 fF at RFOUT and a PTAT sink 16%
+       low at -20 C give P1dB of -21.8 to -23.8 dBm.
+     - high
+     - Sink sized at -20 C into 220 fF, 650 uA at tt, power booked.
+     - p1db bench at tt. Open: the model bench at ss_cold and the tt,
+       -20 C, 1.14 V crossing.
+   * - DR-4
+     - A minimum-length MN needs Vgsn + Vsgp of about 1.10 V at ss and
+       -20 C, against VDD - 60 mV = 1.08 V.
+     - high
+     - MN at L = 0.3 um and below 2 uA/um.
+     - startup bench prints ``headroom_mv`` at every corner. Open: the
+       ff, 85 C, 1.14 V crossing.
+   * - DR-5
+     - An instance temp= on a resistor is offset by TNOM, so the source is
+       noisy at 317 K and the noise figure reads 0.3 dB low.
+     - medium
+     - Source resistor noiseless, 4 k T0 Rs added through the same run's
+       gain.
+     - ``tests/test_noise.py``: a matched 6 dB pad through ngspice at 85 C
+       and -20 C gives NF = 1 + (L - 1) T / 290 within 0.05 dB.
+   * - DR-6
+     - With EN high from t = 0 a dead reference reads 0 mW and passes, a
+       50% guard passes a reference at 55%, and re-enables are not scored.
+     - high
+     - power and startup start from EN low and compare the final stack
+       current with the same run's live operating point (15%); settle_us
+       is the worst of three enables.
+     - ``tests/test_power.py`` and ``tests/test_startup.py`` (flat zero
+       and 55% traces); the planted fault ``startup_kick_node`` fails the
+       startup row in sign-off, and on a patched copy the power bench
+       exits with an error (run once by hand at tt).
+   * - DR-7
+     - A start-up that acts only on EN edges passes every bench, and with
+       EN tied high while VDD ramps there is no edge.
+     - medium
+     - ac bench repeats its operating point from the zero state; startup
+       bench ramps a second copy's VDD to 1.14 V in 10 us with EN high.
+     - ac errors out unless both operating points agree (2%); row
+       ``startup_ramp``. On the planted fault the ac bench errors out (run
+       once by hand at tt), while the ramped copy still starts, so the
+       ramp case does not catch that fault.
+   * - DR-8
+     - With 3 pF of Cdec, MN's Cgd couples 0.22 of v(XS) into GN and the
+       gain drops 0.5 dB.
+     - medium
+     - Cdec of 10 pF.
+     - ac bench prints ``gn_over_xs`` at 2.2 GHz (0.050 at tt).
+   * - DR-9
+     - Buffer noise and MIM detuning were left out of the chain, so ss_hot
+       reads 4.9 to 6.3 dB on the schematic.
+     - medium
+     - Buffer share in the budget, degenerated sink, detuning booked, tt
+       gain target 13 dB.
+     - noise bench prints ``buffer_share`` at every corner (0.34 at tt,
+       0.70 at ss_hot, over budget and listed).
+   * - DR-10
+     - The tanks ring up with 1.45 ns, so 20 periods from the tone's start
+       read 1.5 dB low.
+     - medium
+     - Window from 10 ns after the tone; its halves must agree.
+     - rows ``function_settled`` (0.05 dB) and ``function_vs_ac`` (0.2 dB,
+       against the same run's .ac).
+   * - DR-11
+     - The replica drain sits 0.2 V below the stack's, so the stack carries
+       4 to 14% more than N times the replica.
+     - low
+     - Offset booked in the stack current.
+     - startup bench prints ``replica_ratio`` at every corner (1.074 at tt).
+
+2 Findings of the second review
+===============================
+
+A second reading of the plan, with nothing simulated, gave the case below.
+It was then run: with the OTA load tied to VDD instead of the header, the
+power bench reads 610 uA from VDD with EN low at tt, so the case held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - SR-1
+     - With EN low the OTA tail and set-point sink are off and both inputs
+       rise to VDD while the clamp holds GN at 0 V, so current flows from
+       VDD through the PMOS diode and both input devices into the clamp.
+     - high
+     - A PMOS header, gated by ENB, feeds the OTA load; himra_pd outputs
+       ENB and himra_bias takes it.
+     - row ``standby`` on the power bench at every corner, at most 1 uA
+       (0.023 uA at tt).

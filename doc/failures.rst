@@ -1,0 +1,107 @@
+.. ----------------------------------------------------------------------
+.. failures.rst    design failures met, with cause and fix
+.. ----------------------------------------------------------------------
+
+=======================
+HIMRA design failures
+=======================
+
+Each failure met while building the LNA is recorded here with its cause and
+its fix, or with the reason it stays open. Figures name the run that gave
+them. "Block run" means a deck of the block alone at the named corner, with
+ideal bias sources in the deck, and "signoff run" means
+``signoff run signoff/himra.toml`` on the schematic.
+
+1 Stack headroom at ss_cold
+===========================
+
+The first stack (MN 150 um at L = 0.3 um, MP 80 um at L = 0.13 um) could not
+carry 750 uA at ss_cold: the gate voltage that the bias loop needs reached
+VDD (block run, ideal GN source). At 580 uA, the estimate then for the PTAT
+reference at ss_cold, the headroom was 27 mV against the 60 mV limit. The
+PMOS was the cause, because its source-gate voltage at 80 um was 0.63 V. At
+200 um the headroom rose to 94 mV in the block run, and MP was set at 240 um
+with MN at 120 um, which costs about 40 fF at XS. A shorter MN (L = 0.2 um) was tried and gave less headroom (61 mV),
+because the kit's NMOS has a reverse short-channel threshold, so MN stays at
+0.3 um. The signoff run gives 107 mV at ss_cold, against the 120 mV design
+target, which is missed and listed.
+
+2 Replica loop held in a second state
+=====================================
+
+With the X resistor from X to the set-point node, as first planned, the loop
+settled at tt with both amplifier inputs near VDD (X at 1.17 V, SET at
+1.13 V), the diode-side input device in triode (21 mV across it), the replica
+at 8 uA instead of 60 uA and the stack at 100 uA. The cause is that a resistor
+to SET limits the input difference to the feed current times R_X while it
+also lifts SET towards VDD, so the amplifier loses its drive exactly when the
+replica is starved. The fix moves the resistor to VDD, where it still holds
+the replica gain A_X near 3 and adds a current that tracks the reference
+(the drop VDD - SET is I_ref R_set), and gives the amplifier 20/0.5 um inputs
+and loads for room under an input common mode near VDD. The signoff run
+gives a phase margin of 86 degrees at tt and 85.9 degrees at ff_cold.
+
+3 Function bench read the tone low
+==================================
+
+With Gear integration and a 20 ps step the function bench read the gain
+0.67 dB under its own small-signal gain at tt, and with a 10 ps step 0.43 dB
+over it at ff_cold, where 2.2 GHz lies on the slope of the detuned tanks.
+Gear's damping and frequency warping at 22 to 45 points a period are the
+cause. A fixed 10 ps step over the whole 2.3 us run took 90 s a corner, and
+breakpoints from a pulse only every few picoseconds dropped the integration
+to first order. The fix is an unconnected 20 GHz RC in the deck that starts
+just before the tone, so the step stays near 2.5 ps in the window and large
+before it. The difference is now 0.033 dB at most (signoff run, ss_cold)
+and the run takes 6 s.
+
+4 Planted start-up fault did not stop the reference
+===================================================
+
+The first planted fault put the gate of the start-up sense device on PBIAS,
+which keeps the kick off in the zero-current state. The reference still
+started at every corner (0.23 us at tt and 1.82 us at ss_cold, startup bench
+on a patched copy). The beta multiplier runs in weak inversion with K = 8,
+so at currents far below its operating point its loop gain is about 7 and the
+zero state is unstable: leakage alone starts it. A fault that only removes the
+kick is therefore invisible. The planted fault now wires the kick device from
+NBIAS to VSS, which holds the reference in a partly started state (the stack
+ends at 385 uA against 701 uA live at tt), and sign-off's fault check sees the
+startup row fail.
+
+5 Reference block, first cuts
+=============================
+
+The reference was first cut with a strong sense device (0.3 us settling at
+ss_cold, block run), which released the kick while PBIAS was still high, so
+the sense device was made weaker (0.3/1.5 um). A long sense device (0.3/8 um)
+left the kick node at 0.61 V at ff_cold and the current 13% high, so 1.5 um
+was kept. The NMOS copy read 13% above the PMOS copy because of drain-induced
+barrier lowering at L = 1 um, which the 7/8 PMOS mirror in the core offsets.
+Standby leakage through the K branch was 0.41 uA at ff, 85 C, which a foot
+switch under the resistor brings to 20 nA.
+
+6 Buffer noise over its budget
+==============================
+
+The buffer's share of the noise factor is 0.34 at tt and 0.70 at ss_hot
+(noise bench, signoff run), against 0.15 to 0.25 budgeted, and the noise
+figure at ss_hot is 5.77 dB on the schematic, against 5.0 dB budgeted after
+extraction. The follower's channel noise dominates. Its gm is capped by the
+650 uA budget, and a wider follower adds gate-drain overlap to the 40 fF input
+that Ccn and Ccp are sized against. The block run gave 1.67 nV/rtHz at tt
+against 1.6 nV/rtHz. This stays open: more gain ahead of the follower or a
+lower-noise sink are the candidates, and the item is listed in
+``signoff/pending``. In the same block, a 0.5 um sink leaked 114 nA at ff,
+85 C and 1.14 V with the block off, because the kit's NMOS threshold falls at
+longer L there; the sink moved to L = 0.13 um (59 nA).
+
+7 Input match short of its target
+=================================
+
+The worst S11 from 2.0 to 2.5 GHz is -9.71 dB at tt and -9.53 dB at ff_cold
+(signoff run), against the design target of -10 dB at tt; the limit of -8 dB
+is met. The input impedance at 2.4 GHz is 42 - 31j ohm, so the shunt
+capacitance at XS (MN's gate, MP's gate and n-well and the wire estimate)
+is the cause, and the input resistance follows the tank from 40 to 61 ohm
+across the band. This stays open and is listed.

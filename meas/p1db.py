@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# p1db.py    input 1 dB compression from the stepped tone
+# ----------------------------------------------------------------------
+import math
+import os
+
+import numpy as np
+
+from meas.fourier import fundamental
+from meas.spicedata import (FREQUENCY_HZ, SOURCE_OHM, MeasurementError, column,
+                            main, read_table)
+
+LEVEL_PERIODS = 64
+WINDOW_PERIODS = 20
+REFERENCE_LEVELS = 3
+
+
+def available_dbm(emf_amplitude):
+    return 10 * math.log10(emf_amplitude ** 2 / (8 * SOURCE_OHM) / 1e-3)
+
+
+def compression_point(power_dbm, gain_db, reference_levels=REFERENCE_LEVELS):
+    """Input power where the gain falls 1 dB under its small-signal value."""
+    power_dbm, gain_db = np.asarray(power_dbm), np.asarray(gain_db)
+    if np.any(np.diff(power_dbm) <= 0):
+        raise MeasurementError("input levels do not rise step by step")
+    small_signal = np.mean(gain_db[:reference_levels])
+    spread = np.ptp(gain_db[:reference_levels])
+    if spread > 0.1:
+        raise MeasurementError(f"small-signal gain is not flat over the first levels ({spread:.3g} dB)")
+    drop = small_signal - gain_db
+    beyond = np.nonzero(drop >= 1.0)[0]
+    if beyond.size == 0:
+        raise MeasurementError(f"gain never falls 1 dB up to {power_dbm[-1]:.3g} dBm")
+    k = beyond[0]
+    if k == 0:
+        raise MeasurementError("gain is already compressed at the first level")
+    share = (1.0 - drop[k - 1]) / (drop[k] - drop[k - 1])
+    return power_dbm[k - 1] + share * (power_dbm[k] - power_dbm[k - 1]), small_signal
+
+
+def measure(folder):
+    path = os.path.join(folder, "tran.txt")
+    table = read_table(path)
+    time = column(table, "time", path)
+    source = column(table, "v(src)", path)
+    output = column(table, "v(rfout)", path)
+    slot = LEVEL_PERIODS / FREQUENCY_HZ
+    levels = int(round(time[-1] / slot))
+    if levels < REFERENCE_LEVELS + 2:
+        raise MeasurementError(f"run holds only {levels} levels")
+    power, gain = [], []
+    for level in range(levels):
+        start = (level + 1) * slot - WINDOW_PERIODS / FREQUENCY_HZ
+        emf = abs(fundamental(time, source, FREQUENCY_HZ, start, WINDOW_PERIODS))
+        out = abs(fundamental(time, output, FREQUENCY_HZ, start, WINDOW_PERIODS))
+        if emf <= 0:
+            raise MeasurementError(f"no tone at level {level}")
+        power.append(available_dbm(emf))
+        gain.append(20 * math.log10(out / (emf / 2)))
+    ip1db, small_signal = compression_point(power, gain)
+    return {"ip1db_dbm": ip1db, "gain_db": small_signal}
+
+
+if __name__ == "__main__":
+    main(measure)

@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# power.py    supply power and standby current from the power bench
+# ----------------------------------------------------------------------
+import os
+
+import numpy as np
+
+from meas.spicedata import MeasurementError, column, main, read_table, read_values
+
+STANDBY_WINDOW_S = (50e-9, 190e-9)
+POWER_WINDOW_S = (2.2e-6, 3.2e-6)
+LIVE_TOLERANCE = 0.15
+
+
+def window_mean(time, values, window):
+    """Time average over the window by the trapezoidal rule."""
+    inside = (time >= window[0]) & (time <= window[1])
+    if inside.sum() < 2 or time[inside][0] > window[0] + 0.1 * (window[1] - window[0]) \
+            or time[inside][-1] < window[1] - 0.1 * (window[1] - window[0]):
+        raise MeasurementError(f"the run does not cover {window[0]:g} to {window[1]:g} s")
+    t, v = time[inside], values[inside]
+    return float(np.trapezoid(v, t) / (t[-1] - t[0]))
+
+
+def check_live(final, live, what="stack current"):
+    """The enabled circuit must reach the live operating point."""
+    if abs(live) <= 0:
+        raise MeasurementError(f"live operating point has no {what}")
+    if abs(final - live) > LIVE_TOLERANCE * abs(live):
+        raise MeasurementError(f"{what} ends at {final * 1e6:.4g} uA, the live operating point "
+                               f"carries {live * 1e6:.4g} uA")
+
+
+def measure(folder):
+    live = read_values(os.path.join(folder, "op_live.txt"))
+    path = os.path.join(folder, "tran.txt")
+    table = read_table(path)
+    time = column(table, "time", path)
+    power = column(table, "supply_w", path)
+    stack = column(table, "stack_a", path)
+    supply = column(table, "supply_a", path)
+    if "stack_a" not in live:
+        raise MeasurementError("op_live.txt has no stack_a")
+    final = window_mean(time, stack, POWER_WINDOW_S)
+    check_live(final, live["stack_a"])
+    return {
+        "power_mw": window_mean(time, power, POWER_WINDOW_S) * 1e3,
+        "stack_ua": final * 1e6,
+        "standby_ua": window_mean(time, supply, STANDBY_WINDOW_S) * 1e6,
+    }
+
+
+if __name__ == "__main__":
+    main(measure)

@@ -1,0 +1,59 @@
+# ----------------------------------------------------------------------
+# test_power.py    supply power after enable, and dead circuits
+# ----------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from conftest import write_table, write_values
+from meas import power
+from meas.spicedata import MeasurementError
+
+VDD = 1.2
+
+
+def enable_trace(folder, stack_on, supply_on, supply_off=20e-9, steps=3201):
+    time = np.linspace(0, 3.2e-6, steps)
+    on = time > 0.25e-6
+    stack = np.where(on, stack_on, 0.0)
+    supply = np.where(on, supply_on, supply_off)
+    write_table(folder / "tran.txt", [("time", time), ("supply_a", supply),
+                                      ("supply_w", VDD * supply), ("stack_a", stack)])
+
+
+def test_known_power(tmp_path):
+    write_values(tmp_path / "op_live.txt", {"stack_a": 7e-4, "supply_a": 1.4e-3})
+    enable_trace(tmp_path, 7e-4, 1.4e-3)
+    figures = power.measure(str(tmp_path))
+    assert figures["power_mw"] == pytest.approx(1.68, rel=1e-6)
+    assert figures["stack_ua"] == pytest.approx(700.0)
+    assert figures["standby_ua"] == pytest.approx(0.02)
+
+
+def test_flat_zero_trace_fails(tmp_path):
+    write_values(tmp_path / "op_live.txt", {"stack_a": 7e-4, "supply_a": 1.4e-3})
+    enable_trace(tmp_path, 0.0, 0.0, supply_off=0.0)
+    with pytest.raises(MeasurementError, match="live operating point"):
+        power.measure(str(tmp_path))
+
+
+def test_half_started_fails(tmp_path):
+    write_values(tmp_path / "op_live.txt", {"stack_a": 7e-4, "supply_a": 1.4e-3})
+    enable_trace(tmp_path, 0.55 * 7e-4, 1.0e-3)
+    with pytest.raises(MeasurementError, match="live operating point"):
+        power.measure(str(tmp_path))
+
+
+def test_short_run_fails(tmp_path):
+    write_values(tmp_path / "op_live.txt", {"stack_a": 7e-4, "supply_a": 1.4e-3})
+    time = np.linspace(0, 2.5e-6, 100)
+    write_table(tmp_path / "tran.txt", [("time", time), ("supply_a", time * 0 + 1e-3),
+                                        ("supply_w", time * 0 + 1.2e-3), ("stack_a", time * 0 + 7e-4)])
+    with pytest.raises(MeasurementError, match="does not cover"):
+        power.measure(str(tmp_path))
+
+
+def test_garbled_operating_point(tmp_path):
+    (tmp_path / "op_live.txt").write_text("stack_a = oops\n")
+    enable_trace(tmp_path, 7e-4, 1.4e-3)
+    with pytest.raises(MeasurementError):
+        power.measure(str(tmp_path))
