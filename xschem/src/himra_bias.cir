@@ -18,7 +18,7 @@ XMSET  SET  NBIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=1        $ one reference
 * error amplifier
 XMEN   TOP  ENB  VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 m=1     $ header, cuts the load off with EN low
 XMLD   MIR  MIR  TOP TOP sg13_lv_pmos w=20u l=0.5u ng=2 m=1      $ low Vsg leaves room under a near-VDD input
-XMLO   GN   MIR  TOP TOP sg13_lv_pmos w=20u l=0.5u ng=2 m=1
+XMLO   GN   MIR  TOP TOP sg13_lv_pmos w=20u l=0.5u ng=2 m=1      $ mirror output, drives Cdec
 XMI1   MIR  X    TAIL VSS sg13_lv_nmos w=20u l=0.5u ng=2 m=1     $ X on the diode side
 XMI2   GN   SET  TAIL VSS sg13_lv_nmos w=20u l=0.5u ng=2 m=1     $ set point on the output side
 XMT    TAIL NBIAS VSS VSS sg13_lv_nmos w=8u l=1u ng=2 m=1        $ two reference units, 20 uA tail

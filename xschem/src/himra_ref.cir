@@ -11,15 +11,15 @@ XM3  NBIAS PBIAS VDD   VDD sg13_lv_pmos w=7u l=1u ng=1 m=1       $ 7/8 offsets N
 XM4  PBIAS PBIAS VDD   VDD sg13_lv_pmos w=8u l=1u ng=1 m=1       $ unit source, sets PBIAS
 
 * power-down foot
-XM11 EN    ENB   VDD   VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XM12 EN    ENB   VSS   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM11 EN    ENB   VDD   VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1   $ local EN, one gate load
+XM12 EN    ENB   VSS   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1   $ minimum inverter, no static current
 XM10 TAIL  EN    VSS   VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1    $ 0.16 kohm, cuts XM2 leakage
 
 * start-up
-XM5  MID   ENB   VDD   VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XM5  MID   ENB   VDD   VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1   $ opens the pull-up with EN low
 XM6  START NBIAS MID   VDD sg13_lv_pmos w=0.3u l=40u ng=1 m=1    $ weak pull-up, idle 0.1 uA
 XM7  START NBIAS VSS   VSS sg13_lv_nmos w=0.3u l=1.5u ng=1 m=1   $ trips near 2 uA in the unit
-XM8  START ENB   VSS   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XM8  START ENB   VSS   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1   $ holds the kick off with EN low
 XM9  PBIAS START NBIAS VSS sg13_lv_nmos w=1u l=0.5u ng=1 m=1     $ kick, off once NBIAS is up
 
 .ends himra_ref

@@ -35,24 +35,24 @@ simulated from its schematic, nothing extracted yet). The typical column is
 at tt, 1.2 V and 27 C; the worst column names the corner where the figure is
 worst of tt, ss_cold, ss_hot and ff_cold, or of the 20 mismatch samples at tt.
 
-| Row           | Limit          | Typical      | Worst                    |
-|---------------|----------------|--------------|--------------------------|
-| s11           | at most -8 dB  | -9.71 dB     | -9.53 dB at ff_cold      |
-| gain          | at least 9 dB  | 14.61 dB     | 12.26 dB at ss_cold      |
-| gain_mismatch | at least 9 dB  |              | 14.28 dB, sample 3 of 20 |
-| nf            | at most 6 dB   | 4.58 dB      | 5.77 dB at ss_hot        |
-| nf_stretch    | at most 4.5 dB | 4.58 dB, missed (stretch) |             |
-| p1db          | at least -22 dBm | -15.31 dBm |                          |
-| p1db_model    | at least -22 dBm | not built  |                          |
-| model_gain    | at most 0.5 dB | not built    |                          |
-| iip3_stretch  | at least -10 dBm | not built  |                          |
-| power         | at most 2.2 mW | 1.73 mW      |                          |
-| power_mismatch| at most 2.2 mW |              | 1.81 mW, sample 6 of 20  |
-| headroom      | at least 60 mV | 300 mV       | 107 mV at ss_cold        |
-| startup       | at most 2 us   | 0.18 us      | 0.55 us at ss_cold       |
-| loop_pm       | at least 50 deg| 86.3 deg     | 85.9 deg at ff_cold      |
-| function_tt   | at least 9 dB  | 14.70 dB     |                          |
-| function      | at least 9 dB  | 14.70 dB     | 12.26 dB at ss_cold      |
+| Row           | Limit            | Typical      | Worst                    |
+|---------------|------------------|--------------|--------------------------|
+| s11           | at most -8 dB    | -9.71 dB     | -9.53 dB at ff_cold      |
+| gain          | at least 9 dB    | 14.58 dB     | 12.19 dB at ss_cold      |
+| gain_mismatch | at least 9 dB    |              | 14.24 dB, sample 3 of 20 |
+| nf            | at most 6 dB     | 4.58 dB      | 5.77 dB at ss_hot        |
+| nf_stretch    | at most 4.5 dB   | 4.58 dB      | missed (stretch row)     |
+| p1db          | at least -22 dBm | -15.55 dBm   |                          |
+| p1db_model    | at least -22 dBm | not built    |                          |
+| model_gain    | at most 0.5 dB   | not built    |                          |
+| iip3_stretch  | at least -10 dBm | not built    |                          |
+| power         | at most 2.2 mW   | 1.73 mW      |                          |
+| power_mismatch| at most 2.2 mW   |              | 1.81 mW, sample 6 of 20  |
+| headroom      | at least 60 mV   | 300 mV       | 107 mV at ss_cold        |
+| startup       | at most 2 us     | 0.18 us      | 0.55 us at ss_cold       |
+| loop_pm       | at least 50 deg  | 86.3 deg     | 85.9 deg at ff_cold      |
+| function_tt   | at least 9 dB    | 14.67 dB     |                          |
+| function      | at least 9 dB    | 14.67 dB     | 12.19 dB at ss_cold      |
 
 The project's own rows hold the standby current (0.023 uA at tt, at most
 1 uA), the least real part of the input impedance up to 10 GHz (13.2 ohm at
