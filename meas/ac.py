@@ -7,8 +7,8 @@ import os
 import numpy as np
 import skrf
 
-from meas.spicedata import (FREQUENCY_HZ, SOURCE_OHM, MeasurementError, column,
-                            interpolate, main, read_table, read_values)
+from meas.spicedata import (FREQUENCY_HZ, SOURCE_OHM, MeasurementError, check_current,
+                            interpolate, main, read_values, read_vectors)
 
 BAND_HZ = (2.0e9, 2.5e9)
 AVAILABLE_V = 1.0
@@ -31,28 +31,19 @@ def band_worst(frequency, values_db, band=BAND_HZ):
 def check_start(live, zero):
     if abs(live) < LEAST_STACK_A:
         raise MeasurementError(f"live operating point carries only {live * 1e6:.3g} uA in the stack")
-    if abs(zero - live) > ZERO_START_TOLERANCE * abs(live):
-        raise MeasurementError(f"operating point from the zero state carries {zero * 1e6:.4g} uA, "
-                               f"the live one {live * 1e6:.4g} uA")
+    check_current(zero, live, ZERO_START_TOLERANCE, "stack current from the zero state")
 
 
 def measure(folder):
-    live = read_values(os.path.join(folder, "op_live.txt"))
-    zero = read_values(os.path.join(folder, "op_zero.txt"))
-    path = os.path.join(folder, "ac.txt")
-    table = read_table(path)
-    frequency = column(table, "frequency", path).real
-    vin = column(table, "v(rfin)", path)
-    isrc = column(table, "i(vsrc)", path)
-    vout = column(table, "v(rfout)", path)
-    vgn = column(table, "v(xdut.xcore.gn)", path)
-    vxs = column(table, "v(xdut.xcore.xstack.xs)", path)
+    live = read_values(os.path.join(folder, "op_live.txt"), ["stack_a", "cgg_mn", "cgg_mp"])
+    zero = read_values(os.path.join(folder, "op_zero.txt"), ["stack_a"])
+    frequency, vin, isrc, vout, vgn, vxs = read_vectors(
+        folder, "ac.txt", ["frequency", "v(rfin)", "i(vsrc)", "v(rfout)",
+                           "v(xdut.xcore.gn)", "v(xdut.xcore.xstack.xs)"])
+    frequency = frequency.real
     if np.any(isrc == 0):
-        raise MeasurementError(f"{path}: source current is zero")
-
-    stack = live.get("stack_a")
-    if stack is None or "stack_a" not in zero:
-        raise MeasurementError("operating point files lack stack_a")
+        raise MeasurementError("ac.txt: source current is zero")
+    stack = live["stack_a"]
     check_start(stack, zero["stack_a"])
 
     zin = vin / -isrc

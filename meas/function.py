@@ -7,8 +7,7 @@ import os
 
 from meas.fourier import fundamental
 from meas.power import check_live, window_mean
-from meas.spicedata import (FREQUENCY_HZ, MeasurementError, column, main,
-                            read_table, read_values)
+from meas.spicedata import FREQUENCY_HZ, MeasurementError, main, read_values, read_vectors
 
 TONE_START_S = 2.3e-6
 BIAS_WINDOW_S = (2.2e-6, 2.29e-6)
@@ -25,16 +24,10 @@ def window_gain(time, source, output, start, periods):
 
 
 def measure(folder):
-    small_signal = read_values(os.path.join(folder, "ac.txt"))
-    live = read_values(os.path.join(folder, "op_live.txt"))
-    if "ac_gain" not in small_signal or "stack_a" not in live:
-        raise MeasurementError("ac.txt or op_live.txt lacks its value")
-    path = os.path.join(folder, "tran.txt")
-    table = read_table(path)
-    time = column(table, "time", path)
-    source = column(table, "v(src)", path)
-    output = column(table, "v(rfout)", path)
-    stack = column(table, "stack_a", path)
+    small_signal = read_values(os.path.join(folder, "ac.txt"), ["ac_gain"])
+    live = read_values(os.path.join(folder, "op_live.txt"), ["stack_a"])
+    time, source, output, stack = read_vectors(folder, "tran.txt",
+                                               ["time", "v(src)", "v(rfout)", "stack_a"])
     check_live(window_mean(time, stack, BIAS_WINDOW_S), live["stack_a"])
 
     start = TONE_START_S + WINDOW_DELAY_S

@@ -8,11 +8,11 @@ injection Tv = -v(amp)/v(gn); with current injection the driver's
 current into the load is i_a = -i(vinj) and Ti = -i_a/(i_a + 1).  The
 loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2).
 """
-import os
-
 import numpy as np
 
-from meas.spicedata import MeasurementError, column, main, read_table
+from meas.spicedata import MeasurementError, main, read_vectors
+
+VECTORS = ["frequency", "v(amp)", "v(gn)", "i(vinj)"]
 
 
 def loop_gain(voltage_run, current_run):
@@ -42,13 +42,8 @@ def margin(frequency, gain):
 
 
 def measure(folder):
-    runs = []
-    for name in ("voltage.txt", "current.txt"):
-        path = os.path.join(folder, name)
-        table = read_table(path)
-        for vector in ("v(amp)", "v(gn)", "i(vinj)"):
-            column(table, vector, path)
-        runs.append(table)
+    runs = [dict(zip(VECTORS, read_vectors(folder, name, VECTORS)))
+            for name in ("voltage.txt", "current.txt")]
     frequency = runs[0]["frequency"].real
     if not np.array_equal(frequency, runs[1]["frequency"].real):
         raise MeasurementError("the two injections were swept at different frequencies")

@@ -27,12 +27,8 @@ def noise_factor(output_density, emf_gain):
 
 
 def measure(folder, share_prefix=BUFFER):
-    values = read_values(os.path.join(folder, "noise.txt"))
-    gain = read_values(os.path.join(folder, "gain.txt"))
-    if TOTAL not in values:
-        raise MeasurementError("noise.txt has no onoise_spectrum")
-    if "emf_gain" not in gain:
-        raise MeasurementError("gain.txt has no emf_gain")
+    values = read_values(os.path.join(folder, "noise.txt"), [TOTAL])
+    gain = read_values(os.path.join(folder, "gain.txt"), ["emf_gain"])
     emf_gain = abs(gain["emf_gain"])
     total = values[TOTAL]
     figures = {"nf_db": 10 * math.log10(noise_factor(total, emf_gain)),

@@ -3,13 +3,11 @@
 # p1db.py    input 1 dB compression from the stepped tone
 # ----------------------------------------------------------------------
 import math
-import os
 
 import numpy as np
 
 from meas.fourier import fundamental
-from meas.spicedata import (FREQUENCY_HZ, SOURCE_OHM, MeasurementError, column,
-                            main, read_table)
+from meas.spicedata import FREQUENCY_HZ, SOURCE_OHM, MeasurementError, main, read_vectors
 
 LEVEL_PERIODS = 64
 WINDOW_PERIODS = 20
@@ -41,11 +39,7 @@ def compression_point(power_dbm, gain_db, reference_levels=REFERENCE_LEVELS):
 
 
 def measure(folder):
-    path = os.path.join(folder, "tran.txt")
-    table = read_table(path)
-    time = column(table, "time", path)
-    source = column(table, "v(src)", path)
-    output = column(table, "v(rfout)", path)
+    time, source, output = read_vectors(folder, "tran.txt", ["time", "v(src)", "v(rfout)"])
     slot = LEVEL_PERIODS / FREQUENCY_HZ
     levels = int(round(time[-1] / slot))
     if levels < REFERENCE_LEVELS + 2:

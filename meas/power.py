@@ -6,7 +6,8 @@ import os
 
 import numpy as np
 
-from meas.spicedata import MeasurementError, column, main, read_table, read_values
+from meas.spicedata import (MeasurementError, check_current, main, read_values,
+                            read_vectors)
 
 STANDBY_WINDOW_S = (50e-9, 190e-9)
 POWER_WINDOW_S = (2.2e-6, 3.2e-6)
@@ -23,25 +24,15 @@ def window_mean(time, values, window):
     return float(np.trapezoid(v, t) / (t[-1] - t[0]))
 
 
-def check_live(final, live, what="stack current"):
-    """The enabled circuit must reach the live operating point."""
-    if abs(live) <= 0:
-        raise MeasurementError(f"live operating point has no {what}")
-    if abs(final - live) > LIVE_TOLERANCE * abs(live):
-        raise MeasurementError(f"{what} ends at {final * 1e6:.4g} uA, the live operating point "
-                               f"carries {live * 1e6:.4g} uA")
+def check_live(final, live):
+    """The enabled circuit must end at the live operating point."""
+    check_current(final, live, LIVE_TOLERANCE, "final stack current")
 
 
 def measure(folder):
-    live = read_values(os.path.join(folder, "op_live.txt"))
-    path = os.path.join(folder, "tran.txt")
-    table = read_table(path)
-    time = column(table, "time", path)
-    power = column(table, "supply_w", path)
-    stack = column(table, "stack_a", path)
-    supply = column(table, "supply_a", path)
-    if "stack_a" not in live:
-        raise MeasurementError("op_live.txt has no stack_a")
+    live = read_values(os.path.join(folder, "op_live.txt"), ["stack_a"])
+    time, power, stack, supply = read_vectors(folder, "tran.txt",
+                                              ["time", "supply_w", "stack_a", "supply_a"])
     final = window_mean(time, stack, POWER_WINDOW_S)
     check_live(final, live["stack_a"])
     return {

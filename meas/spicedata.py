@@ -75,7 +75,7 @@ def read_table(path):
     return table
 
 
-def read_values(path):
+def read_values(path, required=()):
     """Read 'name = value' lines, as ngspice's print writes them to a file."""
     if not os.path.isfile(path):
         raise MeasurementError(f"{path}: missing")
@@ -90,13 +90,32 @@ def read_values(path):
             values[match.group(1)] = _number(match.group(2), f"{path}:{number}")
     if not values:
         raise MeasurementError(f"{path}: no values")
+    for name in required:
+        if name not in values:
+            raise MeasurementError(f"{path}: no value {name}")
     return values
+
+
+def read_vectors(folder, filename, names):
+    """The named vectors of one wrdata file in the run folder, in order."""
+    path = os.path.join(folder, filename)
+    table = read_table(path)
+    return [column(table, name, path) for name in names]
 
 
 def column(table, name, path="table"):
     if name not in table:
         raise MeasurementError(f"{path}: no vector {name}")
     return table[name]
+
+
+def check_current(value, reference, tolerance, what):
+    """value must lie within tolerance (a share) of a live reference current."""
+    if abs(reference) <= 0:
+        raise MeasurementError(f"the live operating point carries no {what}")
+    if abs(value - reference) > tolerance * abs(reference):
+        raise MeasurementError(f"{what} is {value * 1e6:.4g} uA, the live operating point "
+                               f"carries {reference * 1e6:.4g} uA")
 
 
 def interpolate(x, y, at):

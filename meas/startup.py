@@ -7,7 +7,7 @@ import os
 import numpy as np
 
 from meas.power import LIVE_TOLERANCE
-from meas.spicedata import MeasurementError, column, main, read_table, read_values
+from meas.spicedata import MeasurementError, main, read_values, read_vectors
 
 BAND = 0.02
 FINAL_WINDOW_S = 0.2e-6
@@ -57,20 +57,12 @@ def enable_settle(time, current, start, stop, live):
 
 
 def measure(folder):
-    live = read_values(os.path.join(folder, "op_live.txt"))
-    for name in ("stack_a", "replica_a", "gn_v"):
-        if name not in live:
-            raise MeasurementError(f"op_live.txt has no {name}")
+    live = read_values(os.path.join(folder, "op_live.txt"), ["stack_a", "replica_a", "gn_v"])
     if abs(live["stack_a"]) <= 0 or abs(live["replica_a"]) <= 0:
         raise MeasurementError("live operating point carries no current")
-    path = os.path.join(folder, "tran.txt")
-    table = read_table(path)
-    time = column(table, "time", path)
-    enable = column(table, "v(en)", path)
-    stack = column(table, "stack_a", path)
-    gate = column(table, "v(xdut.xcore.gn)", path)
-    vdd = float(np.max(column(table, "v(vdd)", path)))
-    ramp = column(table, "ramp_a", path)
+    time, enable, stack, gate, supply, ramp = read_vectors(
+        folder, "tran.txt", ["time", "v(en)", "stack_a", "v(xdut.xcore.gn)", "v(vdd)", "ramp_a"])
+    vdd = float(np.max(supply))
 
     rises, falls = edges(time, enable, vdd / 2)
     if len(rises) != 3:

@@ -1,14 +1,13 @@
 # ----------------------------------------------------------------------
 # test_spicedata.py    reading ngspice tables and value files
 # ----------------------------------------------------------------------
-import os
 import subprocess
 import sys
 
 import numpy as np
 import pytest
 
-from conftest import ROOT, write_table, write_values
+from conftest import ROOT, write_table
 from meas.spicedata import MeasurementError, read_table, read_values
 
 

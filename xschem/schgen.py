@@ -11,7 +11,6 @@ sheet: a label comment heads its group, a trailing '$' comment sits
 beside its device.
 """
 import os
-import re
 import sys
 
 SYMBOLS = {
@@ -134,7 +133,7 @@ def symbol(name, ports):
         out.append(f"L 4 -100 {y} -80 {y} {{}}\n")
         out.append(f"T {{{port}}} -75 {y - 5} 0 0 0.15 0.15 {{}}\n")
     out.append(f"T {{@symname}} -75 {height - 15} 0 0 0.2 0.2 {{}}\n")
-    out.append(f"T {{@name}} -75 -35 0 0 0.2 0.2 {{}}\n")
+    out.append("T {@name} -75 -35 0 0 0.2 0.2 {}\n")
     return "".join(out)
 
 
