@@ -95,8 +95,8 @@ run that is not built yet; every such item stands in ``signoff/pending``.
      - medium
      - Buffer share in the budget, degenerated sink, detuning booked, tt
        gain target 13 dB.
-     - noise bench prints ``buffer_share`` at every corner (0.34 at tt,
-       0.70 at ss_hot, over budget and listed).
+     - noise bench prints ``buffer_share`` at every corner (0.33 at tt,
+       0.68 at ss_hot, over budget and listed).
    * - DR-10
      - The tanks ring up with 1.45 ns, so 20 periods from the tone's start
        read 1.5 dB low.
@@ -109,7 +109,7 @@ run that is not built yet; every such item stands in ``signoff/pending``.
        4 to 14% more than N times the replica.
      - low
      - Offset booked in the stack current.
-     - startup bench prints ``replica_ratio`` at every corner (1.074 at tt).
+     - startup bench prints ``replica_ratio`` at every corner (1.076 at tt).
 
 2 Findings of the second review
 ===============================
@@ -135,4 +135,60 @@ power bench reads 610 uA from VDD with EN low at tt, so the case held.
      - A PMOS header, gated by ENB, feeds the OTA load; himra_pd outputs
        ENB and himra_bias takes it.
      - row ``standby`` on the power bench at every corner, at most 1 uA
-       (0.023 uA at tt).
+       (0.030 uA at tt).
+
+3 Findings on the changes made while building
+=============================================
+
+Building the plan on transistors changed it in three places: a header
+switch feeds the amplifier's load (SR-1), the reference start-up is gated
+by ENB from himra_pd, and the X resistor goes to VDD instead of the set
+point (failure 2 in the record of design failures), with a separate port
+for the replica gate so that the loop bench can break the loop at the
+amplifier output. A reviewer who had no part in the changes read the
+requirements, the plan and the changed cells, worked cases by hand and ran
+operating points, start-up and loop benches at the corners and at six
+crossings. The gated start-up and the header held in every case tried,
+including 108 operating points from different guesses, supply ramps and
+dips with EN held high, and EN pulses of 3 to 30 ns. The faults found are
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - CR-1
+     - The amplifier's inputs sat near VDD, so its output range did not
+       cover the GN that the stack needs. At ff, 85 C, 1.32 V with wcs
+       passives the tail left no room under GN (0.725 V): X sat 66 mV
+       under SET and the stack drew 14% more than an ideal loop gives. At
+       ss_cold the diode-side input and the PMOS output were in triode, X
+       sat 25 mV over SET and the stack drew 9% less.
+     - medium
+     - Matched NMOS followers shift X and SET down by one Vgs before the
+       pair, and the PMOS load runs in weak inversion (80/0.5 um) so that
+       it saturates within 0.1 V of VDD. The error is now 2.3 mV at tt and
+       11.6 mV at ss_cold, where GN is 101 mV under VDD; the top end stays
+       open.
+     - row ``loop_error`` on the startup bench at every corner, at most
+       10 mV (missed at ss_cold and listed); ``headroom_mv`` is now taken
+       with the loop regulating.
+   * - CR-2
+     - The noise figure at ss_hot is 5.77 dB on the schematic, against the
+       plan's 5.0 dB after extraction; the buffer adds 0.70 to the noise
+       factor and the follower alone 0.53.
+     - medium
+     - None yet: the buffer's share is over its budget, and more gain
+       ahead of the follower or less MIM detuning are the candidates.
+     - noise bench ``nf_db`` and ``buffer_share`` at every corner (5.70 dB
+       and 0.68 at ss_hot after CR-1); listed.
+
+The reviewer also measured 0.90 uA of standby current at ff, 85 C and
+1.32 V, a crossing outside the four corners, which meets the 1 uA row with
+10% to spare. The crossings are not yet part of the project's runs and are
+listed.

@@ -38,8 +38,9 @@ also lifts SET towards VDD, so the amplifier loses its drive exactly when the
 replica is starved. The fix moves the resistor to VDD, where it still holds
 the replica gain A_X near 3 and adds a current that tracks the reference
 (the drop VDD - SET is I_ref R_set), and gives the amplifier 20/0.5 um inputs
-and loads for room under an input common mode near VDD. The signoff run
-gives a phase margin of 86 degrees at tt and 85.9 degrees at ff_cold.
+and loads for room under an input common mode near VDD. The loop then had
+86 degrees of phase margin at tt (signoff run), but its output range was
+still short at both ends (section 8).
 
 3 Function bench read the tone low
 ==================================
@@ -84,10 +85,10 @@ switch under the resistor brings to 20 nA.
 6 Buffer noise over its budget
 ==============================
 
-The buffer's share of the noise factor is 0.34 at tt and 0.70 at ss_hot
+The buffer's share of the noise factor is 0.33 at tt and 0.68 at ss_hot
 (noise bench, signoff run), against 0.15 to 0.25 budgeted, and the noise
-figure at ss_hot is 5.77 dB on the schematic, against 5.0 dB budgeted after
-extraction. The follower's channel noise dominates. Its gm is capped by the
+figure is 4.55 dB at tt, against the 4.2 dB target, and 5.70 dB at ss_hot
+on the schematic, against 5.0 dB budgeted after extraction. The follower's channel noise dominates. Its gm is capped by the
 650 uA budget, and a wider follower adds gate-drain overlap to the 40 fF input
 that Ccn and Ccp are sized against. The block run gave 1.67 nV/rtHz at tt
 against 1.6 nV/rtHz. This stays open: more gain ahead of the follower or a
@@ -99,9 +100,29 @@ longer L there; the sink moved to L = 0.13 um (59 nA).
 7 Input match short of its target
 =================================
 
-The worst S11 from 2.0 to 2.5 GHz is -9.71 dB at tt and -9.53 dB at ff_cold
+The worst S11 from 2.0 to 2.5 GHz is -9.72 dB at tt and -9.53 dB at ff_cold
 (signoff run), against the design target of -10 dB at tt; the limit of -8 dB
 is met. The input impedance at 2.4 GHz is 42 - 31j ohm, so the shunt
 capacitance at XS (MN's gate, MP's gate and n-well and the wire estimate)
 is the cause, and the input resistance follows the tank from 40 to 61 ohm
 across the band. This stays open and is listed.
+
+8 Bias amplifier out of range
+=============================
+
+The review of the changes (CR-1 in the design review) found that the
+amplifier's output could not reach the GN that the stack needs at either
+end of the corners. With its inputs near VDD, the tail sat at about
+0.72 V, so a GN of 0.725 V at ff, 85 C and 1.32 V put the output-side input
+device in deep triode and the stack drew 14% more than an ideal loop gives,
+while at ss_cold the diode-side input and the PMOS output were in triode and
+it drew 9% less. Matched NMOS followers now shift X and SET down by one Vgs,
+which brings the tail to 0.24 V at ss_cold. The PMOS load at 20/0.5 um still
+left X 16.5 mV over SET at ss_cold, because GN sits 101 mV under VDD there.
+Widening the load to 80/0.5 um (weak inversion, saturated at 99 mV against
+93 mV) brought the error to 12.7 mV, and a 1 um input pair, which has less
+drain-induced barrier lowering between its unequal drain voltages, to
+11.6 mV. A 3 um pair gave 10.6 mV but cost 8 degrees of margin at ff_cold,
+and a 2 um load raised the error, so both were set back. The signoff run
+gives 2.3 mV at tt and 11.6 mV at ss_cold against the 10 mV row, which is
+listed, with 80.8 degrees of margin at ff_cold.

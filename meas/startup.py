@@ -57,7 +57,8 @@ def enable_settle(time, current, start, stop, live):
 
 
 def measure(folder):
-    live = read_values(os.path.join(folder, "op_live.txt"), ["stack_a", "replica_a", "gn_v"])
+    live = read_values(os.path.join(folder, "op_live.txt"),
+                       ["stack_a", "replica_a", "gn_v", "x_v", "set_v"])
     if abs(live["stack_a"]) <= 0 or abs(live["replica_a"]) <= 0:
         raise MeasurementError("live operating point carries no current")
     time, enable, stack, gate, supply, ramp = read_vectors(
@@ -85,6 +86,7 @@ def measure(folder):
         "enables_started": float(sum(started)),
         "headroom_mv": headroom * 1e3,
         "replica_ratio": live["stack_a"] / (REPLICA_RATIO * live["replica_a"]),
+        "loop_error_mv": abs(live["x_v"] - live["set_v"]) * 1e3,
         "ramp_settle_us": ramp_settle * 1e6,
         "ramp_started": float(ramp_ok),
     }

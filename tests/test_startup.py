@@ -14,7 +14,7 @@ VDD = 1.2
 FINAL = 7e-4
 RISES = (0.2e-6, 4.2e-6, 7.3e-6)
 FALLS = (3.2e-6, 7.2e-6)
-LIVE = {"stack_a": FINAL, "replica_a": FINAL / 12 / 1.08, "gn_v": 0.9}
+LIVE = {"stack_a": FINAL, "replica_a": FINAL / 12 / 1.08, "gn_v": 0.9, "x_v": 0.998, "set_v": 1.001}
 
 
 def enable_waveform(time):
@@ -51,6 +51,7 @@ def test_worst_of_three_either_order(tmp_path, taus):
     assert figures["enables_started"] == 3
     assert figures["headroom_mv"] == pytest.approx(300.0, abs=0.1)
     assert figures["replica_ratio"] == pytest.approx(1.08)
+    assert figures["loop_error_mv"] == pytest.approx(3.0)
     assert figures["ramp_settle_us"] == pytest.approx(0.1 * math.log(50), abs=0.002)
 
 

@@ -37,27 +37,29 @@ worst of tt, ss_cold, ss_hot and ff_cold, or of the 20 mismatch samples at tt.
 
 | Row           | Limit            | Typical      | Worst                    |
 |---------------|------------------|--------------|--------------------------|
-| s11           | at most -8 dB    | -9.71 dB     | -9.53 dB at ff_cold      |
-| gain          | at least 9 dB    | 14.58 dB     | 12.19 dB at ss_cold      |
-| gain_mismatch | at least 9 dB    |              | 14.24 dB, sample 3 of 20 |
-| nf            | at most 6 dB     | 4.58 dB      | 5.77 dB at ss_hot        |
-| nf_stretch    | at most 4.5 dB   | 4.58 dB      | missed (stretch row)     |
-| p1db          | at least -22 dBm | -15.55 dBm   |                          |
+| s11           | at most -8 dB    | -9.72 dB     | -9.53 dB at ff_cold      |
+| gain          | at least 9 dB    | 14.62 dB     | 12.33 dB at ss_cold      |
+| gain_mismatch | at least 9 dB    |              | 14.31 dB, sample 3 of 20 |
+| nf            | at most 6 dB     | 4.55 dB      | 5.70 dB at ss_hot        |
+| nf_stretch    | at most 4.5 dB   | 4.55 dB      | missed (stretch row)     |
+| p1db          | at least -22 dBm | -15.59 dBm   |                          |
 | p1db_model    | at least -22 dBm | not built    |                          |
 | model_gain    | at most 0.5 dB   | not built    |                          |
 | iip3_stretch  | at least -10 dBm | not built    |                          |
-| power         | at most 2.2 mW   | 1.73 mW      |                          |
-| power_mismatch| at most 2.2 mW   |              | 1.81 mW, sample 6 of 20  |
-| headroom      | at least 60 mV   | 300 mV       | 107 mV at ss_cold        |
-| startup       | at most 2 us     | 0.18 us      | 0.55 us at ss_cold       |
-| loop_pm       | at least 50 deg  | 86.3 deg     | 85.9 deg at ff_cold      |
-| function_tt   | at least 9 dB    | 14.67 dB     |                          |
-| function      | at least 9 dB    | 14.67 dB     | 12.19 dB at ss_cold      |
+| power         | at most 2.2 mW   | 1.77 mW      |                          |
+| power_mismatch| at most 2.2 mW   |              | 1.87 mW, sample 7 of 20  |
+| headroom      | at least 60 mV   | 297 mV       | 101 mV at ss_cold        |
+| startup       | at most 2 us     | 0.14 us      | 0.48 us at ss_cold       |
+| loop_pm       | at least 50 deg  | 83.3 deg     | 80.8 deg at ff_cold      |
+| function_tt   | at least 9 dB    | 14.71 dB     |                          |
+| function      | at least 9 dB    | 14.71 dB     | 12.33 dB at ss_cold      |
 
-The project's own rows hold the standby current (0.023 uA at tt, at most
-1 uA), the least real part of the input impedance up to 10 GHz (13.2 ohm at
-ss_cold, at least 0), the start-up after a supply ramp with EN held high, and
-the consistency of the function bench against its own small-signal gain.
+The project's own rows hold the standby current (0.030 uA at tt, at most
+1 uA), the least real part of the input impedance up to 10 GHz (13.3 ohm at
+ss_cold, at least 0), the start-up after a supply ramp with EN held high,
+the regulation of the bias loop (X within 10 mV of its set point: 2.3 mV at
+tt, missed with 11.6 mV at ss_cold), and the consistency of the function
+bench against its own small-signal gain.
 Everything that is not met or not built yet is listed in `signoff/pending`,
 which `make test` prints.
 
