@@ -21,10 +21,11 @@ VDD (block run, ideal GN source). At 580 uA, the estimate then for the PTAT
 reference at ss_cold, the headroom was 27 mV against the 60 mV limit. The
 PMOS was the cause, because its source-gate voltage at 80 um was 0.63 V. At
 200 um the headroom rose to 94 mV in the block run, and MP was set at 240 um
-with MN at 120 um, which costs about 40 fF at XS. A shorter MN (L = 0.2 um) was tried and gave less headroom (61 mV),
-because the kit's NMOS has a reverse short-channel threshold, so MN stays at
-0.3 um. The signoff run gives 107 mV at ss_cold, against the 120 mV design
-target, which is missed and listed.
+with MN at 120 um, which costs about 40 fF at XS. A shorter MN
+(L = 0.2 um) was tried and gave less headroom (61 mV), because the kit's
+NMOS has a reverse short-channel threshold, so MN stays at 0.3 um. With the
+bias loop regulating (section 8) the signoff run gives 101 mV at ss_cold,
+against the 120 mV design target, which is missed and listed.
 
 2 Replica loop held in a second state
 =====================================
