@@ -35,10 +35,9 @@ set wr_vecnames
 op
 let stack_a = i(l.xdut.ltn)
 let replica_a = @n.xdut.xcore.xbias.xmrn.nsg13_lv_nmos[ids]
-let gn_v = v(xdut.xcore.gn)
 let x_v = v(xdut.xcore.xbias.x)
 let set_v = v(xdut.xcore.xbias.set)
-print stack_a replica_a gn_v x_v set_v > op_live.txt
+print stack_a replica_a x_v set_v > op_live.txt
 
 tran 2n 13.3u 0 5n
 let stack_a = i(l.xdut.ltn)

@@ -58,7 +58,7 @@ def enable_settle(time, current, start, stop, live):
 
 def measure(folder):
     live = read_values(os.path.join(folder, "op_live.txt"),
-                       ["stack_a", "replica_a", "gn_v", "x_v", "set_v"])
+                       ["stack_a", "replica_a", "x_v", "set_v"])
     if abs(live["stack_a"]) <= 0 or abs(live["replica_a"]) <= 0:
         raise MeasurementError("live operating point carries no current")
     time, enable, stack, gate, supply, ramp = read_vectors(

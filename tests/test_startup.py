@@ -14,7 +14,7 @@ VDD = 1.2
 FINAL = 7e-4
 RISES = (0.2e-6, 4.2e-6, 7.3e-6)
 FALLS = (3.2e-6, 7.2e-6)
-LIVE = {"stack_a": FINAL, "replica_a": FINAL / 12 / 1.08, "gn_v": 0.9, "x_v": 0.998, "set_v": 1.001}
+LIVE = {"stack_a": FINAL, "replica_a": FINAL / 12 / 1.08, "x_v": 0.998, "set_v": 1.001}
 
 
 def enable_waveform(time):
