@@ -36,8 +36,7 @@ op
 let stack_a = i(l.xdut.ltn)
 let cgg_mn = @n.xdut.xcore.xstack.xmn.nsg13_lv_nmos[cgg]
 let cgg_mp = @n.xdut.xcore.xstack.xmp.nsg13_lv_pmos[cgg]
-let gn_v = v(xdut.xcore.gn)
-print stack_a cgg_mn cgg_mp gn_v > op_live.txt
+print stack_a cgg_mn cgg_mp > op_live.txt
 
 * operating point from the zero state
 alterparam zero_start=1

@@ -10,7 +10,7 @@ from conftest import run_ngspice, write_values
 from meas import ac
 from meas.spicedata import MeasurementError
 
-LIVE = {"stack_a": 7.0e-4, "cgg_mn": 1.5e-13, "cgg_mp": 7.5e-14, "gn_v": 0.9}
+LIVE = {"stack_a": 7.0e-4, "cgg_mn": 1.5e-13, "cgg_mp": 7.5e-14}
 
 
 @pytest.fixture
