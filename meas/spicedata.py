@@ -109,11 +109,16 @@ def column(table, name, path="table"):
     return table[name]
 
 
+def within(value, reference, tolerance):
+    """True where value lies within tolerance (a share) of reference."""
+    return abs(value - reference) <= tolerance * abs(reference)
+
+
 def check_current(value, reference, tolerance, what):
     """value must lie within tolerance (a share) of a live reference current."""
     if abs(reference) <= 0:
         raise MeasurementError(f"the live operating point carries no {what}")
-    if abs(value - reference) > tolerance * abs(reference):
+    if not within(value, reference, tolerance):
         raise MeasurementError(f"{what} is {value * 1e6:.4g} uA, the live operating point "
                                f"carries {reference * 1e6:.4g} uA")
 

@@ -7,7 +7,7 @@ import os
 import numpy as np
 
 from meas.power import LIVE_TOLERANCE
-from meas.spicedata import MeasurementError, main, read_values, read_vectors
+from meas.spicedata import MeasurementError, main, read_values, read_vectors, within
 
 BAND = 0.02
 FINAL_WINDOW_S = 0.2e-6
@@ -51,7 +51,7 @@ def enable_settle(time, current, start, stop, live):
     """Settle time of one enable; an enable that never reaches the live state
     counts as not settled within its whole window."""
     final = final_value(time, current, stop)
-    if abs(final - live) > LIVE_TOLERANCE * abs(live):
+    if not within(final, live, LIVE_TOLERANCE):
         return stop - start, False
     return settle_time(time, current, start, stop, final), True
 
