@@ -5,6 +5,15 @@ HIMRA ac bench
 .include ../spice/himra_core.spice
 .include ../spice/himra.spice
 
+* leaf cells
+* A configuration of one drawn block replaces that block's netlist below
+* with its extracted one, and the other four stay schematics.
+.include ../build/netlist/himra_stack.spice
+.include ../build/netlist/himra_ref.spice
+.include ../build/netlist/himra_bias.spice
+.include ../build/netlist/himra_buffer.spice
+.include ../build/netlist/himra_pd.spice
+
 * supply and enable
 VDD   vdd   0    {vdd}
 VEN   enin  0    {vdd}
@@ -34,9 +43,7 @@ set wr_vecnames
 * live operating point
 op
 let stack_a = i(l.xdut.ltn)
-let cgg_mn = @n.xdut.xcore.xstack.xmn.nsg13_lv_nmos[cgg]
-let cgg_mp = @n.xdut.xcore.xstack.xmp.nsg13_lv_pmos[cgg]
-print stack_a cgg_mn cgg_mp > op_live.txt
+print stack_a > op_live.txt
 
 * operating point from the zero state
 alterparam zero_start=1
@@ -47,6 +54,10 @@ print stack_a > op_zero.txt
 
 * small signal
 ac dec 200 1e8 1e10
-wrdata ac.txt v(rfin) i(vsrc) v(rfout) v(xdut.xcore.gn) v(xdut.xcore.xstack.xs)
+wrdata ac.txt v(rfin) i(vsrc) v(rfout) v(xdut.xcore.xstack.xs)
+
+* exactly 2.2 GHz
+ac lin 1 2.2e9 2.2e9
+wrdata ac_2g2.txt v(rfin) i(vsrc) v(rfout) v(xdut.xcore.gn) v(xdut.xcore.xstack.xs)
 .endc
 .end

@@ -32,6 +32,8 @@ RLOAD rfout 0    50
 set wr_singlescale
 set wr_vecnames
 ac dec 50 1e8 1e10
-wrdata ac.txt v(rfin) i(vsrc) v(rfout) v(xdut.xcore.gn) v(xdut.xcore.xstack.xs)
+wrdata ac.txt v(rfin) i(vsrc) v(rfout) v(xdut.xcore.xstack.xs)
+ac lin 1 2.2e9 2.2e9
+wrdata ac_2g2.txt v(rfin) i(vsrc) v(rfout) v(xdut.xcore.gn) v(xdut.xcore.xstack.xs)
 .endc
 .end
