@@ -23,10 +23,10 @@ VINJ  gn    amp  dc 0 ac 0
 IINJ  0     gn   dc 0 ac 0
 
 * tanks, pad, port and load as in himra
-LTN   vdd   tn   6n
-RTN   tn    dn   8.294
-LTP   dp    tp   6n
-RTP   tp    0    8.294
+LTN   vdd   tn   7n
+RTN   tn    dn   9.676
+LTP   dp    tp   7n
+RTP   tp    0    9.676
 XCPAD rfin  0    cparasitic C=100f
 RSRC  0     rfin 50
 XCL   rfout 0    cap_cmim w=10u l=10u m=1

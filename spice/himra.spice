@@ -8,12 +8,12 @@
 Xcore RFIN DN DP RFOUT EN VDD VSS himra_core
 
 * NMOS drain tank
-LTN   VDD  TN   6n
-RTN   TN   DN   8.294
+LTN   VDD  TN   7n
+RTN   TN   DN   9.676
 
 * PMOS drain tank
-LTP   DP   TP   6n
-RTP   TP   VSS  8.294
+LTP   DP   TP   7n
+RTP   TP   VSS  9.676
 
 * pad estimate
 XCPAD RFIN VSS  cparasitic C=100f
