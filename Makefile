@@ -1,12 +1,21 @@
 # ----------------------------------------------------------------------
 # Makefile    HIMRA build, benches and sign-off
 # ----------------------------------------------------------------------
-CELLS   := himra_stack himra_ref himra_bias himra_buffer himra_pd
-BENCHES := ac noise p1db power startup loop function
-CONFIG  := signoff/himra.toml
-VENV    := .venv
-PYTHON  := $(VENV)/bin/python3
+CELLS    := himra_stack himra_ref himra_bias himra_buffer himra_pd
+DRAWN    := himra_stack himra_buffer
+BENCHES  := ac noise p1db power startup loop function
+CONFIG   := signoff/himra.toml
+VENV     := .venv
+PYTHON   := $(VENV)/bin/python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+CROSSINGS        := ss_cold_bcs ff_hot_low ff_hot_high ss_hot_high tt_cold_low ff_cold_wcs
+CROSSING_BENCHES := ac noise p1db power startup loop
+
+# XS sits at 0.49 V at tt; the n-well junction is sized at that bias
+XS_BIAS  := 0.49
+BUFFER_RESISTOR_BODIES := 33
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -14,15 +23,9 @@ export PDK := ihp-sg13g2
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .SECONDARY:
-.PHONY: all netlists schematics venv table test pytest signoff clean
+.PHONY: all netlists layout gds plots crossings venv table test pytest signoff clean
 
 all: table
-
-# schematics from cell sources
-schematics: $(CELLS:%=xschem/%.sch)
-
-xschem/%.sch xschem/%.sym: xschem/src/%.cir xschem/schgen.py
-	python3 xschem/schgen.py $<
 
 # netlists from xschem
 netlists: $(NETLISTS)
@@ -33,6 +36,39 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	    --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/netlist $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
+# layout
+gds: $(DRAWN:%=build/gds/%.gds)
+
+layout: gds build/extracted/himra_stack_well.spice
+
+build/gds/himra_stack.gds: layout/himra_stack.tcl
+	@mkdir -p build/gds build/layout
+	$(MAGIC) $< < /dev/null > build/layout/himra_stack.log 2>&1 || { cat build/layout/himra_stack.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+build/layout/himra_buffer/himra_buffer.gds: layout/himra_buffer.tcl
+	@mkdir -p build/layout
+	$(MAGIC) $< < /dev/null > build/layout/himra_buffer.log 2>&1 || { cat build/layout/himra_buffer.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# Magic writes rppd and rhigh without their marker layers
+build/gds/himra_buffer.gds: build/layout/himra_buffer/himra_buffer.gds layout/resistor_layers.py $(VENV)/.done
+	@mkdir -p build/gds
+	$(PYTHON) layout/resistor_layers.py $< $@ $(BUFFER_RESISTOR_BODIES)
+
+# Magic's netlist through a configuration of its own, since the stack's
+# sign-off configurations read the netlist made from it below
+build/extracted/himra_stack.spice: build/gds/himra_stack.gds build/netlist/himra_stack.spice signoff/extract/himra_stack.toml
+	signoff extract signoff/extract/himra_stack.toml himra_stack
+
+build/extracted/himra_stack_well.spice: build/extracted/himra_stack.spice layout/well_cap.py $(VENV)/.done
+	$(PYTHON) layout/well_cap.py build/gds/himra_stack.gds $< XS $(XS_BIAS) $@
+
+# layout pictures, committed
+plots: gds
+	$(PYTHON) layout/plot_layout.py build/gds/himra_stack.gds doc/layout_himra_stack.png
+	$(PYTHON) layout/plot_layout.py build/gds/himra_buffer.gds doc/layout_himra_buffer.png
+
 # python environment
 venv: $(VENV)/.done
 
@@ -42,7 +78,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # typical-corner results table
-table: netlists venv
+table: netlists layout venv
 	@rm -f build/table.txt
 	@for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 > build/sim.$$bench.log 2>&1; \
@@ -56,15 +92,25 @@ table: netlists venv
 # unit tests, then sign-off on every configuration
 test: pytest signoff
 
-pytest: netlists venv
+pytest: netlists layout venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists venv
+signoff: netlists layout venv
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config || status=1; \
 	done; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
+
+# each block's shortest benches at the crossings, outside CI
+crossings: netlists layout venv
+	@rm -rf build/crossings; mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
+	    xargs -P 4 -n 2 sh -c 'signoff sim signoff/crossings/crossings.toml $$0 --corner $$1 --samples 0 \
+	        --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1 || echo "$$0 $$1: failed" >> build/crossings/failed.txt'
+	@grep -h -E '^[a-z_0-9]+ [a-z_0-9]+: [a-z]' build/crossings/*.log | sort > build/crossings/figures.txt
+	@cat build/crossings/figures.txt
+	@if [ -s build/crossings/failed.txt ]; then cat build/crossings/failed.txt; exit 1; fi
 
 clean:
 	rm -rf build
