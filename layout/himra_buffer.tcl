@@ -14,8 +14,8 @@ set source_l        1      ;# long for output resistance and matching
 set replica_w       3.6    ;# XM6, one follower finger
 set degen_units     20     ;# XR1, 20 in parallel give 290 ohm
 set degen_l         22
-set diode_units     4      ;# XR2, 79 um in series, same unit width as XR1
-set diode_l         19.75
+set diode_units     4      ;# XR2, 76 um in series, same unit width as XR1
+set diode_l         19.0
 set ratio_w         1      ;# XR1 and XR2 unit width, their ratio sets the sink
 set replica_units   8      ;# XR3, 184 um in series
 set replica_l       23

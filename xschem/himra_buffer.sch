@@ -91,8 +91,8 @@ N 680 -30 740 -30 {lab=VSS}
 C {lab_pin.sym} 740 -30 0 1 {name=l9 lab=VSS}
 N 680 0 680 30 {lab=DIODE}
 C {lab_pin.sym} 680 15 0 0 {name=l10 lab=DIODE}
-C {sg13g2_pr/rppd.sym} 680 60 0 0 {name=R2 w=1u l=79u m=1 b=0 body=VSS model=rppd spiceprefix=X}
-T {20.4 kohm, trimmed for 610 uA sink} 695 110 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 680 60 0 0 {name=R2 w=1u l=76u m=1 b=0 body=VSS model=rppd spiceprefix=X}
+T {19.7 kohm, trimmed for 600 uA sink} 695 110 0 0 0.15 0.15 {}
 N 680 90 680 400 {lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 860 -80 0 0 {name=C2 w=18u l=18u m=1 model=cap_cmim spiceprefix=X}
 T {0.5 pF, filters reference noise} 875 -20 0 0 0.15 0.15 {}
