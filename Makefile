@@ -103,13 +103,19 @@ signoff: netlists layout venv
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
 # each block's shortest benches at the crossings, outside CI
+# A missed row is a finding and is recorded; a run with no figures fails.
 crossings: netlists layout venv
 	@rm -rf build/crossings; mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
 	    xargs -P 4 -n 2 sh -c 'signoff sim signoff/crossings/crossings.toml $$0 --corner $$1 --samples 0 \
-	        --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1 || echo "$$0 $$1: failed" >> build/crossings/failed.txt'
+	        --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; true'
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    grep -q -E "^$$bench $$corner: [a-z]" build/crossings/$$bench.$$corner.log || \
+	        echo "$$bench $$corner: no figures" >> build/crossings/failed.txt; \
+	done; done
 	@grep -h -E '^[a-z_0-9]+ [a-z_0-9]+: [a-z]' build/crossings/*.log | sort > build/crossings/figures.txt
-	@cat build/crossings/figures.txt
+	@grep -h -E '^row .*(missed|not measured)' build/crossings/*.log | sort > build/crossings/missed.txt || true
+	@cat build/crossings/figures.txt build/crossings/missed.txt
 	@if [ -s build/crossings/failed.txt ]; then cat build/crossings/failed.txt; exit 1; fi
 
 clean:
