@@ -192,3 +192,95 @@ The reviewer also measured 0.90 uA of standby current at ff, 85 C and
 1.32 V, a crossing outside the four corners, which meets the 1 uA row with
 10% to spare. The crossings are not yet part of the project's runs and are
 listed.
+
+4 Findings on the first cut and on the drawn release
+====================================================
+
+The first cut was read as a design review reads it (netlists, benches, the
+sign-off figures at every corner, the start-up and compression waveforms)
+and measured with independent decks. A reviewer who had no part in the plan
+then read the requirements, the revised plan, the locked limits and the
+first cut for the drawn release. The findings and what covers them are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - AR-1
+     - The leaf schematics were grids of unconnected devices typed out from
+       SPICE sources, with a label on every pin, so no cell's topology
+       could be read in xschem.
+     - medium
+     - Each leaf cell is drawn and wired in xschem as its own source, with
+       the reason for each size beside the device. The SPICE sources and
+       their generator are removed.
+     - netgen showed each redrawn netlist equal to the one it replaced
+       (five cells, "Circuits match uniquely", run once, failure 9 in the
+       record of design failures). The start-up fault now patches the
+       reference's schematic and still fails the startup row.
+   * - AR-2
+     - The ac script interpolated the complex response between points of
+       the log sweep, and a chord of a turning phasor is shorter than the
+       arc, so the gain read about 0.1 dB low.
+     - low
+     - Every 2.2 GHz figure comes from a one-point sweep at exactly
+       2.2 GHz.
+     - ``tests/test_ac.py``: a delayed RC two-port whose phase turns
+       1.6 rad between grid points, where a chord reads about 3 dB low,
+       must give its exact gain within 0.01 dB.
+   * - AR-3
+     - The crossings were never run, and two of them (ss, -20 C, 1.14 V
+       with bcs passives, and ff, 85 C, 1.32 V) miss the loop-error row.
+     - medium
+     - ``make crossings`` runs the ac, noise, p1db, power, startup and
+       loop benches at the six crossings.
+     - ``make crossings`` on the extracted blocks, with its table in
+       section 2 of HIMRA crossings. The cases that miss a target are
+       listed in ``signoff/pending``.
+   * - LR-1
+     - Magic's extraction for this kit computes no well capacitance, so
+       about 40 fF of MP's n-well at XS would leave with the wire
+       estimates and the extracted S11 would read about 0.4 dB better than
+       the part.
+     - high
+     - The stack is judged on the project's own extracted netlist: Magic's
+       netlist with the n-well junction from the drawn well's area and
+       perimeter at the XS bias (``layout/well_cap.py``, 32.7 fF for the
+       drawn 159 um2 well).
+     - ``tests/test_well_cap.py`` (a known well at zero and at 0.55 V of
+       bias, one well only, garbled inputs). The ac bench's ``xs_cap_ff``
+       at tt is 399 fF on the extracted stack against 276 fF on the
+       schematic (``signoff sim`` of the ac bench at tt, with and without
+       ``--schematic``).
+   * - LR-2
+     - The ac bench probed cgg of MN and MP by instance name, which an
+       extracted netlist renumbers, so every ac row would error out on the
+       drawn stack.
+     - medium
+     - No bench probes a device inside a drawn block. The capacitance at
+       XS comes from the input admittance, and XS is labelled in the
+       drawn stack's top cell.
+     - ``signoff run signoff/himra_stack.toml`` runs the ac bench on the
+       extracted stack at every corner.
+   * - LR-3
+     - A sample whose stack runs at half its current reads about 1.32 mW
+       and 11.1 dB, so both locked mismatch rows pass it.
+     - medium
+     - Two rows of the project's own on the stack current over the 20
+       mismatch samples.
+     - rows ``stack_spread`` (sigma over mean at most 8%) and
+       ``stack_mismatch`` (every sample within 20% of the 836 uA of tt).
+   * - LR-5
+     - Magic writes no EXTBlock over rppd and rhigh and no nSD over rhigh,
+       so LVS finds none of the buffer's resistors.
+     - low
+     - ``layout/resistor_layers.py`` adds both layers to the buffer's GDS
+       and fails unless it finds the 33 resistor bodies drawn (32 rppd
+       units and one rhigh).
+     - ``make layout``, and lvs of ``signoff/himra_buffer.toml``.

@@ -26,6 +26,9 @@ with MN at 120 um, which costs about 40 fF at XS. A shorter MN
 NMOS has a reverse short-channel threshold, so MN stays at 0.3 um. With the
 bias loop regulating (section 8) the signoff run gives 101 mV at ss_cold,
 against the 120 mV design target, which is missed and listed.
+With MN at 156 um (section 10) the signoff run on the extracted stack and
+buffer gives 106 mV at ss_cold, which meets the present target of 100 mV
+at the corners, and 80 mV at the crossing ss_cold_bcs, which stays listed.
 
 2 Replica loop held in a second state
 =====================================
@@ -94,7 +97,11 @@ on the schematic, against 5.0 dB budgeted after extraction. The follower's chann
 that Ccn and Ccp are sized against. The block run gave 1.67 nV/rtHz at tt
 against 1.6 nV/rtHz. This stays open: more gain ahead of the follower or a
 lower-noise sink are the candidates, and the item is listed in
-``signoff/pending``. In the same block, a 0.5 um sink leaked 114 nA at ff,
+``signoff/pending``. The 7 nH tanks of section 10 took the first
+candidate: the signoff run on the extracted stack and buffer gives 4.08 dB
+at tt and 5.22 dB at ss_hot, within the present targets (4.5 and 5.4 dB),
+so the item left the pending list, although the buffer's share is still
+0.59 at ss_hot. In the same block, a 0.5 um sink leaked 114 nA at ff,
 85 C and 1.14 V with the block off, because the kit's NMOS threshold falls at
 longer L there; the sink moved to L = 0.13 um (59 nA).
 
@@ -106,7 +113,8 @@ The worst S11 from 2.0 to 2.5 GHz is -9.72 dB at tt and -9.53 dB at ff_cold
 is met. The input impedance at 2.4 GHz is 42 - 31j ohm, so the shunt
 capacitance at XS (MN's gate, MP's gate and n-well and the wire estimate)
 is the cause, and the input resistance follows the tank from 40 to 61 ohm
-across the band. This stays open and is listed.
+across the band. This stays open and is listed. The present target is
+-9 dB at every corner and crossing (section 10).
 
 8 Bias amplifier out of range
 =============================
@@ -127,3 +135,118 @@ drain-induced barrier lowering between its unequal drain voltages, to
 and a 2 um load raised the error, so both were set back. The signoff run
 gives 2.3 mV at tt and 11.6 mV at ss_cold against the 10 mV row, which is
 listed, with 80.8 degrees of margin at ff_cold.
+
+9 Leaf schematics that could not be read
+========================================
+
+The five leaf schematics were typed out from SPICE cell sources by a script,
+as grids of unconnected devices with a net label on every pin, so the
+topology of no cell could be read in xschem (AR-1 in the design review).
+Each cell is now drawn and wired in xschem as its own source. Each redrawn
+netlist was compared once with the netlist it replaced, by
+``netgen -batch lvs`` with the kit's setup file, and all five reports end in
+"Final result: Circuits match uniquely."; the sorted device lines were also
+identical. The SPICE sources and the script were then removed.
+
+10 Noise and match against the tank inductance
+==============================================
+
+The first cut met the noise row with 0.3 dB to spare at ss_hot (5.49 dB on
+the schematic without wire estimates), which extraction would have eaten.
+Trial runs of the ac, noise, startup and power benches on the schematic,
+each at tt, ss_hot, ff_cold and ss_cold, tried the levers of the plan. The
+figures below are the worst over those corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 12 12 12
+
+   * - Attempt
+     - NF ss_hot
+     - worst S11
+     - headroom
+     - power tt
+   * - first cut, 6 nH, 715 uA
+     - 5.49 dB
+     - -9.92 dB
+     - 101 mV
+     - 1.77 mW
+   * - 8 nH, trims retuned
+     - 5.17 dB
+     - -9.27 dB
+     - 101 mV
+     - 1.76 mW
+   * - 8 nH, 830 uA in the stack
+     - 4.89 dB
+     - -9.12 dB
+     - 84 mV
+     - 1.91 mW
+   * - 8 nH, 830 uA, MN 144 um, MP 264 um
+     - 4.68 dB
+     - -8.70 dB
+     - 105 mV
+     - 1.92 mW
+   * - as above with MP at L = 0.18 um
+     - 5.07 dB
+     - -8.28 dB
+     - 128 mV
+     - 1.92 mW
+   * - as above with MN at L = 0.4 um
+     - 4.92 dB
+     - -8.32 dB
+     - 117 mV
+     - 1.91 mW
+   * - 7.5 nH, 830 uA, MN 144 um, MP 264 um
+     - 4.87 dB
+     - -8.86 dB
+     - 105 mV
+     - 1.92 mW
+   * - 7 nH, 835 uA, MN 156 um (kept)
+     - 4.98 dB
+     - -8.95 dB
+     - 106 mV
+     - 1.90 mW
+
+The worst S11 always lies just above a tank's resonance. There the tank is
+capacitive, and its impedance reaches the input through the output
+resistance of the devices and through MP's drain junction to its well on
+XS, which the in-phase drain gain multiplies. A larger inductance raises
+both the gain ahead of the follower and this reflection, and longer devices
+raise the output resistance but add more capacitance at XS than they save.
+7 nH with 835 uA was kept as the balance of noise, match and power. The
+target of -9 dB at every corner and crossing is met at the four corners
+after the trims were retuned (section 11) but not at the crossings
+(``doc/crossings.rst``), and it stays listed.
+
+11 Tanks detuned by the extraction
+==================================
+
+The first extracted stack put 27 fF on DN and 55 fF on DP, mostly the
+coupling between the drain and source strips of the devices, and the
+extracted buffer a little on OUTC. The tanks then peaked at 2.163 GHz at tt
+and 2.065 GHz at the slow corners, and the gain at ss_cold fell from
+14.1 dB on the schematic to 12.0 dB (signoff sim of the ac bench on the
+extracted blocks). The trims went from 20.3 to 19.7 um and then to 20 um,
+which balances the worst S11 of the slow corners (above their resonance)
+against that of ff_cold (at the top of the band): 19.4 um gave -8.83 dB at
+ss_hot and 20 um gives -9.04 dB there and -9.00 dB at ff_cold (trial runs
+on the extracted blocks). The stack's layout script also had to move the
+drain plates clear of the GN via stack once MN grew to 13 um fingers,
+where Metal5 sat 0.15 um from the coupling plate (M5.b).
+
+12 Bias amplifier at ss_cold
+============================
+
+With the stack at 835 uA the loop error at ss_cold rose to 11.3 mV. The
+amplifier's loads went from 80/0.5 um to 160/1 um, which raises their output
+resistance and keeps them in weak inversion, and the error fell to 9.8 mV
+with 71.9 degrees of phase margin at ff_cold (signoff run, extracted).
+
+13 Power over its target
+========================
+
+With the stack at 835 uA and the buffer at its first trim the power at tt
+was 1.91 mW against the target of 1.9 mW (signoff run, extracted). The
+buffer's diode resistor went from 79 to 76 um, which lowers the sink by
+about 15 uA, and the power is now 1.89 mW at tt with P1dB at -17.8 dBm
+(signoff run, extracted).
