@@ -12,7 +12,7 @@ from meas.spicedata import (FREQUENCY_HZ, SOURCE_OHM, MeasurementError, check_cu
 
 BAND_HZ = (2.0e9, 2.5e9)
 AVAILABLE_V = 1.0
-PAD_F = 100e-15
+PAD_F = 100e-15        # the pad estimate in himra
 XS_CAP_HZ = 0.3e9
 ZERO_START_TOLERANCE = 0.02
 LEAST_STACK_A = 50e-6
