@@ -250,3 +250,41 @@ was 1.91 mW against the target of 1.9 mW (signoff run, extracted). The
 buffer's diode resistor went from 79 to 76 um, which lowers the sink by
 about 15 uA, and the power is now 1.89 mW at tt with P1dB at -17.8 dBm
 (signoff run, extracted).
+
+14 Rows missed at the crossings
+===============================
+
+``make crossings`` on the extracted stack and buffer found two of the
+project's own rows missed outside the four corners (HIMRA crossings,
+section 2). The loop error is 11.8 mV at ss_cold_bcs and 16.7 mV at
+ff_hot_high. At ff_hot_high the cause is drain-induced barrier lowering
+between the amplifier's input devices, whose drains sit at 0.28 V and
+0.59 V above the tail. Input pairs of 2 and 3 um length reduced the error
+(14.1 and 12.7 mV at ff_hot_high) but cost 10 and 24 degrees of loop
+margin, and the 3 um pair missed the 50 degree limit at ff_cold, so the
+1 um pair stays (trial runs of the startup and loop benches). The standby
+current is 1.07 uA at ff_hot_low and 1.21 uA at ff_hot_high. An operating
+point with EN low at ff_hot_high shows 0.70 uA of it in the stack: with GN
+clamped, MN (156 um, L = 0.3 um) leaks under nearly VDD at 85 C, and MP
+carries the same current with XS at 55 mV. No fix is taken yet, because
+either remedy (MP's gate switched by EN, or a clamp on XS) changes the
+input stack. Both rows stand in ``signoff/pending``.
+
+15 Layout first cuts
+====================
+
+The first runs of the two Magic scripts met these faults, each mended in
+the script. ``sg13g2::subconn_draw`` draws a ptap even inside an n-well,
+which gave pSD.c and LU.a errors and once shorted DN, DP and GN to the
+substrate in LVS, so the stack draws its own n-well tie. Magic read stale
+.mag files from its working folder in place of newly generated cells,
+which doubled the devices (about 1,300 contact errors), so each script
+starts from an empty folder under ``build/layout``. Two MIMs with touching
+Metal5 plates left their TopMetal1 plates 1.4 um apart against TM1.b
+(1.64 um), so the plates now stand 0.8 um apart and are bridged. In the
+buffer, 0.6 um between resistor units failed EXTB.b, so the units stand
+1.0 um apart, and the head pads of 0.5 um wide resistors and the strips of
+0.5 um single-finger devices fell under the Metal2 minimum area (M2.d),
+so Metal2 is painted over them. Via1 along the full length of every
+source and drain strip put 81 fF between DP and XS; Via1 only on the outer
+quarter of each strip halved it.
