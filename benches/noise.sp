@@ -1,6 +1,6 @@
 HIMRA noise bench
 * ----------------------------------------------------------------------
-* noise.sp    noise figure at 2.2 GHz
+* noise.sp    noise figure at 2.2 GHz and from 1 to 4 GHz
 * ----------------------------------------------------------------------
 .include ../spice/himra_core.spice
 .include ../spice/himra.spice
@@ -40,5 +40,16 @@ print emf_gain > gain.txt
 noise v(rfout) vsrc lin 1 2.2e9 2.2e9 1
 setplot noise1
 print all > noise.txt
+
+* noise figure against frequency, for the datasheet curve
+* After a noise run the integrated plot is current, and the spectrum is
+* the plot made just before it, so it is reached with setplot previous.
+ac lin 31 1e9 4e9
+let sweep_gain = mag(v(rfout))
+set gain_plot = $curplot
+noise v(rfout) vsrc lin 31 1e9 4e9 1
+setplot previous
+let emf_gain = {$gain_plot}.sweep_gain
+wrdata noise_sweep.txt onoise_spectrum emf_gain
 .endc
 .end

@@ -5,11 +5,17 @@
 import math
 import os
 
-from meas.spicedata import (BOLTZMANN, SOURCE_OHM, T0_KELVIN, MeasurementError,
-                            main, read_values)
+import numpy as np
+
+from meas.spicedata import (BOLTZMANN, FREQUENCY_HZ, SOURCE_OHM, T0_KELVIN, MeasurementError,
+                            interpolate, main, read_values, read_vectors)
 
 BUFFER = "xdut.xcore.xbuffer."
 TOTAL = "onoise_spectrum"
+SWEEP = "noise_sweep.txt"
+SWEEP_HZ = (1e9, 4e9)
+SWEEP_POINTS = 31
+SWEEP_AGREEMENT_DB = 0.01
 
 
 def device_totals(values):
@@ -26,6 +32,19 @@ def noise_factor(output_density, emf_gain):
     return 1 + output_density ** 2 / source
 
 
+def sweep(folder):
+    """Frequency and noise figure in dB of the 1 to 4 GHz sweep."""
+    frequency, total, emf_gain = read_vectors(folder, SWEEP, ["frequency", TOTAL, "emf_gain"])
+    frequency = frequency.real
+    if (frequency.size != SWEEP_POINTS or abs(frequency[0] - SWEEP_HZ[0]) > 1.0
+            or abs(frequency[-1] - SWEEP_HZ[1]) > 1.0):
+        raise MeasurementError(f"{SWEEP}: expected {SWEEP_POINTS} points from "
+                               f"{SWEEP_HZ[0]:g} to {SWEEP_HZ[1]:g} Hz")
+    nf_db = [10 * math.log10(noise_factor(density, abs(gain)))
+             for density, gain in zip(total.real, emf_gain.real)]
+    return frequency, np.array(nf_db)
+
+
 def measure(folder, share_prefix=BUFFER):
     values = read_values(os.path.join(folder, "noise.txt"), [TOTAL])
     gain = read_values(os.path.join(folder, "gain.txt"), ["emf_gain"])
@@ -40,6 +59,13 @@ def measure(folder, share_prefix=BUFFER):
             raise MeasurementError(f"no noise source under {share_prefix}")
         share = sum(part ** 2 for part in parts)
         figures["buffer_share"] = noise_factor(math.sqrt(share), emf_gain) - 1
+
+    # the sweep must meet the spot analysis at 2.2 GHz
+    frequency, nf_db = sweep(folder)
+    spread = abs(interpolate(frequency, nf_db, FREQUENCY_HZ) - figures["nf_db"])
+    if spread > SWEEP_AGREEMENT_DB:
+        raise MeasurementError(f"{SWEEP}: noise figure at 2.2 GHz is {spread:.3g} dB off "
+                               "the spot analysis")
     return figures
 
 
