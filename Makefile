@@ -69,6 +69,12 @@ plots: gds
 	$(PYTHON) layout/plot_layout.py build/gds/himra_stack.gds doc/layout_himra_stack.png
 	$(PYTHON) layout/plot_layout.py build/gds/himra_buffer.gds doc/layout_himra_buffer.png
 
+# datasheet curves and table from the last whole sign-off run, named by RUN
+.PHONY: datasheet
+datasheet: venv
+	@test -n "$(RUN)" || { echo 'name the run: make datasheet RUN="signoff run signoff/himra.toml, commit ..."'; exit 1; }
+	$(PYTHON) doc/datasheet_plots.py build/signoff/himra --run "$(RUN)"
+
 # python environment
 venv: $(VENV)/.done
 

@@ -1,0 +1,276 @@
+.. ----------------------------------------------------------------------
+.. datasheet.rst    HIMRA datasheet
+.. ----------------------------------------------------------------------
+
+==========================================
+HIMRA 2.2 GHz low-noise amplifier
+==========================================
+
+1 Description
+=============
+
+HIMRA is a 2.2 GHz low-noise amplifier for the receiver of a
+battery-powered sensor-node radio, on IHP SG13G2 with sg13_lv MOS at
+1.2 V. It is a current-reused common-gate LNA. An NMOS common-gate device
+(MN) sits over a PMOS common-gate device (MP), and their sources meet at
+the input node XS. One DC branch serves both devices while the signal sees
+them in parallel, so their summed transconductance matches the 50 ohm
+antenna port without a choke or a matching network.
+
+Each drain has its own off-core 7 nH tank inductor. Two capacitors combine
+the drains into a source follower, which drives the 150 fF gate of the
+mixer. A replica loop sets the stack current from a beta-multiplier
+reference, and the EN pin powers the whole amplifier down. The block
+diagram is shown below.
+
+::
+
+                   VDD                         VDD
+                    |                           |
+                   LTN (off core)            follower
+   RFIN --+-- Cin --XS--[MN]--DN--Ccn--+         |
+          |          |                 OUTC--[buffer]--RFOUT --|| 150 fF mixer gate
+        Cpad        [MP]--DP--Ccp------+
+        100 fF       |     |
+                    VSS   LTP (off core)--VSS
+          MN gate on GN, held by Cdec; MP gate on VSS; MP n-well on XS
+
+   [ref: beta multiplier, start-up] --PBIAS, NBIAS--> [bias: replica at 1/12, 5T OTA] --GN--> MN
+                                                  \--> buffer sink and gate bias
+   EN --> [pd: inverter, clamps on GN, PBIAS, NBIAS] --ENB--> ref start-up, OTA header
+
+2 Pins
+======
+
+The pins of the ``himra`` cell are listed in the table below, in the order
+of the subcircuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Pin
+     - Type
+     - Description
+   * - RFIN
+     - RF input
+     - Input from the 50 ohm antenna port. It is coupled through Cin (about
+       10 pF) to XS, so it carries no DC. The pad adds about 100 fF.
+   * - RFOUT
+     - RF output
+     - Source-follower output, DC coupled. It drives the mixer gate
+       (150 fF) directly.
+   * - EN
+     - Digital input
+     - Enable, active high, in the VDD domain. It drives gates only. When EN
+       is low, GN, PBIAS and NBIAS are clamped and the amplifier draws only
+       leakage.
+   * - VDD
+     - Supply
+     - 1.2 V supply. The NMOS tank inductor LTN is returned to it.
+   * - VSS
+     - Ground
+     - Ground and substrate. The PMOS tank inductor LTP is returned to it.
+
+3 Operating conditions
+======================
+
+The amplifier is specified over the conditions in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage VDD
+     - 1.14
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - Source resistance at RFIN
+     -
+     - 50
+     -
+     - ohm
+   * - Load capacitance at RFOUT
+     -
+     - 150
+     -
+     - fF
+   * - Tank inductance, LTN and LTP
+     -
+     - 7
+     -
+     - nH
+   * - Tank inductor Q at 2.2 GHz
+     -
+     - 10
+     -
+     -
+
+Every figure in sections 4 and 5 is taken at the four sign-off corners
+given in the table below. The slow corners take the kit's worst-case
+resistor, capacitor and HBT models and the fast corner its best-case ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 16 26
+
+   * - Corner
+     - Process
+     - VDD
+     - Temp
+     - res, cap, hbt
+     - Chosen for
+   * - tt
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+     - typical figures
+   * - ss_cold
+     - ss
+     - 1.14 V
+     - -20 C
+     - wcs
+     - headroom, slowest start-up
+   * - ss_hot
+     - ss
+     - 1.14 V
+     - 85 C
+     - wcs
+     - gain and noise figure
+   * - ff_cold
+     - ff
+     - 1.32 V
+     - -20 C
+     - bcs
+     - input match, loop phase margin
+
+The six crossings of supply, temperature and passives that the corners
+leave out are recorded in HIMRA crossings, section 2.
+
+4 Electrical characteristics
+============================
+
+The table below gives every row of the specification. Min and Max are the
+least and greatest value over the conditions listed, and Typ is the value
+at tt. Rows marked with mismatch samples are taken over the fixed-seed
+mismatch run at tt. The Netlist column says what was simulated. In every
+row on transistors the stack and the buffer are simulated from their
+extracted layouts and the reference, the bias loop and the power-down cell
+from their schematics. Rows marked "model" come from the Verilog-A model.
+
+.. include:: datasheet_characteristics.rst
+
+5 Typical curves
+================
+
+The curves below are taken with a 50 ohm source at RFIN and 150 fF at
+RFOUT, at the four corners unless a caption says otherwise. Each caption
+names the sign-off run that made the curve.
+
+.. figure:: datasheet_s11.png
+
+   Input reflection at the 50 ohm port from 1 to 4 GHz, with the 100 fF pad
+   estimate. The dashed line is the limit over the 2.0 to 2.5 GHz band.
+   Run: |run|.
+
+.. figure:: datasheet_gain.png
+
+   Voltage gain from the available source voltage to RFOUT into 150 fF,
+   from 1 to 4 GHz. Run: |run|.
+
+.. figure:: datasheet_nf.png
+
+   Noise figure from 1 to 4 GHz for a 50 ohm source at 290 K. Run: |run|.
+
+.. figure:: datasheet_startup.png
+
+   Stack current after EN rises, from the power-down state. Run: |run|.
+
+.. figure:: datasheet_loop.png
+
+   Loop gain of the replica bias loop, broken at the error amplifier's
+   output by double injection, with the phase margin of each corner.
+   Run: |run|.
+
+.. figure:: datasheet_p1db.png
+
+   Gain against available input power for a single 2.2 GHz tone, on
+   transistors at tt, with the input 1 dB compression point. Run: |run|.
+
+.. figure:: datasheet_model_p1db.png
+
+   Gain against available input power for a single 2.2 GHz tone, on the
+   model with each corner's parameters. Run: |run|.
+
+.. figure:: datasheet_model_two_tone.png
+
+   Fundamental and third-order output power per tone against available
+   input power per tone, on the model at tt. The dotted lines extend the
+   slopes of 1 and 3 from the lowest level. Run: |run|.
+
+6 Layout
+========
+
+The stack and the buffer are drawn. The reference, the bias loop and the
+power-down cell are not drawn. The sizes of the drawn blocks are given
+in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Block
+     - Size
+     - Area
+   * - himra_stack
+     - 166.4 x 125.4 um
+     - 20,867 um2
+   * - himra_buffer
+     - 63.8 x 53.6 um
+     - 3,417 um2
+
+.. figure:: layout_himra_stack.png
+   :width: 80%
+
+   Layout of himra_stack (MN, MP, Cin, Cdec, the tank and combining
+   capacitors), pictured by ``make plots`` from the GDS of ``make layout``.
+
+.. figure:: layout_himra_buffer.png
+   :width: 50%
+
+   Layout of himra_buffer, pictured by ``make plots`` from the GDS of
+   ``make layout``.
+
+7 Use of the model
+==================
+
+A Verilog-A model of the amplifier, compiled by OpenVAF, carries the
+compression and intermodulation figures to every corner. This section is
+written with the model.
+
+8 Limitations
+=============
+
+The figures above hold under the following assumptions.
+
+- The tank inductors LTN and LTP are off core. They are simulated as a
+  lumped 7 nH with the series loss that gives Q = 10 at 2.2 GHz, because
+  the kit has no inductor model. Inductors of lower Q reduce the gain and
+  raise the noise figure.
+- The pad at RFIN is a 100 fF estimate, not an extracted pad. The input
+  match depends on it directly.
+- There is no ESD device at any pin.
+- The standby current and the regulation of the bias loop exceed their
+  own bounds at two of the six crossings (HIMRA crossings, section 2).
