@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 CELLS    := himra_stack himra_ref himra_bias himra_buffer himra_pd
 DRAWN    := himra_stack himra_buffer
-BENCHES  := ac noise p1db power startup loop function
+BENCHES  := ac noise p1db power startup loop function model
 CONFIG   := signoff/himra.toml
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python3
@@ -21,9 +21,10 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+MODEL    := build/model/himra.osdi
 
 .SECONDARY:
-.PHONY: all netlists layout gds plots crossings venv table test pytest signoff clean
+.PHONY: all netlists layout gds model plots crossings records venv table test pytest signoff clean
 
 all: table
 
@@ -35,6 +36,14 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/netlist $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# Verilog-A model
+model: $(MODEL)
+
+$(MODEL): model/himra.va
+	@command -v openvaf >/dev/null || { echo "openvaf is missing: it compiles model/himra.va"; exit 1; }
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # layout
 gds: $(DRAWN:%=build/gds/%.gds)
@@ -84,7 +93,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # typical-corner results table
-table: netlists layout venv
+table: netlists layout model venv
 	@rm -f build/table.txt
 	@for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 > build/sim.$$bench.log 2>&1; \
@@ -98,10 +107,10 @@ table: netlists layout venv
 # unit tests, then sign-off on every configuration
 test: pytest signoff
 
-pytest: netlists layout venv
+pytest: netlists layout model venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout venv
+signoff: netlists layout model venv
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config || status=1; \
@@ -123,6 +132,17 @@ crossings: netlists layout venv
 	@grep -h -E '^row .*(missed|not measured)' build/crossings/*.log | sort > build/crossings/missed.txt || true
 	@cat build/crossings/figures.txt build/crossings/missed.txt
 	@if [ -s build/crossings/failed.txt ]; then cat build/crossings/failed.txt; exit 1; fi
+
+# the model's compression and two-tone records at every corner and crossing,
+# outside CI; the table is kept in doc/, failed corners too
+RECORD_CORNERS := tt ss_cold ss_hot ff_cold $(CROSSINGS)
+
+records: netlists layout model venv
+	@rm -rf build/records; mkdir -p build/records
+	@for corner in $(RECORD_CORNERS); do echo $$corner; done | \
+	    xargs -P 3 -n 1 sh -c 'signoff sim signoff/crossings/crossings.toml model --corner $$0 --samples 0 \
+	        --out build/records/$$0 > build/records/$$0.log 2>&1; true'
+	$(PYTHON) -m meas.records build/records doc/model_records_table.rst $(RECORD_CORNERS)
 
 clean:
 	rm -rf build

@@ -276,6 +276,24 @@ listed below.
        mismatch samples.
      - rows ``stack_spread`` (sigma over mean at most 8%) and
        ``stack_mismatch`` (every sample within 20% of the 836 uA of tt).
+   * - LR-4
+     - The follower compresses by slew, because its sink must carry the
+       load's charge on the falling edge. A follower polynomial from a DC
+       sweep would see the sink only as a bias shift, so a slip in the
+       sink could pass the model's P1dB row.
+     - medium
+     - The model's follower carries its sink current and knee, fitted
+       from a 2.2 GHz sweep of the follower block into its 150 fF load at
+       each corner. A project row holds the model's P1dB within 1 dB of a
+       transistor sweep at tt, and a planted slip in the sink is run at
+       every corner.
+     - Row ``model_p1db_agreement`` (0.79 dB at tt). The fault
+       ``buffer_sink_resistor`` gives XR2 the 19 um of one unit in both
+       schematic and layout, which leaves the sink at 55% of its current
+       (324 uA at tt). It fails ``p1db_model`` at tt (-22.70 dBm, where
+       the transistors read -21.96 dBm) and at ss_cold (-23.30 dBm), and
+       meets it at ss_hot (-20.09 dBm) and ff_cold (-21.26 dBm), in runs
+       of the model bench on a patched copy at each corner.
    * - LR-5
      - Magic writes no EXTBlock over rppd and rhigh and no nSD over rhigh,
        so LVS finds none of the buffer's resistors.

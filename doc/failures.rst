@@ -288,3 +288,37 @@ buffer, 0.6 um between resistor units failed EXTB.b, so the units stand
 so Metal2 is painted over them. Via1 along the full length of every
 source and drain strip put 81 fF between DP and XS; Via1 only on the outer
 quarter of each strip halved it.
+
+16 Model first cuts
+===================
+
+The first fit took the stack as two transconductances into two drain
+nodes, each with its own admittance, and left out the current that one
+drain drives into the other through XS. That current is about 0.4 mS
+against a node admittance of about 1.5 mS at resonance, and leaving it out
+put the model 1.5 dB under the stack's own gain to OUTC at tt. The model
+now carries the whole nodal admittance of RFIN, DN, DP and OUTC, measured
+by a drive at RFIN and a test current into each of the other three nodes,
+so the drain-to-drain and drain-to-input terms are kept.
+
+The cubic term of the stack was first fitted over every level compressed
+by up to 1.5 dB. The stack's compression grows faster than the square of
+the level there, so the fitted terms were 1.6 and 2 times the small-signal ones
+and the model's P1dB read 1.2 dB under the transistors' (-18.99 against
+-17.78 dBm at tt). The fit now takes only the levels compressed by up to
+0.5 dB. The follower's knee was fitted over its whole sweep, which put the
+largest error near the 1 dB point, so only levels compressed by up to
+2 dB are fitted now. Together they bring the model to 0.79 dB under the
+transistors at tt (``model_p1db_agreement`` row).
+
+The drain noise was first solved from the noise at DN and DP alone, as two
+uncorrelated sources. MN's and MP's channel noise both reach XS and so
+are correlated at the drains, and that solution put 0.67 dB too much
+device noise on OUTC. The two densities keep their ratio from DN and DP
+and are scaled to the measured noise at OUTC (factor 0.857 at tt), because
+only OUTC reaches the output.
+
+ngspice names the plot of each .noise analysis by the analyses before it,
+so a deck that selected noise2 and noise4 by name printed the wrong
+plot. The model's stack deck prints each noise result right after its
+analysis, while it is the current plot.

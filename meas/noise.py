@@ -45,7 +45,8 @@ def sweep(folder):
     return frequency, np.array(nf_db)
 
 
-def measure(folder, share_prefix=BUFFER):
+def spot(folder, share_prefix=BUFFER):
+    """Noise figure and gain of the analysis at exactly 2.2 GHz."""
     values = read_values(os.path.join(folder, "noise.txt"), [TOTAL])
     gain = read_values(os.path.join(folder, "gain.txt"), ["emf_gain"])
     emf_gain = abs(gain["emf_gain"])
@@ -59,6 +60,11 @@ def measure(folder, share_prefix=BUFFER):
             raise MeasurementError(f"no noise source under {share_prefix}")
         share = sum(part ** 2 for part in parts)
         figures["buffer_share"] = noise_factor(math.sqrt(share), emf_gain) - 1
+    return figures
+
+
+def measure(folder, share_prefix=BUFFER):
+    figures = spot(folder, share_prefix)
 
     # the sweep must meet the spot analysis at 2.2 GHz
     frequency, nf_db = sweep(folder)

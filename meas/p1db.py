@@ -38,7 +38,8 @@ def compression_point(power_dbm, gain_db, reference_levels=REFERENCE_LEVELS):
     return power_dbm[k - 1] + share * (power_dbm[k] - power_dbm[k - 1]), small_signal
 
 
-def measure(folder):
+def curve(folder):
+    """Available input power and gain at each level of the stepped tone."""
     time, source, output = read_vectors(folder, "tran.txt", ["time", "v(src)", "v(rfout)"])
     slot = LEVEL_PERIODS / FREQUENCY_HZ
     levels = int(round(time[-1] / slot))
@@ -53,6 +54,11 @@ def measure(folder):
             raise MeasurementError(f"no tone at level {level}")
         power.append(available_dbm(emf))
         gain.append(20 * math.log10(out / (emf / 2)))
+    return power, gain
+
+
+def measure(folder):
+    power, gain = curve(folder)
     ip1db, small_signal = compression_point(power, gain)
     return {"ip1db_dbm": ip1db, "gain_db": small_signal}
 

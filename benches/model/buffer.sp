@@ -1,0 +1,64 @@
+HIMRA model: follower block, small signal and noise
+* ----------------------------------------------------------------------
+* buffer.sp    follower with its bias, ports at 2.2 GHz
+* ----------------------------------------------------------------------
+
+* supply and enable
+VDD   vdd   0    {vdd}
+VEN   enin  0    {vdd}
+REN   enin  en   1k
+
+* follower and the blocks that bias it
+Xbuffer outc rfout pbias nbias vdd 0    himra_buffer
+Xref    pbias nbias enb vdd 0           himra_ref
+Xpd     en enb gn pbias nbias vdd 0     himra_pd
+RGN     gn    0  1g noisy=0
+
+* mixer-gate load
+XCL   rfout 0    cap_cmim w=10u l=10u m=1
+
+* a second load alone, for its admittance
+VLOAD load  0    dc 0 ac 1
+XCL2  load  0    cap_cmim w=10u l=10u m=1
+
+* OUTC held at its own bias through a large capacitor
+* R4 needs microseconds to move OUTC through 100 pF, so OUTC keeps the
+* operating point of the follower and still follows the drive.
+VDRV  drive 0    dc 0 ac 0
+CDRV  drive outc 100p
+
+* test currents
+IOUTC 0     outc  dc 0 ac 0
+IOUT  0     rfout dc 0 ac 0
+
+.nodeset v(pbias)={vdd - 0.5} v(nbias)=0.35
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noacct
+
+op
+let buffer_a = -i(vdd)
+print buffer_a > op.txt
+
+* output noise with OUTC at AC ground
+noise v(rfout) vdrv lin 1 2.2e9 2.2e9 1
+print onoise_spectrum > noise_out.txt
+
+* output impedance into the load, OUTC at AC ground
+alter iout acmag=1
+ac lin 1 2.2e9 2.2e9
+wrdata zout.txt v(rfout) i(vload)
+
+* two-port of the follower with OUTC let go
+alter cdrv=1e-18
+ac lin 1 2.2e9 2.2e9
+wrdata inject_out.txt v(outc) v(rfout)
+alter iout acmag=0
+alter ioutc acmag=1
+ac lin 1 2.2e9 2.2e9
+wrdata inject_outc.txt v(outc) v(rfout)
+.endc
+.end

@@ -1,0 +1,38 @@
+HIMRA model: follower block, single-tone sweep
+* ----------------------------------------------------------------------
+* buffer_sweep.sp    follower into its load, stepped tone at OUTC
+* ----------------------------------------------------------------------
+
+* supply and enable
+VDD   vdd   0    {vdd}
+VEN   enin  0    {vdd}
+REN   enin  en   1k
+
+* follower and the blocks that bias it
+Xbuffer outc rfout pbias nbias vdd 0    himra_buffer
+Xref    pbias nbias enb vdd 0           himra_ref
+Xpd     en enb gn pbias nbias vdd 0     himra_pd
+RGN     gn    0  1g
+
+* mixer-gate load
+XCL   rfout 0    cap_cmim w=10u l=10u m=1
+
+* stepped tone into OUTC through a large capacitor
+* The follower compresses by slew into its load, so the sweep is taken at
+* 2.2 GHz and never from DC.
+.param freq=2.2e9 level_periods=32 first_v=0.02 step_db=2 levels=16
+.param slot={level_periods/freq}
+BDRV  drive 0    V = first_v*pow(10, step_db*min(floor(time/slot), levels-1)/20) * sin(6.283185307179586*freq*time)
+CDRV  drive outc 100p
+
+.nodeset v(pbias)={vdd - 0.5} v(nbias)=0.35
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noacct
+tran 5p 232.73n 0 11.36p
+wrdata tran.txt v(outc) v(rfout)
+.endc
+.end

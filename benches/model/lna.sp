@@ -1,0 +1,40 @@
+HIMRA model: whole LNA on transistors at 2.2 GHz
+* ----------------------------------------------------------------------
+* lna.sp    gain and noise of himra for the model comparison
+* ----------------------------------------------------------------------
+.include ../../spice/himra_core.spice
+.include ../../spice/himra.spice
+
+* supply and enable
+VDD   vdd   0    {vdd}
+VEN   enin  0    {vdd}
+REN   enin  en   1k
+
+* noiseless 50 ohm port
+VSRC  src   0    dc 0 ac 1
+RSRC  src   rfin 50 noisy=0
+
+* lna and mixer-gate load
+XDUT  rfin  rfout en vdd 0 himra
+XCL   rfout 0    cap_cmim w=10u l=10u m=1
+
+.nodeset v(xdut.xcore.pbias)={vdd - 0.5} v(xdut.xcore.nbias)=0.35 v(xdut.xcore.gn)=0.9
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noacct
+
+op
+let stack_a = i(l.xdut.ltn)
+print stack_a > op.txt
+
+ac lin 1 2.2e9 2.2e9
+let emf_gain = mag(v(rfout))
+print emf_gain > gain.txt
+
+noise v(rfout) vsrc lin 1 2.2e9 2.2e9 1
+print onoise_spectrum > noise.txt
+.endc
+.end

@@ -1,0 +1,28 @@
+HIMRA model: whole LNA on the model at 2.2 GHz
+* ----------------------------------------------------------------------
+* model_lna.sp    gain and noise of the fitted model
+* ----------------------------------------------------------------------
+.include ../../model/himra_model.spice
+
+* noiseless 50 ohm port
+VSRC  src   0    dc 0 ac 1
+RSRC  src   rfin 50 noisy=0
+
+* model and mixer-gate load
+XDUT  rfin  rfout en vdd 0 himra_model
+XCL   rfout 0    cap_cmim w=10u l=10u m=1
+VDD   vdd   0    {vdd}
+VEN   en    0    {vdd}
+
+.control
+set num_threads=1
+option noacct
+
+ac lin 1 2.2e9 2.2e9
+let emf_gain = mag(v(rfout))
+print emf_gain > gain.txt
+
+noise v(rfout) vsrc lin 1 2.2e9 2.2e9 1
+print onoise_spectrum > noise.txt
+.endc
+.end

@@ -1,0 +1,75 @@
+HIMRA model: stack block, small signal and noise
+* ----------------------------------------------------------------------
+* stack.sp    stack with its bias and tanks, ports at 2.2 GHz
+* ----------------------------------------------------------------------
+* The command that runs this deck puts the models, the cells and the
+* tank parameters (l_tank, r_tank) in front of it.
+
+* supply and enable
+VDD   vdd   0    {vdd}
+VEN   enin  0    {vdd}
+REN   enin  en   1k
+
+* stack, its bias and the off-core tanks
+Xstack rfin dn dp gn outc 0           himra_stack
+Xref   pbias nbias enb vdd 0          himra_ref
+Xbias  pbias nbias gn gn enb vdd 0    himra_bias
+Xpd    en enb gn pbias nbias vdd 0    himra_pd
+LTN    vdd  tn   {l_tank}
+RTN    tn   dn   {r_tank}
+LTP    dp   tp   {l_tank}
+RTP    tp   0    {r_tank}
+
+* 50 ohm source, noiseless as in the noise bench
+VSRC  src   0    dc 0 ac 1
+RSRC  src   rfin 50 noisy=0
+
+* OUTC open, held at DC only
+ROUTC outc  0    1g noisy=0
+
+* test currents into the drains and OUTC
+IDN   0     dn   dc 0 ac 0
+IDP   0     dp   dc 0 ac 0
+IOUTC 0     outc dc 0 ac 0
+
+.nodeset v(pbias)={vdd - 0.5} v(nbias)=0.35 v(gn)=0.9
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noacct
+
+op
+let stack_a = i(ltn)
+print stack_a > op.txt
+
+* drive from the source, at the tone and at twice it
+ac lin 3 2.2e9 4.4e9
+wrdata drive.txt v(rfin) i(vsrc) v(dn) v(dp) v(outc)
+
+* a test current into each node, source at rest
+alter vsrc acmag=0
+alter idn acmag=1
+ac lin 3 2.2e9 4.4e9
+wrdata inject_dn.txt v(dn) v(dp) v(outc) v(rfin)
+alter idn acmag=0
+alter idp acmag=1
+ac lin 3 2.2e9 4.4e9
+wrdata inject_dp.txt v(dn) v(dp) v(outc) v(rfin)
+alter idp acmag=0
+alter ioutc acmag=1
+ac lin 3 2.2e9 4.4e9
+wrdata inject_outc.txt v(dn) v(dp) v(outc) v(rfin)
+alter ioutc acmag=0
+alter vsrc acmag=1
+
+* output noise at each node, the tanks' share apart
+noise v(dn) vsrc lin 1 2.2e9 2.2e9 1
+print onoise_spectrum onoise_rtn onoise_rtp > noise_dn.txt
+noise v(dp) vsrc lin 1 2.2e9 2.2e9 1
+print onoise_spectrum onoise_rtn onoise_rtp > noise_dp.txt
+noise v(outc) vsrc lin 1 2.2e9 2.2e9 1
+print onoise_spectrum onoise_rtn onoise_rtp > noise_outc.txt
+.endc
+.end

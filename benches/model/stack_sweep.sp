@@ -1,0 +1,39 @@
+HIMRA model: stack block, single-tone sweep
+* ----------------------------------------------------------------------
+* stack_sweep.sp    stack with its bias and tanks, stepped tone
+* ----------------------------------------------------------------------
+
+* supply and enable
+VDD   vdd   0    {vdd}
+VEN   enin  0    {vdd}
+REN   enin  en   1k
+
+* stack, its bias and the off-core tanks
+Xstack rfin dn dp gn outc 0           himra_stack
+Xref   pbias nbias enb vdd 0          himra_ref
+Xbias  pbias nbias gn gn enb vdd 0    himra_bias
+Xpd    en enb gn pbias nbias vdd 0    himra_pd
+LTN    vdd  tn   {l_tank}
+RTN    tn   dn   {r_tank}
+LTP    dp   tp   {l_tank}
+RTP    tp   0    {r_tank}
+ROUTC  outc 0    1g
+
+* stepped tone from 50 ohm
+* Each level lasts whole periods, so the steps fall on zero crossings.
+.param freq=2.2e9 level_periods=48 first_dbm=-36 step_db=3 levels=11
+.param slot={level_periods/freq}
+BSRC  src   0    V = sqrt(0.4*pow(10, (first_dbm + step_db*min(floor(time/slot), levels-1))/10)) * sin(6.283185307179586*freq*time)
+RSRC  src   rfin 50
+
+.nodeset v(pbias)={vdd - 0.5} v(nbias)=0.35 v(gn)=0.9
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noacct
+tran 5p 240n 0 11.36p
+wrdata tran.txt v(src) v(rfin) v(dn) v(dp) v(outc)
+.endc
+.end

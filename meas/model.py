@@ -1,0 +1,450 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# model.py    model bench: block runs, fit, model against transistors
+# ----------------------------------------------------------------------
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+from scipy import optimize
+
+from meas import intercept, noise, p1db
+from meas.fourier import fundamental
+from meas.spicedata import (FREQUENCY_HZ, SOURCE_OHM, MeasurementError, read_table, read_values,
+                            report)
+
+DECKS = os.path.join("benches", "model")
+LNA = os.path.join("spice", "himra.spice")
+OMEGA = 2 * math.pi * FREQUENCY_HZ
+NODES = ["rfin", "dn", "dp", "outc"]
+
+# follower sweep, as in buffer_sweep.sp and follower.sp
+SWEEP_PERIODS = 32
+SWEEP_WINDOW = 12
+SWEEP_LEVELS = 16
+FOLLOWER_FIT_DB = 2.0      # levels compressed by at most this fit the knee
+
+# stack sweep, as in stack_sweep.sp
+STACK_PERIODS = 48
+STACK_WINDOW = 16
+STACK_LEVELS = 11
+STACK_FIT_DB = 0.5         # levels compressed by at most this fit the cubic term
+STACK_SQUARE_LEVELS = 5    # the lowest levels fit the square term
+
+# two-tone test, as in model_two_tone.sp
+TONES_HZ = (2.19e9, 2.21e9)
+TONE_SLOT = 200e-9
+TONE_WINDOW = 100e-9
+TONE_LEVELS = 11
+
+# the transistor P1dB sweep runs at the corners of its project row
+P1DB_CORNERS = ("tt",)
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+# ======================================================================
+# Decks and runs
+# ======================================================================
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        raise MeasurementError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
+
+
+def lna_passives(path=LNA):
+    """Tank inductance, tank loss and pad capacitance as drawn in himra."""
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) >= 4 and words[0] in ("LTN", "LTP", "RTN", "RTP"):
+                values[words[0]] = spice_number(words[3])
+            if words and words[0] == "XCPAD":
+                values["XCPAD"] = spice_number(line.split("C=")[1].split()[0])
+    missing = {"LTN", "LTP", "RTN", "RTP", "XCPAD"} - set(values)
+    if missing:
+        raise MeasurementError(f"{path}: no {', '.join(sorted(missing))}")
+    if values["LTN"] != values["LTP"] or values["RTN"] != values["RTP"]:
+        raise MeasurementError(f"{path}: the two tanks differ")
+    return {"l_tank": values["LTN"], "r_tank": values["RTN"], "c_pad": values["XCPAD"]}
+
+
+def compose(deck, folder, header, netlist, lines=()):
+    """A runnable deck: the title, models, cells and extra lines, then the
+    deck with its relative includes made absolute."""
+    with open(deck) as handle:
+        title, *body = handle.read().splitlines()
+    base = os.path.dirname(os.path.abspath(deck))
+    out = [title, f".include {header}", f".include {netlist}", *lines]
+    for line in body:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and not os.path.isabs(words[1]):
+            line = f".include {os.path.normpath(os.path.join(base, words[1]))}"
+        out.append(line)
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, "run.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(out) + "\n")
+    return path
+
+
+def simulate(deck, folder, header, netlist, lines=()):
+    """Run one deck in its own folder; any ngspice error fails the bench."""
+    compose(deck, folder, header, netlist, lines)
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    with open(os.path.join(folder, "run.log")) as log:
+        text = log.read()
+    errors = [line for line in text.splitlines()
+              if re.match(r"\s*error", line, re.IGNORECASE) or "simulation interrupted" in line.lower()
+              or "timestep too small" in line.lower()]
+    if result.returncode != 0 or errors:
+        raise MeasurementError(f"ngspice failed on {deck} in {folder}: "
+                               f"{errors[0] if errors else 'exit ' + str(result.returncode)}")
+    return folder
+
+
+def model_card(parameters):
+    words = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
+    return f".model himra_fit himra_va {words}"
+
+
+# ======================================================================
+# Stack
+# ======================================================================
+def complex_row(path, names, row=0):
+    table = read_table(path)
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise MeasurementError(f"{path}: no vector {', '.join(missing)}")
+    return np.array([complex(table[name][row]) for name in names]), table["scale"][row]
+
+
+def stack_matrix(folder, row):
+    """Nodal admittance of the stack with its tanks and the 50 ohm source,
+    over RFIN, DN, DP and OUTC, from the drive and the three test currents."""
+    names = [f"v({node})" for node in NODES]
+    impedance = np.zeros((4, 4), complex)
+    drive, frequency = complex_row(os.path.join(folder, "drive.txt"), names, row)
+    impedance[:, 0] = drive * SOURCE_OHM       # 1 V behind 50 ohm is 20 mA into RFIN
+    for column, node in enumerate(NODES[1:], 1):
+        impedance[:, column], _ = complex_row(os.path.join(folder, f"inject_{node}.txt"), names, row)
+    return np.linalg.inv(impedance), frequency, impedance
+
+
+def tank_admittance(passives, omega):
+    return 1 / (passives["r_tank"] + 1j * omega * passives["l_tank"])
+
+
+def stack_linear(folder, passives):
+    """Model parameters of the stack from its nodal admittance at 2.2 GHz."""
+    admittance, frequency, impedance = stack_matrix(folder, 0)
+    if abs(frequency - FREQUENCY_HZ) > 1.0:
+        raise MeasurementError(f"stack ac starts at {frequency:g} Hz")
+    network = admittance.copy()
+    network[0, 0] -= 1 / SOURCE_OHM
+    tank = tank_admittance(passives, OMEGA)
+    network[1, 1] -= tank
+    network[2, 2] -= tank
+    y = {(a, b): network[i, j] for i, a in enumerate(NODES) for j, b in enumerate(NODES)}
+    c_cn = -(y["dn", "outc"] + y["outc", "dn"]).imag / (2 * OMEGA)
+    c_cp = -(y["dp", "outc"] + y["outc", "dp"]).imag / (2 * OMEGA)
+    if c_cn <= 0 or c_cp <= 0:
+        raise MeasurementError(f"coupling capacitors read {c_cn:.3g} and {c_cp:.3g} F")
+    own_n = y["dn", "dn"] - 1j * OMEGA * c_cn
+    own_p = y["dp", "dp"] - 1j * OMEGA * c_cp
+    own_o = y["outc", "outc"] - 1j * OMEGA * (c_cn + c_cp)
+    forward_n, forward_p = -y["dn", "rfin"], -y["dp", "rfin"]
+    parameters = {
+        "g_in": y["rfin", "rfin"].real, "c_in": y["rfin", "rfin"].imag / OMEGA,
+        "g_rn": y["rfin", "dn"].real, "c_rn": y["rfin", "dn"].imag / OMEGA,
+        "g_rp": y["rfin", "dp"].real, "c_rp": y["rfin", "dp"].imag / OMEGA,
+        "a1n": forward_n.real, "b1n": forward_n.imag / OMEGA,
+        "a1p": forward_p.real, "b1p": forward_p.imag / OMEGA,
+        "g_dn": own_n.real, "c_dn": own_n.imag / OMEGA,
+        "g_dp": own_p.real, "c_dp": own_p.imag / OMEGA,
+        "g_np": y["dn", "dp"].real, "c_np": y["dn", "dp"].imag / OMEGA,
+        "g_pn": y["dp", "dn"].real, "c_pn": y["dp", "dn"].imag / OMEGA,
+        "c_cn": c_cn, "c_cp": c_cp,
+        "g_os": own_o.real, "c_os": own_o.imag / OMEGA,
+    }
+    if parameters["a1n"] <= 0 or parameters["a1p"] <= 0:
+        raise MeasurementError("the stack has no forward transconductance")
+    return parameters, impedance
+
+
+def stack_noise(folder, impedance):
+    """Drain noise densities: their ratio from DN and DP, their size from
+    OUTC, since only OUTC reaches the output."""
+    device = {}
+    for node in ("dn", "dp", "outc"):
+        values = read_values(os.path.join(folder, f"noise_{node}.txt"),
+                             ["onoise_spectrum", "onoise_rtn", "onoise_rtp"])
+        device[node] = (values["onoise_spectrum"] ** 2 - values["onoise_rtn"] ** 2
+                        - values["onoise_rtp"] ** 2)
+        if device[node] <= 0:
+            raise MeasurementError(f"no device noise at {node}")
+    gains = np.abs(impedance[1:4, 1:3]) ** 2
+    densities = np.linalg.solve(gains[:2], [device["dn"], device["dp"]])
+    if np.any(densities <= 0):
+        raise MeasurementError(f"drain noise densities read {densities}")
+    scale = device["outc"] / (gains[2] @ densities)
+    return {"s_n": densities[0] * scale, "s_p": densities[1] * scale}, scale
+
+
+def stack_polynomial(sweep, stack, linear):
+    """Square and cubic terms of each drain current from the stepped tone,
+    through the measured nodal admittance at the tone and at twice it."""
+    first, _, _ = stack_matrix(stack, 0)
+    second, frequency, _ = stack_matrix(stack, 2)
+    if abs(frequency - 2 * FREQUENCY_HZ) > 1.0:
+        raise MeasurementError(f"stack ac ends at {frequency:g} Hz, not at twice the tone")
+    table = read_table(os.path.join(sweep, "tran.txt"))
+    time = table["time"]
+    slot = STACK_PERIODS / FREQUENCY_HZ
+    amplitude, current_1, current_2, input_2 = [], [], [], []
+    for level in range(STACK_LEVELS):
+        start = (level + 1) * slot - STACK_WINDOW / FREQUENCY_HZ
+        volts_1, volts_2 = [], []
+        for node in NODES:
+            signal = table.get(f"v({node})")
+            if signal is None:
+                raise MeasurementError(f"{sweep}: no vector v({node})")
+            volts_1.append(fundamental(time, signal, FREQUENCY_HZ, start, STACK_WINDOW))
+            volts_2.append(fundamental(time, signal, 2 * FREQUENCY_HZ, start, 2 * STACK_WINDOW))
+        volts_1, volts_2 = np.array(volts_1), np.array(volts_2)
+        rotation = np.exp(-1j * np.angle(volts_1[0]))
+        amplitude.append(abs(volts_1[0]))
+        # current that the drain side takes from each device
+        current_1.append((first[1:3, 1:] @ volts_1[1:]) * rotation)
+        current_2.append((second[1:3, 1:] @ volts_2[1:]) * rotation ** 2)
+        input_2.append(volts_2[0] * rotation ** 2)
+    amplitude = np.array(amplitude)
+    current_1, current_2, input_2 = np.array(current_1), np.array(current_2), np.array(input_2)
+    if np.any(np.diff(amplitude) <= 0):
+        raise MeasurementError("stack input does not rise step by step")
+
+    terms = {}
+    for column, drain in enumerate("np"):
+        a1 = linear[f"a1{drain}"] + 1j * OMEGA * linear[f"b1{drain}"]
+        gain = current_1[:, column] / amplitude
+        drop = 20 * np.log10(abs(gain[0]) / np.abs(gain))
+        fit = drop <= STACK_FIT_DB
+        if fit.sum() < 3:
+            raise MeasurementError(f"stack sweep holds only {fit.sum()} levels for the cubic fit")
+        # describing function of a1 u + a3 u^3 is a1 + 3/4 a3 A^2
+        x = 0.75 * amplitude[fit] ** 2
+        excess = gain[fit] - gain[0]
+        terms[f"a3{drain}"] = float(np.real(np.vdot(x, excess)) / np.dot(x, x))
+        # a2 u^2 gives a2 A^2 / 2 at twice the tone
+        a1_second = linear[f"a1{drain}"] + 2j * OMEGA * linear[f"b1{drain}"]
+        low = slice(0, STACK_SQUARE_LEVELS)
+        own = current_2[low, column] - a1_second * input_2[low]
+        x = 0.5 * amplitude[low] ** 2
+        terms[f"a2{drain}"] = float(np.dot(x, own.real) / np.dot(x, x))
+    return terms, amplitude, current_1
+
+
+# ======================================================================
+# Follower
+# ======================================================================
+def buffer_linear(folder):
+    """Two-port of the follower without its load, and its output noise."""
+    names = ["v(outc)", "v(rfout)"]
+    at_outc, _ = complex_row(os.path.join(folder, "inject_outc.txt"), names)
+    at_out, _ = complex_row(os.path.join(folder, "inject_out.txt"), names)
+    admittance = np.linalg.inv(np.array([at_outc, at_out]).T)
+    load_row, frequency = complex_row(os.path.join(folder, "zout.txt"), ["v(rfout)", "i(vload)"])
+    if abs(frequency - FREQUENCY_HZ) > 1.0:
+        raise MeasurementError(f"follower ac at {frequency:g} Hz")
+    admittance[1, 1] -= -load_row[1]
+    c_gs = -admittance[0, 1].imag / OMEGA
+    g_f = -admittance[1, 0].real
+    if g_f <= 0:
+        raise MeasurementError("the follower has no transconductance")
+    parameters = {
+        "g_f": g_f, "c_gs": c_gs,
+        "g_bi": admittance[0, 0].real, "c_bi": admittance[0, 0].imag / OMEGA - c_gs,
+        "g_s": admittance[1, 1].real - g_f, "c_s": admittance[1, 1].imag / OMEGA - c_gs,
+    }
+    output = read_values(os.path.join(folder, "noise_out.txt"), ["onoise_spectrum"])
+    parameters["s_b"] = (output["onoise_spectrum"] / abs(load_row[0])) ** 2
+    current = read_values(os.path.join(folder, "op.txt"), ["buffer_a"])["buffer_a"]
+    if current <= 0:
+        raise MeasurementError("the follower draws no current")
+    return parameters, current
+
+
+def follower_response(folder):
+    """Complex gain from OUTC to RFOUT at each level of the OUTC sweep."""
+    table = read_table(os.path.join(folder, "tran.txt"))
+    for name in ("v(outc)", "v(rfout)"):
+        if name not in table:
+            raise MeasurementError(f"{folder}: no vector {name}")
+    slot = SWEEP_PERIODS / FREQUENCY_HZ
+    drive, gain = [], []
+    for level in range(SWEEP_LEVELS):
+        start = (level + 1) * slot - SWEEP_WINDOW / FREQUENCY_HZ
+        outc = fundamental(table["time"], table["v(outc)"], FREQUENCY_HZ, start, SWEEP_WINDOW)
+        out = fundamental(table["time"], table["v(rfout)"], FREQUENCY_HZ, start, SWEEP_WINDOW)
+        if outc == 0:
+            raise MeasurementError(f"{folder}: no drive at level {level}")
+        drive.append(abs(outc))
+        gain.append(out / outc)
+    return np.array(drive), np.array(gain)
+
+
+def fit_follower(folder, transistor_gain, parameters, current, run_model):
+    """Sink current and knee of the follower from the OUTC sweep on
+    transistors, by running the model follower through the same sweep."""
+    target_db = 20 * np.log10(np.abs(transistor_gain))
+    fitted = target_db[0] - target_db <= FOLLOWER_FIT_DB
+    evaluations = []
+
+    def residual(x):
+        trial = dict(parameters, i_sink=float(x[0]), shape=float(x[1]))
+        run_model(folder, trial)
+        _, gain = follower_response(folder)
+        evaluations.append(x)
+        return (20 * np.log10(np.abs(gain)) - target_db)[fitted]
+
+    result = optimize.least_squares(residual, x0=[current, 1.0],
+                                    bounds=([0.05 * current, -8.0], [5 * current, 8.0]),
+                                    diff_step=[0.01, 0.05], max_nfev=40)
+    if not result.success:
+        raise MeasurementError(f"follower fit failed: {result.message}")
+    return {"i_sink": float(result.x[0]), "shape": float(result.x[1])}, \
+        float(np.max(np.abs(result.fun))), len(evaluations)
+
+
+# ======================================================================
+# Bench
+# ======================================================================
+def write_curve(path, header, rows):
+    with open(path, "w") as handle:
+        handle.write(" ".join(header) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.6f}" for value in row) + "\n")
+
+
+class Bench:
+    """One corner's runs, each in its own folder under the run folder."""
+
+    def __init__(self, folder, header, netlist):
+        self.folder, self.header, self.netlist = folder, header, netlist
+        self.passives = lna_passives()
+        self.tank = [f".param l_tank={self.passives['l_tank']:.9g} "
+                     f"r_tank={self.passives['r_tank']:.9g}"]
+
+    def where(self, name):
+        return os.path.join(self.folder, name)
+
+    def run(self, name, lines=(), deck=None):
+        deck = deck or os.path.join(DECKS, f"{name}.sp")
+        return simulate(deck, self.where(name), self.header, self.netlist, lines)
+
+    def fit(self):
+        """Model parameters from the stack and follower block runs."""
+        stack, impedance = stack_linear(self.where("stack"), self.passives)
+        densities, noise_scale = stack_noise(self.where("stack"), impedance)
+        polynomial, _, _ = stack_polynomial(self.where("stack_sweep"), self.where("stack"), stack)
+        follower, current = buffer_linear(self.where("buffer"))
+        parameters = {**self.passives, **stack, **polynomial, **densities, **follower}
+
+        def run_model(where, trial):
+            simulate(os.path.join(DECKS, "follower.sp"), where, self.header, self.netlist,
+                     [model_card(trial)])
+
+        _, transistor_gain = follower_response(self.where("buffer_sweep"))
+        knee, knee_error, evaluations = fit_follower(self.where("follower_fit"), transistor_gain,
+                                                     parameters, current, run_model)
+        parameters.update(knee)
+        with open(self.where("fit.log"), "w") as handle:
+            handle.write(f"follower fit: {evaluations} model runs, worst level {knee_error:.3g} dB\n")
+            handle.write(f"stack noise scaled by {noise_scale:.4g} to meet OUTC\n")
+            for name, value in parameters.items():
+                handle.write(f"{name:8s} {value:.6g}\n")
+        return parameters, knee_error
+
+    def model_figures(self):
+        """Gain, noise, compression and intercept of the model runs."""
+        small = noise.spot(self.where("model_lna"), share_prefix=None)
+        power, gain = p1db.curve(self.where("model_p1db"))
+        write_curve(self.where("model_p1db.txt"), ["pin_dbm", "gain_db"], zip(power, gain))
+        ip1db, _ = p1db.compression_point(power, gain)
+        table = read_table(os.path.join(self.where("model_two_tone"), "tran.txt"))
+        for name in ("v(src)", "v(rfout)"):
+            if name not in table:
+                raise MeasurementError(f"two-tone run: no vector {name}")
+        tone_power, tone_out, tone_third = intercept.tones(
+            table["time"], table["v(src)"], table["v(rfout)"], *TONES_HZ, TONE_SLOT,
+            TONE_WINDOW, TONE_LEVELS)
+        iip3, points = intercept.intercept(tone_power, tone_out, tone_third)
+        # output tones referred to the input through the small-signal gain
+        referred = tone_power[0] - tone_out[0]
+        write_curve(self.where("model_two_tone.txt"), ["pin_dbm", "fund_dbm", "im3_dbm"],
+                    zip(tone_power, tone_out + referred, tone_third + referred))
+        return {"ip1db_dbm": ip1db, "iip3_dbm": iip3, "iip3_points": points,
+                "model_gain_db": small["gain_db"], "model_nf_db": small["nf_db"]}
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not (folder and header and netlist and corner):
+        raise MeasurementError("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_CORNER must be set")
+    bench = Bench(folder, header, netlist)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        # transistor runs
+        sweep = None
+        if corner in P1DB_CORNERS:
+            sweep = pool.submit(bench.run, "lna_p1db", deck=os.path.join("benches", "p1db.sp"))
+        blocks = [pool.submit(bench.run, name, lines) for name, lines in
+                  (("stack", bench.tank), ("stack_sweep", bench.tank), ("buffer", ()),
+                   ("buffer_sweep", ()), ("lna", ()))]
+        for job in blocks:
+            job.result()
+
+        # fit, then the model runs
+        parameters, knee_error = bench.fit()
+        card = model_card(parameters)
+        with open(bench.where("himra_fit.spice"), "w") as handle:
+            handle.write(f"* fitted at {corner} by meas/model.py\n{card}\n")
+        runs = [pool.submit(bench.run, name, [card])
+                for name in ("model_lna", "model_p1db", "model_two_tone")]
+        for job in runs:
+            job.result()
+        transistor_p1db = p1db.measure(sweep.result()) if sweep else None
+
+    figures = bench.model_figures()
+    transistor = noise.spot(bench.where("lna"), share_prefix=None)
+    figures.update({
+        "gain_error_db": abs(figures["model_gain_db"] - transistor["gain_db"]),
+        "transistor_gain_db": transistor["gain_db"],
+        "transistor_nf_db": transistor["nf_db"],
+        "nf_error_db": abs(figures["model_nf_db"] - transistor["nf_db"]),
+        "follower_fit_db": knee_error,
+        "i_sink_ua": parameters["i_sink"] * 1e6,
+    })
+    if transistor_p1db is not None:
+        figures["transistor_ip1db_dbm"] = transistor_p1db["ip1db_dbm"]
+        figures["p1db_error_db"] = abs(figures["ip1db_dbm"] - transistor_p1db["ip1db_dbm"])
+    report(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"measurement error: {error}", file=sys.stderr)
+        sys.exit(2)

@@ -1,0 +1,168 @@
+# ----------------------------------------------------------------------
+# test_model.py    compression, intercept and fit readers of the model
+# ----------------------------------------------------------------------
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import ROOT, write_table
+from meas import intercept, model, p1db
+from meas.spicedata import MeasurementError
+
+FREQUENCY = 2.2e9
+A1 = 8.0
+A3 = 40.0
+
+
+def polynomial(a1, a3):
+    return lambda x: a1 * x + a3 * x ** 3
+
+
+def available_dbm(amplitude):
+    """Available power of a source whose EMF is twice the amplitude."""
+    return 10 * math.log10((2 * amplitude) ** 2 / (8 * 50) / 1e-3)
+
+
+def stepped_tone(folder, levels_dbm, transfer, points=32):
+    """The p1db record of a memoryless transfer driven from a matched source."""
+    slot = p1db.LEVEL_PERIODS / FREQUENCY
+    time = np.arange(len(levels_dbm) * p1db.LEVEL_PERIODS * points + 1) / (FREQUENCY * points)
+    level = np.minimum((time / slot).astype(int), len(levels_dbm) - 1)
+    emf = np.sqrt(8 * 50 * 1e-3 * 10 ** (np.asarray(levels_dbm)[level] / 10))
+    source = emf * np.sin(2 * np.pi * FREQUENCY * time)
+    write_table(os.path.join(folder, "tran.txt"),
+                [("time", time), ("v(src)", source), ("v(rfout)", transfer(source / 2))])
+
+
+def two_tones(levels_dbm, transfer, low=2.19e9, high=2.21e9, slot=200e-9, points=32):
+    time = np.arange(int(len(levels_dbm) * slot * high * points) + 1) / (high * points)
+    level = np.minimum((time / slot).astype(int), len(levels_dbm) - 1)
+    emf = np.sqrt(8 * 50 * 1e-3 * 10 ** (np.asarray(levels_dbm)[level] / 10))
+    source = emf * (np.sin(2 * np.pi * low * time) + np.sin(2 * np.pi * high * time))
+    return time, source, transfer(source / 2)
+
+
+# ======================================================================
+# Compression and intercept of a known polynomial
+# ======================================================================
+def test_cubic_compression_point(tmp_path):
+    levels = np.arange(-30.0, 0.0, 0.5)
+    stepped_tone(tmp_path, levels, polynomial(A1, -A3))
+    figures = p1db.measure(str(tmp_path))
+    # a1 + 3/4 a3 A^2 is 1 dB under a1
+    amplitude = math.sqrt((1 - 10 ** (-1 / 20)) * A1 / (0.75 * A3))
+    assert figures["ip1db_dbm"] == pytest.approx(available_dbm(amplitude), abs=0.05)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(A1), abs=0.01)
+
+
+def test_expanding_cubic_has_no_compression_point(tmp_path):
+    levels = np.arange(-30.0, 0.0, 0.5)
+    stepped_tone(tmp_path, levels, polynomial(A1, A3))
+    with pytest.raises(MeasurementError, match="never falls 1 dB"):
+        p1db.measure(str(tmp_path))
+
+
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_cubic_intercept(sign):
+    levels = np.arange(-45.0, -14.0, 3.0)
+    time, source, output = two_tones(levels, polynomial(A1, sign * A3))
+    power, fundamental, third = intercept.tones(time, source, output, 2.19e9, 2.21e9, 200e-9,
+                                                100e-9, len(levels))
+    iip3, points = intercept.intercept(power, fundamental, third)
+    # the slope-1 and slope-3 lines of a cubic meet at A^2 = 4/3 a1/a3
+    assert iip3 == pytest.approx(available_dbm(math.sqrt(4 / 3 * A1 / A3)), abs=0.1)
+    assert points >= 3
+
+
+def test_intercept_of_given_lines():
+    power = np.arange(-40.0, -24.0, 2.0)
+    # gain 15 dB, third-order product 3 P + 10: lines meet at -(15 - (-10))... at P = 2.5 dBm
+    iip3, points = intercept.intercept(power, power + 15, 3 * power + 10)
+    assert iip3 == pytest.approx(2.5)
+    assert points == power.size
+
+
+def test_intercept_needs_a_small_signal_range():
+    power = np.arange(-40.0, -24.0, 2.0)
+    fundamental = power + 15 - np.linspace(0, 3, power.size)
+    with pytest.raises(MeasurementError, match="small-signal range"):
+        intercept.intercept(power, fundamental, 3 * power + 10)
+
+
+def test_intercept_refuses_a_wrong_slope():
+    power = np.arange(-40.0, -24.0, 2.0)
+    with pytest.raises(MeasurementError, match="third-order product rises"):
+        intercept.intercept(power, power + 15, 2 * power + 10)
+
+
+def test_tone_window_must_hold_whole_periods():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasurementError, match="periods"):
+        intercept.tone(time, np.sin(time), 2.195e9, 0, 100.3e-9)
+
+
+# ======================================================================
+# Simulator output that is missing or garbled
+# ======================================================================
+def test_missing_block_run_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        model.follower_response(str(tmp_path))
+    with pytest.raises(MeasurementError, match="missing"):
+        model.stack_linear(str(tmp_path), model.lna_passives(os.path.join(ROOT, "spice", "himra.spice")))
+
+
+def test_garbled_block_run_fails(tmp_path):
+    (tmp_path / "tran.txt").write_text("time v(outc) v(rfout)\n0 0.1 0.2\n1e-12 nan 0.3\n")
+    with pytest.raises(MeasurementError, match="not a number|not finite"):
+        model.follower_response(str(tmp_path))
+    (tmp_path / "tran.txt").write_text("time v(outc) v(rfout)\n0 0.1\n")
+    with pytest.raises(MeasurementError, match="columns"):
+        model.follower_response(str(tmp_path))
+
+
+def test_short_block_run_fails(tmp_path):
+    time = np.linspace(0, 50e-9, 2001)
+    write_table(tmp_path / "tran.txt", [("time", time), ("v(outc)", np.sin(time)),
+                                       ("v(rfout)", np.sin(time))])
+    with pytest.raises(MeasurementError, match="outside the run"):
+        model.follower_response(str(tmp_path))
+
+
+def test_failed_simulation_fails(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("broken deck\nR1 a 0 nosuchmodel_value\n.control\nop\n.endc\n.end\n")
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* empty\n")
+    netlist.write_text("* empty\n")
+    with pytest.raises(MeasurementError, match="ngspice failed"):
+        model.simulate(str(deck), str(tmp_path / "run"), str(header), str(netlist))
+
+
+def test_command_needs_its_run_folder():
+    environment = {key: value for key, value in os.environ.items()
+                   if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "meas.model"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr
+
+
+# ======================================================================
+# The model's passives follow himra
+# ======================================================================
+def test_passives_of_himra():
+    passives = model.lna_passives(os.path.join(ROOT, "spice", "himra.spice"))
+    assert passives["l_tank"] == pytest.approx(7e-9)
+    assert passives["r_tank"] == pytest.approx(2 * math.pi * 2.2e9 * 7e-9 / 10, rel=1e-3)
+    assert passives["c_pad"] == pytest.approx(100e-15)
+
+
+def test_spice_numbers():
+    assert model.spice_number("7n") == pytest.approx(7e-9)
+    assert model.spice_number("1.5meg") == pytest.approx(1.5e6)
+    with pytest.raises(MeasurementError):
+        model.spice_number("7 nH")
