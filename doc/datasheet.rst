@@ -216,9 +216,11 @@ names the sign-off run that made the curve.
 
 .. figure:: datasheet_model_two_tone.png
 
-   Fundamental and third-order output power per tone against available
-   input power per tone, on the model at tt. The dotted lines extend the
-   slopes of 1 and 3 from the lowest level. Run: |run|.
+   Fundamental and lower third-order product per tone against available
+   input power per tone, on the model at tt with tones at 2.19 and
+   2.21 GHz. Both output tones are referred to the input through the
+   small-signal gain. The dotted lines extend the slopes of 1 and 3 from
+   the lowest level. Run: |run|.
 
 6 Layout
 ========
@@ -256,9 +258,45 @@ in the table below.
 7 Use of the model
 ==================
 
-A Verilog-A model of the amplifier, compiled by OpenVAF, carries the
-compression and intermodulation figures to every corner. This section is
-written with the model.
+The behavioural model ``model/himra.va`` is a Verilog-A module for
+system simulation at 2.2 GHz. It is compiled by OpenVAF (``make model``
+writes ``build/model/himra.osdi``) and holds these parts:
+
+- the input admittance at RFIN with the 100 fF pad, and the drains'
+  reverse terms into RFIN,
+- a transconductance polynomial (a1, a2, a3) from RFIN into each drain,
+  with a quadrature part of a1,
+- the admittance of each drain node, the drain-to-drain terms through XS,
+  and the off-core tank (7 nH with the series loss of Q = 10),
+- the two coupling capacitors into OUTC and the admittance at OUTC,
+- the follower, whose device current follows a smooth knee so that the
+  sink carries a fixed current and the output slews down into the load at
+  that current, with its gate-source capacitance and output conductance,
+- white noise at each drain and at the follower output, and the thermal
+  noise of the tank losses and of the OUTC bias feed.
+
+The model card ``himra_fit`` is fitted at each corner by the model bench
+(``meas/model.py``), which simulates the stack with its bias and tanks and
+the follower into its 150 fF load, each alone. The admittances come from
+ac runs at 2.2 GHz, the noise densities from .noise runs, the stack's a2
+and a3 from a stepped tone on the stack, and the follower's sink current
+and knee from a stepped 2.2 GHz tone at OUTC. The card of each corner is
+written to ``himra_fit.spice`` in that corner's run folder. A deck loads
+the OSDI file (``osdi build/model/himra.osdi`` in its ``.spiceinit``),
+includes ``model/himra_model.spice`` and the card, and places
+``himra_model``, which has the pins of ``himra``. EN and VDD are not
+modelled, and the model has no DC operating point of its own.
+
+The table below compares the model with the transistors at each corner,
+from the model bench of the run named in section 4. The gain and noise
+figure of the whole LNA on transistors are simulated in the same bench.
+
+.. include:: datasheet_model.rst
+
+Every admittance is fitted at exactly 2.2 GHz, so the model is exact only
+there and approximate across the band. Its P1dB at tt reads 0.79 dB under
+the transistor sweep, because the stack's cubic term is fitted over levels
+where the compression already grows faster than the cube law predicts.
 
 8 Limitations
 =============

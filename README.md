@@ -29,8 +29,12 @@ EN --> [pd: inverter, clamps on GN, PBIAS, NBIAS] --ENB--> ref start-up, OTA hea
 
 ## 1 Results
 
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst), with its curves
+over the corners, the layouts and the use of the model.
+
 The table below gives every row of the specification as the last whole
-sign-off run measured it (`signoff run signoff/himra.toml`). In that run the
+sign-off run measured it (`signoff run --release signoff/himra.toml` at
+commit e132089, SIGNOFF PASS). In that run the
 stack and the buffer are simulated from their extracted layouts (the stack
 from Magic's netlist with MP's n-well junction added) and the reference, the
 bias loop and the power-down cell from their schematics. Sign-off prints
@@ -38,7 +42,9 @@ such rows as "met on the schematic" because three blocks are not drawn; the
 netlist of each run (`cells.spice`) holds the two extracted blocks. The
 typical column is at tt, 1.2 V and 27 C. The worst column names the corner
 where the figure is worst of tt, ss_cold, ss_hot and ff_cold, or the sample
-of the 20 mismatch samples at tt.
+of the 20 mismatch samples at tt. The three model rows are measured on the
+Verilog-A model, whose parameters the model bench fits at each corner from
+simulations of the stack and the follower alone.
 
 | Row           | Limit            | Typical      | Worst                    |
 |---------------|------------------|--------------|--------------------------|
@@ -48,9 +54,9 @@ of the 20 mismatch samples at tt.
 | nf            | at most 6 dB     | 4.08 dB      | 5.22 dB at ss_hot        |
 | nf_stretch    | at most 4.5 dB   | 4.08 dB      | met (stretch row)        |
 | p1db          | at least -22 dBm | -17.78 dBm   |                          |
-| p1db_model    | at least -22 dBm | not built    |                          |
-| model_gain    | at most 0.5 dB   | not built    |                          |
-| iip3_stretch  | at least -10 dBm | not built    |                          |
+| p1db_model    | at least -22 dBm | -18.57 dBm   | -19.03 dBm at ss_cold    |
+| model_gain    | at most 0.5 dB   | 0.025 dB     | 0.025 dB at tt           |
+| iip3_stretch  | at least -10 dBm | -8.40 dBm    | -9.16 dBm at ss_cold (stretch row) |
 | power         | at most 2.2 mW   | 1.89 mW      |                          |
 | power_mismatch| at most 2.2 mW   |              | 2.05 mW, sample 5 of 20  |
 | headroom      | at least 60 mV   |              | 106 mV at ss_cold        |
@@ -77,7 +83,12 @@ most 1 uA), the least real part of the input impedance up to 10 GHz
 held high, the regulation of the bias loop (X within 10 mV of its set
 point, 9.8 mV at ss_cold), the spread of the stack current over the mismatch
 run (sigma over mean 4.6%, every sample within 20% of tt), and the
-consistency of the function bench against its own small-signal gain. The
+consistency of the function bench against its own small-signal gain. Two
+more hold the model to the transistors: its P1dB within 1 dB of a
+transistor sweep at tt (0.79 dB) and its noise figure within 0.5 dB at
+every corner (worst 0.041 dB at ss_hot). A planted slip in the follower's
+sink (`tests/faults/buffer_sink_resistor.patch`) fails the model's P1dB
+row. The
 crossings of supply, temperature and passives are run outside CI
 (`make crossings`) and recorded in HIMRA crossings (`doc/crossings.rst`). Everything that is
 not met or not built yet is listed in `signoff/pending`, which `make test`
@@ -93,7 +104,7 @@ scripts draw to these rules.
 ## 2 Building and testing
 
 The project needs these tools on PATH: `signoff` (the sign-off command),
-`ngspice` (45), `xschem`, `magic` and Python 3.11, with the IHP SG13G2 kit
+`ngspice` (45), `xschem`, `magic`, `netgen`, `klayout`, `openvaf` and Python 3.11, with the IHP SG13G2 kit
 under `$PDK_ROOT/ihp-sg13g2`. Python packages (numpy, scipy, scikit-rf,
 matplotlib, pytest and KLayout's `klayout` module) are installed into
 `.venv` from `requirements.txt`.
@@ -102,8 +113,11 @@ matplotlib, pytest and KLayout's `klayout` module) are installed into
 make            # netlists from xschem, layouts, then every bench at tt, with its figures
 make test       # unit tests of the scripts, then signoff run on each configuration
 make layout     # GDS of the stack and the buffer, and the stack's own extracted netlist
+make model      # the Verilog-A model, compiled by OpenVAF into build/model/
 make crossings  # the block benches at the six crossings, outside CI
+make records    # the model's compression and two-tone records at every corner and crossing
 make plots      # the layout pictures in doc/
+make datasheet RUN="..."  # the datasheet's curves and tables from build/signoff/himra
 ```
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only
@@ -119,12 +133,13 @@ The table below lists where each part lives.
 |--------------------|----------|
 | `xschem/`          | the five leaf cells, drawn in xschem, with their symbols |
 | `spice/`           | the two hand-written upper levels, `himra_core` and `himra` |
+| `model/`           | the Verilog-A model and its subcircuit with the pins of `himra` |
 | `layout/`          | the Magic scripts of the stack and the buffer, and the KLayout steps on their GDS |
-| `benches/`         | plain ngspice decks, one a bench |
+| `benches/`         | plain ngspice decks, one a bench; `benches/model/` holds the decks of the model bench |
 | `meas/`            | the measurement scripts that turn bench output into figures |
 | `tests/`           | their unit tests; `tests/cases/` holds the project's own test inputs and `tests/faults/` the planted faults |
 | `signoff/`         | the sign-off configurations, the locked limits and the pending list |
-| `doc/`             | the design review table, the record of design failures, the crossings and the layout pictures |
+| `doc/`             | the datasheet and its curves, the design review table, the record of design failures, the crossings, the model records and the layout pictures |
 
 The off-core parts (the two tank inductors and the pad estimate) stand only
 in `himra`, because the kit has no inductor model. The layout pictures are
