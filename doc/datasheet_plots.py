@@ -172,54 +172,48 @@ def mark_frequency(axis):
     axis.set_xlim(*BAND_GHZ)
 
 
-def plot_s11(run, run_name, path, limit):
+def corner_plot(curves, xlabel, ylabel):
+    """One curve a corner on one axis; curves(corner) gives x and y."""
     figure, axes = new_figure()
     for corner in CORNERS:
-        ghz, s11_db, _ = ac_curves(run, corner)
-        corner_line(axes[0], corner, ghz, s11_db)
+        corner_line(axes[0], corner, *curves(corner))
+    axes[0].set_xlabel(xlabel, fontsize=9)
+    axes[0].set_ylabel(ylabel, fontsize=9)
+    return figure, axes
+
+
+def plot_s11(run, run_name, path, limit):
+    figure, axes = corner_plot(lambda corner: ac_curves(run, corner)[:2],
+                               "Frequency (GHz)", "S11 (dB)")
     if limit is not None:
         axes[0].hlines(limit, ac.BAND_HZ[0] / 1e9, ac.BAND_HZ[1] / 1e9, color="#888888",
                        linestyle="--", linewidth=1.0, label=f"limit {limit:g} dB")
     mark_frequency(axes[0])
-    axes[0].set_xlabel("Frequency (GHz)", fontsize=9)
-    axes[0].set_ylabel("S11 (dB)", fontsize=9)
     axes[0].legend(fontsize=7, loc="lower right")
     return finish(figure, axes, "Input reflection at the 50 ohm port", run_name, path)
 
 
 def plot_gain(run, run_name, path):
-    figure, axes = new_figure()
-    for corner in CORNERS:
-        ghz, _, gain_db = ac_curves(run, corner)
-        corner_line(axes[0], corner, ghz, gain_db)
+    figure, axes = corner_plot(lambda corner: ac_curves(run, corner)[::2],
+                               "Frequency (GHz)", "Gain (dB)")
     mark_frequency(axes[0])
-    axes[0].set_xlabel("Frequency (GHz)", fontsize=9)
-    axes[0].set_ylabel("Gain (dB)", fontsize=9)
     axes[0].legend(fontsize=7, loc="upper right")
     return finish(figure, axes, "Voltage gain from the available voltage into 150 fF",
                   run_name, path)
 
 
 def plot_nf(run, run_name, path):
-    figure, axes = new_figure()
-    for corner in CORNERS:
-        ghz, nf_db = nf_curve(run, corner)
-        corner_line(axes[0], corner, ghz, nf_db)
+    figure, axes = corner_plot(lambda corner: nf_curve(run, corner),
+                               "Frequency (GHz)", "Noise figure (dB)")
     mark_frequency(axes[0])
-    axes[0].set_xlabel("Frequency (GHz)", fontsize=9)
-    axes[0].set_ylabel("Noise figure (dB)", fontsize=9)
     axes[0].legend(fontsize=7, loc="upper center")
     return finish(figure, axes, "Noise figure from a 50 ohm source at 290 K", run_name, path)
 
 
 def plot_startup(run, run_name, path):
-    figure, axes = new_figure()
-    for corner in CORNERS:
-        time_us, current_ua = startup_curve(run, corner)
-        corner_line(axes[0], corner, time_us, current_ua)
+    figure, axes = corner_plot(lambda corner: startup_curve(run, corner),
+                               "Time after EN rises (us)", "Stack current (uA)")
     axes[0].set_xlim(*STARTUP_US)
-    axes[0].set_xlabel("Time after EN rises (us)", fontsize=9)
-    axes[0].set_ylabel("Stack current (uA)", fontsize=9)
     axes[0].legend(fontsize=7, loc="lower right")
     return finish(figure, axes, "Start-up of the stack current after EN rises", run_name, path)
 
@@ -259,12 +253,10 @@ def plot_p1db(run, run_name, path):
 
 
 def plot_model_p1db(run, run_name, path):
-    figure, axes = new_figure()
-    for corner in CORNERS:
-        power, gain = model_table(bench_folder(run, "model", corner), "model_p1db.txt", MODEL_P1DB)
-        corner_line(axes[0], corner, power, gain)
-    axes[0].set_xlabel("Available input power (dBm)", fontsize=9)
-    axes[0].set_ylabel("Gain (dB)", fontsize=9)
+    figure, axes = corner_plot(
+        lambda corner: model_table(bench_folder(run, "model", corner), "model_p1db.txt",
+                                   MODEL_P1DB),
+        "Available input power (dBm)", "Gain (dB)")
     axes[0].legend(fontsize=7, loc="lower left")
     return finish(figure, axes, "Single-tone compression at 2.2 GHz on the model", run_name, path)
 
