@@ -322,3 +322,63 @@ ngspice names the plot of each .noise analysis by the analyses before it,
 so a deck that selected noise2 and noise4 by name printed the wrong
 plot. The model's stack deck prints each noise result right after its
 analysis, while it is the current plot.
+
+17 Loop error and standby at the crossings
+==========================================
+
+Both misses of section 14 were taken up again in the bias cell, which is
+not drawn. The attempts below are trial runs of the startup, loop and
+power benches (``signoff sim``) at the four corners and the six
+crossings.
+
+The table below gives the loop-error attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Attempt
+     - error ff_hot_high
+     - error ss_cold_bcs
+     - margin ff_cold
+   * - 1 um input pair (before)
+     - 16.7 mV
+     - 11.8 mV
+     - 71.9 deg
+   * - NMOS cascodes 80u/1u on the input pair, gates one Vgs over SL
+     - 2.3 mV
+     - 3.8 mV
+     - 68.9 deg
+   * - NMOS cascodes 20u/0.5u (kept)
+     - 3.0 mV
+     - 4.2 mV
+     - 70.4 deg
+   * - 140 kohm from GN to XL and from MIR to SL, cancelling the offset
+     - 10.1 mV
+     - 5.1 mV
+     - 72.5 deg
+
+The cascodes hold both input drains one Vgs under CASC, which a follower
+of SET sets, so the two drains sit within 19 mV of each other over every
+corner where they were 0.33 V apart. The small cascodes were kept because
+the large ones load the mirror node and cost 3 degrees. The resistive
+cancellation was dropped because it depends on the resistors' corner
+against the amplifier's gain, and with 100 kohm it turned the loop's DC
+feedback positive at ss_cold.
+
+The standby current was broken down by an operating point with EN low at
+ff_hot_high, with a supply for each block. The stack took 0.70 uA, the
+bias cell 0.41 uA, the follower 0.06 uA and the power-down cell 0.02 uA.
+In the bias cell RX and RSET pulled X and SET to VDD, so the level-shift
+followers were fully on into the leakage of their off sinks and of the
+clamped amplifier. Four attempts were run. The followers fed from the
+amplifier's header (0.98 uA at ff_hot_high) left the loop error at ss_cold
+at 9.97 mV. Separate switches above RX and RSET (0.87 uA) and both
+changes together (0.84 uA) lowered X against SET by their own drops and
+raised the stack current enough to miss the power row at ff_cold
+(2.2016 mW). One shared 80u/0.5u header MRT above both resistors (kept)
+drops only 3 mV, common to X and SET. With the cascodes, the crossings
+read 0.92 uA at ff_hot_high and 0.88 uA at ff_hot_low. The stack's
+0.70 uA would need a new stack (MP's gate switched by EN, or a longer MN)
+and is left as it is. The power bench prints the standby figure as
+measured, because it falls to 0.2 pA at ss_cold.
