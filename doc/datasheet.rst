@@ -310,5 +310,7 @@ The figures above hold under the following assumptions.
 - The pad at RFIN is a 100 fF estimate, not an extracted pad. The input
   match depends on it directly.
 - There is no ESD device at any pin.
-- The standby current and the regulation of the bias loop exceed their
-  own bounds at two of the six crossings (HIMRA crossings, section 2).
+- Outside the four sign-off corners the worst S11 reaches -8.72 dB and
+  -8.57 dB and the headroom 76 mV at two crossings, inside the limits of
+  section 4 but under the design targets of -9 dB and 100 mV (HIMRA
+  crossings, section 2).

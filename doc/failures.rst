@@ -268,7 +268,8 @@ point with EN low at ff_hot_high shows 0.70 uA of it in the stack: with GN
 clamped, MN (156 um, L = 0.3 um) leaks under nearly VDD at 85 C, and MP
 carries the same current with XS at 55 mV. No fix is taken yet, because
 either remedy (MP's gate switched by EN, or a clamp on XS) changes the
-input stack. Both rows stand in ``signoff/pending``.
+input stack. Both rows stood in ``signoff/pending`` until the bias-cell
+changes of section 17 met them at every crossing.
 
 15 Layout first cuts
 ====================
@@ -381,4 +382,31 @@ drops only 3 mV, common to X and SET. With the cascodes, the crossings
 read 0.92 uA at ff_hot_high and 0.88 uA at ff_hot_low. The stack's
 0.70 uA would need a new stack (MP's gate switched by EN, or a longer MN)
 and is left as it is. The power bench prints the standby figure as
-measured, because it falls to 0.2 pA at ss_cold.
+measured, because it falls to 0.2 nA at ss_cold.
+
+18 Design targets at the crossings
+==================================
+
+Two of the project's design targets, set above the locked limits, are
+still missed at one or two crossings after the changes of section 17
+(``make crossings`` on commit 1dd8c9b). The worst S11 is -8.72 dB at
+ss_cold_bcs and -8.57 dB at ff_hot_low against the -9 dB target, and the
+headroom is 76 mV at ss_cold_bcs against the 100 mV target. The locked
+rows (-8 dB and 60 mV) hold at every corner and crossing.
+
+Both misses come from the balance that section 10 records. The worst S11
+sits at the 2.5 GHz band edge, where the tanks are capacitive and reach
+the input through the devices' output resistance and MP's well junction.
+Of the eight attempts of section 10, the ones with a better S11 (the 6 nH
+first cut at -9.92 dB, 8 nH at -9.27 dB) read 0.5 dB and 0.2 dB more
+noise at ss_hot, and the extraction then took about 0.25 dB more of the
+noise margin. The three trim settings of section 11 only move the worst S11
+between the slow corners and ff_cold. The headroom at ss_cold_bcs is
+lower than at ss_cold because the bcs resistors raise the reference's
+current and so the stack's gate-source voltages. The attempts that raised
+the headroom (longer MP, longer MN) read 0.6 to 0.7 dB worse S11 than the
+design that was kept, and less
+stack current would give back the noise margin. Neither target can
+therefore be met at the crossings without giving up the noise figure's
+margin at ss_hot, and both stay listed as out of reach with their
+figures.

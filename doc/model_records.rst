@@ -20,7 +20,7 @@ the whole LNA in the same bench.
 =========
 
 The table below is written by ``meas/records.py`` from ``make records`` on
-commit e132089. A corner whose bench gave no figures is listed as failed
+commit 1dd8c9b. A corner whose bench gave no figures is listed as failed
 with its reason.
 
 .. include:: model_records_table.rst
@@ -28,9 +28,11 @@ with its reason.
 The model meets p1db_model and model_gain at every corner and crossing of
 this record, and its noise figure lies within 0.05 dB of the transistors'
 everywhere. The stretch row iip3_stretch is missed at tt_cold_low
-(-10.26 dBm against -10 dBm), where the sink runs at its lowest current
-(465 uA fitted). The crossings table of HIMRA crossings, section 2, holds
-the transistor P1dB at each crossing from an earlier run of the p1db
-bench. Against it the model reads between 0.0 and 1.0 dB lower (for
-example -20.16 against -19.5 dBm at tt_cold_low and -15.14 against
--14.1 dBm at ss_hot_high), so the model is the pessimistic one.
+(-10.29 dBm against -10 dBm), where a gain of 16.0 dB ahead of the
+follower meets a sink fitted at 465 uA, so the follower's slew limit is
+reached at a lower input than at any other corner. It stands in
+``signoff/pending``. The transistor P1dB at each crossing
+comes from the ``make crossings`` run of HIMRA crossings, section 2, on
+the same commit. Against it the model reads from 0.04 dB higher
+(ss_cold_bcs and ff_hot_low) to 1.03 dB lower (-15.14 against -14.11 dBm
+at ss_hot_high), so the model is mostly the pessimistic one.
