@@ -14,8 +14,8 @@ from scipy import optimize
 
 from meas import intercept, noise, p1db
 from meas.fourier import fundamental
-from meas.spicedata import (FREQUENCY_HZ, SOURCE_OHM, MeasurementError, read_table, read_values,
-                            report)
+from meas.spicedata import (FREQUENCY_HZ, SOURCE_OHM, MeasurementError, column, read_table,
+                            read_values, report)
 
 DECKS = os.path.join("benches", "model")
 LNA = os.path.join("spice", "himra.spice")
@@ -98,8 +98,11 @@ def simulate(deck, folder, header, netlist, lines=()):
     """Run one deck in its own folder; any ngspice error fails the bench."""
     compose(deck, folder, header, netlist, lines)
     with open(os.path.join(folder, "run.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
+        try:
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise MeasurementError(f"ngspice did not start: {error}")
     with open(os.path.join(folder, "run.log")) as log:
         text = log.read()
     errors = [line for line in text.splitlines()
@@ -124,6 +127,8 @@ def complex_row(path, names, row=0):
     missing = [name for name in names if name not in table]
     if missing:
         raise MeasurementError(f"{path}: no vector {', '.join(missing)}")
+    if table["scale"].size <= row:
+        raise MeasurementError(f"{path}: {table['scale'].size} rows, row {row + 1} is needed")
     return np.array([complex(table[name][row]) for name in names]), table["scale"][row]
 
 
@@ -134,8 +139,8 @@ def stack_matrix(folder, row):
     impedance = np.zeros((4, 4), complex)
     drive, frequency = complex_row(os.path.join(folder, "drive.txt"), names, row)
     impedance[:, 0] = drive * SOURCE_OHM       # 1 V behind 50 ohm is 20 mA into RFIN
-    for column, node in enumerate(NODES[1:], 1):
-        impedance[:, column], _ = complex_row(os.path.join(folder, f"inject_{node}.txt"), names, row)
+    for index, node in enumerate(NODES[1:], 1):
+        impedance[:, index], _ = complex_row(os.path.join(folder, f"inject_{node}.txt"), names, row)
     return np.linalg.inv(impedance), frequency, impedance
 
 
@@ -206,17 +211,16 @@ def stack_polynomial(sweep, stack, linear):
     second, frequency, _ = stack_matrix(stack, 2)
     if abs(frequency - 2 * FREQUENCY_HZ) > 1.0:
         raise MeasurementError(f"stack ac ends at {frequency:g} Hz, not at twice the tone")
-    table = read_table(os.path.join(sweep, "tran.txt"))
-    time = table["time"]
+    path = os.path.join(sweep, "tran.txt")
+    table = read_table(path)
+    time = column(table, "time", path)
     slot = STACK_PERIODS / FREQUENCY_HZ
     amplitude, current_1, current_2, input_2 = [], [], [], []
     for level in range(STACK_LEVELS):
         start = (level + 1) * slot - STACK_WINDOW / FREQUENCY_HZ
         volts_1, volts_2 = [], []
         for node in NODES:
-            signal = table.get(f"v({node})")
-            if signal is None:
-                raise MeasurementError(f"{sweep}: no vector v({node})")
+            signal = column(table, f"v({node})", path)
             volts_1.append(fundamental(time, signal, FREQUENCY_HZ, start, STACK_WINDOW))
             volts_2.append(fundamental(time, signal, 2 * FREQUENCY_HZ, start, 2 * STACK_WINDOW))
         volts_1, volts_2 = np.array(volts_1), np.array(volts_2)
@@ -232,9 +236,8 @@ def stack_polynomial(sweep, stack, linear):
         raise MeasurementError("stack input does not rise step by step")
 
     terms = {}
-    for column, drain in enumerate("np"):
-        a1 = linear[f"a1{drain}"] + 1j * OMEGA * linear[f"b1{drain}"]
-        gain = current_1[:, column] / amplitude
+    for index, drain in enumerate("np"):
+        gain = current_1[:, index] / amplitude
         drop = 20 * np.log10(abs(gain[0]) / np.abs(gain))
         fit = drop <= STACK_FIT_DB
         if fit.sum() < 3:
@@ -246,10 +249,10 @@ def stack_polynomial(sweep, stack, linear):
         # a2 u^2 gives a2 A^2 / 2 at twice the tone
         a1_second = linear[f"a1{drain}"] + 2j * OMEGA * linear[f"b1{drain}"]
         low = slice(0, STACK_SQUARE_LEVELS)
-        own = current_2[low, column] - a1_second * input_2[low]
+        own = current_2[low, index] - a1_second * input_2[low]
         x = 0.5 * amplitude[low] ** 2
         terms[f"a2{drain}"] = float(np.dot(x, own.real) / np.dot(x, x))
-    return terms, amplitude, current_1
+    return terms
 
 
 # ======================================================================
@@ -285,20 +288,19 @@ def buffer_linear(folder):
 def follower_response(folder):
     """Complex gain from OUTC to RFOUT at each level of the OUTC sweep."""
     table = read_table(os.path.join(folder, "tran.txt"))
-    for name in ("v(outc)", "v(rfout)"):
+    for name in ("time", "v(outc)", "v(rfout)"):
         if name not in table:
             raise MeasurementError(f"{folder}: no vector {name}")
     slot = SWEEP_PERIODS / FREQUENCY_HZ
-    drive, gain = [], []
+    gain = []
     for level in range(SWEEP_LEVELS):
         start = (level + 1) * slot - SWEEP_WINDOW / FREQUENCY_HZ
         outc = fundamental(table["time"], table["v(outc)"], FREQUENCY_HZ, start, SWEEP_WINDOW)
         out = fundamental(table["time"], table["v(rfout)"], FREQUENCY_HZ, start, SWEEP_WINDOW)
         if outc == 0:
             raise MeasurementError(f"{folder}: no drive at level {level}")
-        drive.append(abs(outc))
         gain.append(out / outc)
-    return np.array(drive), np.array(gain)
+    return np.array(gain)
 
 
 def fit_follower(folder, transistor_gain, parameters, current, run_model):
@@ -311,7 +313,7 @@ def fit_follower(folder, transistor_gain, parameters, current, run_model):
     def residual(x):
         trial = dict(parameters, i_sink=float(x[0]), shape=float(x[1]))
         run_model(folder, trial)
-        _, gain = follower_response(folder)
+        gain = follower_response(folder)
         evaluations.append(x)
         return (20 * np.log10(np.abs(gain)) - target_db)[fitted]
 
@@ -354,7 +356,7 @@ class Bench:
         """Model parameters from the stack and follower block runs."""
         stack, impedance = stack_linear(self.where("stack"), self.passives)
         densities, noise_scale = stack_noise(self.where("stack"), impedance)
-        polynomial, _, _ = stack_polynomial(self.where("stack_sweep"), self.where("stack"), stack)
+        polynomial = stack_polynomial(self.where("stack_sweep"), self.where("stack"), stack)
         follower, current = buffer_linear(self.where("buffer"))
         parameters = {**self.passives, **stack, **polynomial, **densities, **follower}
 
@@ -362,7 +364,7 @@ class Bench:
             simulate(os.path.join(DECKS, "follower.sp"), where, self.header, self.netlist,
                      [model_card(trial)])
 
-        _, transistor_gain = follower_response(self.where("buffer_sweep"))
+        transistor_gain = follower_response(self.where("buffer_sweep"))
         knee, knee_error, evaluations = fit_follower(self.where("follower_fit"), transistor_gain,
                                                      parameters, current, run_model)
         parameters.update(knee)

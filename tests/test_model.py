@@ -166,3 +166,11 @@ def test_spice_numbers():
     assert model.spice_number("1.5meg") == pytest.approx(1.5e6)
     with pytest.raises(MeasurementError):
         model.spice_number("7 nH")
+
+
+def test_stack_run_short_of_the_second_harmonic_fails(tmp_path):
+    for name in ("drive", "inject_dn", "inject_dp", "inject_outc"):
+        write_table(tmp_path / f"{name}.txt",
+                    [("frequency", [2.2e9])] + [(f"v({node})", [1 + 1j]) for node in model.NODES])
+    with pytest.raises(MeasurementError, match="row 3 is needed"):
+        model.stack_matrix(str(tmp_path), 2)
