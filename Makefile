@@ -24,7 +24,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MODEL    := build/model/himra.osdi
 
 .SECONDARY:
-.PHONY: all netlists layout gds model plots crossings records venv table test pytest signoff clean
+.PHONY: all netlists layout gds model plots datasheet crossings records venv table test pytest signoff clean
 
 all: table
 
@@ -79,7 +79,6 @@ plots: gds
 	$(PYTHON) layout/plot_layout.py build/gds/himra_buffer.gds doc/layout_himra_buffer.png
 
 # datasheet curves and table from the last whole sign-off run, named by RUN
-.PHONY: datasheet
 datasheet: venv
 	@test -n "$(RUN)" || { echo 'name the run: make datasheet RUN="signoff run signoff/himra.toml, commit ..."'; exit 1; }
 	$(PYTHON) doc/datasheet_plots.py build/signoff/himra --run "$(RUN)"

@@ -28,6 +28,8 @@ def read_log(path, corner):
     if not match:
         errors = [line.strip() for line in text.splitlines() if "error" in line.lower()]
         return None, errors[0] if errors else "no figures"
+    if "=" not in match.group(1):
+        return None, match.group(1)
     figures = {}
     for item in match.group(1).split(", "):
         name, _, value = item.partition("=")

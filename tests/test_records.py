@@ -1,0 +1,42 @@
+# ----------------------------------------------------------------------
+# test_records.py    table of the model records
+# ----------------------------------------------------------------------
+import os
+
+from meas import records
+
+FIGURES = ", ".join(f"{name}={value}" for value, (name, _, _) in enumerate(records.FIGURES))
+
+
+def corner(folder, name, line, curves=True):
+    (folder / f"{name}.log").write_text(f"{line}\nNot a sign-off.\n")
+    run = folder / name / "spec" / "model" / name
+    run.mkdir(parents=True)
+    if curves:
+        for curve in records.CURVES:
+            (run / curve).write_text("pin_dbm gain_db\n-40 16\n")
+
+
+def test_every_corner_recorded(tmp_path):
+    corner(tmp_path, "tt", f"model tt: {FIGURES}")
+    output = tmp_path / "table.rst"
+    assert records.main(str(tmp_path), ["tt"], str(output)) == 0
+    assert "   * - tt\n     - 0.00\n     - 1.00" in output.read_text()
+    assert os.path.isfile(tmp_path / "tt.model_p1db.txt")
+
+
+def test_failed_corners_are_kept_and_fail(tmp_path):
+    corner(tmp_path, "tt", f"model tt: {FIGURES}")
+    corner(tmp_path, "ss_cold", "model ss_cold: the command of bench model exited with 2")
+    corner(tmp_path, "ff_cold", f"model ff_cold: {FIGURES}", curves=False)
+    output = tmp_path / "table.rst"
+    assert records.main(str(tmp_path), ["tt", "ss_cold", "ff_cold", "ss_hot"], str(output)) == 1
+    text = output.read_text()
+    assert "failed: the command of bench model exited with 2" in text
+    assert "failed: no model_p1db.txt" in text
+    assert "failed: no log" in text
+
+
+def test_garbled_figure_fails(tmp_path):
+    corner(tmp_path, "tt", "model tt: ip1db_dbm=abc")
+    assert records.read_log(str(tmp_path / "tt.log"), "tt")[0] is None
