@@ -130,8 +130,8 @@ module himra_va(rfin, rfout, outc, vss);
         // ==============================================================
         // Follower
         // ==============================================================
-        // The sink carries i_sink for ever, and the follower device never
-        // less than zero, so the output slews down at i_sink into the load.
+        // The sink always carries i_sink and the follower device never
+        // carries less than zero, so the output slews down at i_sink.
         k    = softplus(shape) * (1 + exp(-shape));
         x    = g_f * V(outc, rfout) / i_sink;
         arg  = k * x + shape;
