@@ -382,7 +382,10 @@ drops only 3 mV, common to X and SET. With the cascodes, the crossings
 read 0.92 uA at ff_hot_high and 0.88 uA at ff_hot_low. The stack's
 0.70 uA would need a new stack (MP's gate switched by EN, or a longer MN)
 and is left as it is. The power bench prints the standby figure as
-measured, because it falls to 0.2 nA at ss_cold.
+measured, because it falls to 0.2 nA at ss_cold. Both changes slow the
+start-up at ss_cold from 0.44 to 0.73 us (the release run on commit
+1dd8c9b), because the set point and the cascode bias now start from the
+off state with the loop, and the startup row's 2 us still holds.
 
 18 Design targets at the crossings
 ==================================
