@@ -384,8 +384,9 @@ read 0.92 uA at ff_hot_high and 0.88 uA at ff_hot_low. The stack's
 and is left as it is. The power bench prints the standby figure as
 measured, because it falls to 0.2 nA at ss_cold. Both changes slow the
 start-up at ss_cold from 0.44 to 0.73 us (the release run on commit
-1dd8c9b), because the set point and the cascode bias now start from the
-off state with the loop, and the startup row's 2 us still holds.
+1dd8c9b). X and SET were held at VDD in standby before and now start
+from the off state with MRT, which is the likely cause. The startup row's
+2 us still holds.
 
 18 Design targets at the crossings
 ==================================
