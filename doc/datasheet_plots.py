@@ -20,7 +20,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from meas import ac, loop, noise, p1db, startup  # noqa: E402
-from meas.spicedata import FREQUENCY_HZ, MeasurementError, read_table, read_vectors  # noqa: E402
+from meas.spicedata import (FREQUENCY_HZ, MeasurementError, read_table, read_values,  # noqa: E402
+                            read_vectors)
 
 # ----------------------------------------------------------------------
 # Settings
@@ -421,21 +422,7 @@ def characteristics(run, run_name, path, config_path):
 def model_figures(run, corner):
     """The figures that the model bench printed at one corner."""
     path = os.path.join(bench_folder(run, "model", corner), "command.log")
-    if not os.path.isfile(path):
-        raise MeasurementError(f"{path}: missing")
-    figures = {}
-    with open(path) as handle:
-        for line in handle:
-            name, equals, value = line.partition(" = ")
-            if equals:
-                try:
-                    figures[name.strip()] = float(value)
-                except ValueError:
-                    raise MeasurementError(f"{path}: unparsed line {line.strip()!r}")
-    missing = [name for name, *_ in MODEL_COLUMNS if name not in figures]
-    if missing:
-        raise MeasurementError(f"{path}: no {', '.join(missing)}")
-    return figures
+    return read_values(path, [name for name, *_ in MODEL_COLUMNS])
 
 
 def model_comparison(run, run_name, path):

@@ -6,7 +6,9 @@ import math
 
 import numpy as np
 
-from meas.spicedata import SOURCE_OHM, MeasurementError
+from meas import fourier
+from meas.p1db import available_dbm
+from meas.spicedata import MeasurementError
 
 POINTS_PER_PERIOD = 16
 FLAT_DB = 0.1          # fundamental within this of its first level
@@ -19,17 +21,7 @@ def tone(time, signal, frequency, start, window):
     periods = frequency * window
     if abs(periods - round(periods)) > 1e-6:
         raise MeasurementError(f"{window:g} s holds {periods:g} periods of {frequency:g} Hz")
-    stop = start + window
-    if time[0] > start or time[-1] < stop * (1 - 1e-9):
-        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
-    count = int(round(periods)) * POINTS_PER_PERIOD
-    grid = start + np.arange(count) * window / count
-    samples = np.interp(grid, time, signal)
-    return 2 * np.mean(samples * np.exp(-2j * np.pi * frequency * (grid - start)))
-
-
-def available_dbm(emf_amplitude):
-    return 10 * math.log10(emf_amplitude ** 2 / (8 * SOURCE_OHM) / 1e-3)
+    return fourier.fundamental(time, signal, frequency, start, int(round(periods)), POINTS_PER_PERIOD)
 
 
 def tones(time, source, output, low, high, slot, window, levels):

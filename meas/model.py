@@ -15,7 +15,7 @@ from scipy import optimize
 from meas import intercept, noise, p1db
 from meas.fourier import fundamental
 from meas.spicedata import (FREQUENCY_HZ, SOURCE_OHM, MeasurementError, column, read_table,
-                            read_values, report)
+                            read_values, read_vectors, report)
 
 DECKS = os.path.join("benches", "model")
 LNA = os.path.join("spice", "himra.spice")
@@ -287,16 +287,13 @@ def buffer_linear(folder):
 
 def follower_response(folder):
     """Complex gain from OUTC to RFOUT at each level of the OUTC sweep."""
-    table = read_table(os.path.join(folder, "tran.txt"))
-    for name in ("time", "v(outc)", "v(rfout)"):
-        if name not in table:
-            raise MeasurementError(f"{folder}: no vector {name}")
+    time, outc_volts, out_volts = read_vectors(folder, "tran.txt", ["time", "v(outc)", "v(rfout)"])
     slot = SWEEP_PERIODS / FREQUENCY_HZ
     gain = []
     for level in range(SWEEP_LEVELS):
         start = (level + 1) * slot - SWEEP_WINDOW / FREQUENCY_HZ
-        outc = fundamental(table["time"], table["v(outc)"], FREQUENCY_HZ, start, SWEEP_WINDOW)
-        out = fundamental(table["time"], table["v(rfout)"], FREQUENCY_HZ, start, SWEEP_WINDOW)
+        outc = fundamental(time, outc_volts, FREQUENCY_HZ, start, SWEEP_WINDOW)
+        out = fundamental(time, out_volts, FREQUENCY_HZ, start, SWEEP_WINDOW)
         if outc == 0:
             raise MeasurementError(f"{folder}: no drive at level {level}")
         gain.append(out / outc)
@@ -381,13 +378,10 @@ class Bench:
         power, gain = p1db.curve(self.where("model_p1db"))
         write_curve(self.where("model_p1db.txt"), ["pin_dbm", "gain_db"], zip(power, gain))
         ip1db, _ = p1db.compression_point(power, gain)
-        table = read_table(os.path.join(self.where("model_two_tone"), "tran.txt"))
-        for name in ("v(src)", "v(rfout)"):
-            if name not in table:
-                raise MeasurementError(f"two-tone run: no vector {name}")
-        tone_power, tone_out, tone_third = intercept.tones(
-            table["time"], table["v(src)"], table["v(rfout)"], *TONES_HZ, TONE_SLOT,
-            TONE_WINDOW, TONE_LEVELS)
+        time, source, output = read_vectors(self.where("model_two_tone"), "tran.txt",
+                                            ["time", "v(src)", "v(rfout)"])
+        tone_power, tone_out, tone_third = intercept.tones(time, source, output, *TONES_HZ,
+                                                           TONE_SLOT, TONE_WINDOW, TONE_LEVELS)
         iip3, points = intercept.intercept(tone_power, tone_out, tone_third)
         # output tones referred to the input through the small-signal gain
         referred = tone_power[0] - tone_out[0]
