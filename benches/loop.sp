@@ -14,9 +14,17 @@ REN   enin  en   1k
 * core with the probe at the amplifier output
 Xstack  rfin dn dp gn outc 0             himra_stack
 Xref    pbias nbias enb vdd 0            himra_ref
-Xbias   pbias nbias amp gn enb vdd 0     himra_bias
+Xbias   pbias nbias amp gn enb 0 vdd 0   himra_bias
 Xbuffer outc rfout pbias nbias vdd 0     himra_buffer
 Xpd     en enb gn pbias nbias vdd 0      himra_pd
+
+* wire estimates between the blocks, as in himra_core
+XWOUTC  outc  0 cparasitic C=10f
+XWGN    gn    0 cparasitic C=20f
+XWRFOUT rfout 0 cparasitic C=10f
+XWPBIAS pbias 0 cparasitic C=15f
+XWNBIAS nbias 0 cparasitic C=15f
+XWENB   enb   0 cparasitic C=10f
 
 * double injection, Tian
 VINJ  gn    amp  dc 0 ac 0

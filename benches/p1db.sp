@@ -16,7 +16,8 @@ REN   enin  en   1k
 .param freq=2.2e9 level_periods=64 first_dbm=-40 step_db=2 levels=16
 .param slot={level_periods/freq}
 BSRC  src   0    V = sqrt(0.4*pow(10, (first_dbm + step_db*min(floor(time/slot), levels-1))/10)) * sin(6.283185307179586*freq*time)
-RSRC  src   rfin 50
+VAC   src   emf  dc 0 ac 2
+RSRC  emf   rfin 50
 
 * lna and mixer-gate load
 XDUT  rfin  rfout en vdd 0 himra
@@ -28,7 +29,14 @@ XCL   rfout 0    cap_cmim w=10u l=10u m=1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5p 465.455n 0 11.36p
+* small-signal reference at exactly 2.2 GHz
+* VAC carries the ac drive alone and is 0 V in the transient.
+ac lin 1 2.2e9 2.2e9
+let ac_gain = abs(v(rfout))
+print ac_gain > ac.txt
+
+* 200 points a period: coarser steps of gear damp the tone
+tran 2.2727p 465.455n 0 2.2727p
 wrdata tran.txt v(src) v(rfout)
 .endc
 .end

@@ -21,6 +21,9 @@ RSRC  0     rfin 50
 XDUT  rfin  rfout en vdd 0 himra
 XCL   rfout 0    cap_cmim w=10u l=10u m=1
 
+* each block on its own supply, for the split
+.include split_core.inc
+
 .nodeset v(xdut.xcore.pbias)={vdd - 0.5} v(xdut.xcore.nbias)=0.35 v(xdut.xcore.gn)=0.9
 
 .control
@@ -33,6 +36,14 @@ op
 let stack_a = i(l.xdut.ltn)
 let supply_a = -i(vdd)
 print stack_a supply_a > op_live.txt
+
+* supply current of each block in the same operating point
+let split_stack_a = -i(vsstack)
+let split_ref_a = -i(vsref)
+let split_bias_a = -i(vsbias)
+let split_buffer_a = -i(vsbuffer)
+let split_pd_a = -i(vspd)
+print split_stack_a split_ref_a split_bias_a split_buffer_a split_pd_a > op_split.txt
 
 * from EN low, power over 1 us after start-up
 tran 1n 3.2u 0 5n

@@ -24,6 +24,9 @@ RSRR  0     rfinr 50
 XRAMP rfinr rfoutr enr vramp 0 himra
 XCLR  rfoutr 0   cap_cmim w=10u l=10u m=1
 
+* each block on its own supply, for the replica's current
+.include split_core.inc
+
 .nodeset v(xdut.xcore.pbias)={vdd - 0.5} v(xdut.xcore.nbias)=0.35 v(xdut.xcore.gn)=0.9
 
 .control
@@ -34,10 +37,14 @@ set wr_vecnames
 * live operating point with EN high
 op
 let stack_a = i(l.xdut.ltn)
-let replica_a = @n.xdut.xcore.xbias.xmrn.nsg13_lv_nmos[ids]
 let x_v = v(xdut.xcore.xbias.x)
 let set_v = v(xdut.xcore.xbias.set)
-print stack_a replica_a x_v set_v > op_live.txt
+print stack_a x_v set_v > op_live.txt
+
+* replica against stack, both in the copy
+let copy_stack_a = i(lstn)
+let replica_a = i(vsrret)
+print copy_stack_a replica_a > op_replica.txt
 
 tran 2n 13.3u 0 5n
 let stack_a = i(l.xdut.ltn)

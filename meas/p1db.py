@@ -3,11 +3,13 @@
 # p1db.py    input 1 dB compression from the stepped tone
 # ----------------------------------------------------------------------
 import math
+import os
 
 import numpy as np
 
 from meas.fourier import fundamental
-from meas.spicedata import FREQUENCY_HZ, SOURCE_OHM, MeasurementError, main, read_vectors
+from meas.spicedata import (FREQUENCY_HZ, SOURCE_OHM, MeasurementError, main, read_values,
+                            read_vectors)
 
 LEVEL_PERIODS = 64
 WINDOW_PERIODS = 20
@@ -60,7 +62,12 @@ def curve(folder):
 def measure(folder):
     power, gain = curve(folder)
     ip1db, small_signal = compression_point(power, gain)
-    return {"ip1db_dbm": ip1db, "gain_db": small_signal}
+    ac_gain = read_values(os.path.join(folder, "ac.txt"), ["ac_gain"])["ac_gain"]
+    if ac_gain <= 0:
+        raise MeasurementError("no small-signal gain at 2.2 GHz")
+    ac_gain_db = 20 * math.log10(ac_gain)
+    return {"ip1db_dbm": ip1db, "gain_db": small_signal, "ac_gain_db": ac_gain_db,
+            "ac_delta_db": abs(small_signal - ac_gain_db)}
 
 
 if __name__ == "__main__":

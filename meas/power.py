@@ -12,6 +12,7 @@ from meas.spicedata import (MeasurementError, check_current, main, read_values,
 STANDBY_WINDOW_S = (50e-9, 190e-9)
 POWER_WINDOW_S = (2.2e-6, 3.2e-6)
 LIVE_TOLERANCE = 0.15
+BLOCKS = ("stack", "ref", "bias", "buffer", "pd")
 
 
 def window_mean(time, values, window):
@@ -29,17 +30,30 @@ def check_live(final, live):
     check_current(final, live, LIVE_TOLERANCE, "final stack current")
 
 
+def block_split(folder, total):
+    """Supply current of each block, from the copy on separate supplies.
+
+    The copy must draw what the LNA draws, or it is not the same circuit."""
+    names = [f"split_{block}_a" for block in BLOCKS]
+    split = read_values(os.path.join(folder, "op_split.txt"), names)
+    check_current(sum(split[name] for name in names), total, LIVE_TOLERANCE,
+                  "supply current of the block copy")
+    return {f"{block}_supply_ua": split[f"split_{block}_a"] * 1e6 for block in BLOCKS}
+
+
 def measure(folder):
-    live = read_values(os.path.join(folder, "op_live.txt"), ["stack_a"])
+    live = read_values(os.path.join(folder, "op_live.txt"), ["stack_a", "supply_a"])
     time, power, stack, supply = read_vectors(folder, "tran.txt",
                                               ["time", "supply_w", "stack_a", "supply_a"])
     final = window_mean(time, stack, POWER_WINDOW_S)
     check_live(final, live["stack_a"])
-    return {
+    figures = {
         "power_mw": window_mean(time, power, POWER_WINDOW_S) * 1e3,
         "stack_ua": final * 1e6,
         "standby_ua": window_mean(time, supply, STANDBY_WINDOW_S) * 1e6,
     }
+    figures.update(block_split(folder, live["supply_a"]))
+    return figures
 
 
 if __name__ == "__main__":

@@ -75,6 +75,13 @@ def read_table(path):
     return table
 
 
+def read_text(path):
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: missing")
+    with open(path) as handle:
+        return handle.read()
+
+
 def read_values(path, required=()):
     """Read 'name = value' lines, as ngspice's print writes them to a file."""
     if not os.path.isfile(path):

@@ -6,13 +6,14 @@ import os
 
 import numpy as np
 
+from meas.netlist import cell_devices, total_width
 from meas.power import LIVE_TOLERANCE
-from meas.spicedata import MeasurementError, main, read_values, read_vectors, within
+from meas.spicedata import MeasurementError, main, read_text, read_values, read_vectors, within
 
 BAND = 0.02
 FINAL_WINDOW_S = 0.2e-6
 RAMP_END_S = 10e-6
-REPLICA_RATIO = 12
+SCALE_TOLERANCE = 0.01
 
 
 def edges(time, signal, level):
@@ -56,11 +57,40 @@ def enable_settle(time, current, start, stop, live):
     return settle_time(time, current, start, stop, final), True
 
 
+def replica_scale(netlist_text):
+    """How many times the stack is wider than its replica, from the netlist.
+
+    MN is every NMOS of the stack on GN, MP every PMOS of the stack; the
+    replica NMOS sits on GREP and the replica PMOS returns to RRET. Both
+    pairs must share one scale and one length."""
+    stack = cell_devices(netlist_text, "himra_stack")
+    bias = cell_devices(netlist_text, "himra_bias")
+    pairs = {
+        "NMOS": ([d for d in stack if d.model == "sg13_lv_nmos" and d.nodes[1].lower() == "gn"],
+                 [d for d in bias if d.model == "sg13_lv_nmos" and d.nodes[1].lower() == "grep"]),
+        "PMOS": ([d for d in stack if d.model == "sg13_lv_pmos"],
+                 [d for d in bias if d.model == "sg13_lv_pmos"
+                  and "rret" in (d.nodes[0].lower(), d.nodes[2].lower())]),
+    }
+    scales = []
+    for kind, (main_devices, replica) in pairs.items():
+        if not main_devices or not replica:
+            raise MeasurementError(f"no {kind} of the stack or of its replica in the netlist")
+        lengths = {round(d.number("l") * 1e9) for d in main_devices + replica}
+        if len(lengths) != 1:
+            raise MeasurementError(f"the {kind} replica and the stack differ in length")
+        scales.append(total_width(main_devices) / total_width(replica))
+    if abs(scales[0] - scales[1]) > SCALE_TOLERANCE * scales[0]:
+        raise MeasurementError(f"the replica NMOS is 1/{scales[0]:.4g} of MN, the PMOS 1/{scales[1]:.4g} of MP")
+    return scales[0]
+
+
 def measure(folder):
-    live = read_values(os.path.join(folder, "op_live.txt"),
-                       ["stack_a", "replica_a", "x_v", "set_v"])
-    if abs(live["stack_a"]) <= 0 or abs(live["replica_a"]) <= 0:
+    live = read_values(os.path.join(folder, "op_live.txt"), ["stack_a", "x_v", "set_v"])
+    copy = read_values(os.path.join(folder, "op_replica.txt"), ["copy_stack_a", "replica_a"])
+    if abs(live["stack_a"]) <= 0 or abs(copy["copy_stack_a"]) <= 0 or abs(copy["replica_a"]) <= 0:
         raise MeasurementError("live operating point carries no current")
+    scale = replica_scale(read_text(os.path.join(folder, "cells.spice")))
     time, enable, stack, gate, supply, ramp = read_vectors(
         folder, "tran.txt", ["time", "v(en)", "stack_a", "v(xdut.xcore.gn)", "v(vdd)", "ramp_a"])
     vdd = float(np.max(supply))
@@ -85,7 +115,8 @@ def measure(folder):
         "settle_after_100ns_us": settles[2] * 1e6,
         "enables_started": float(sum(started)),
         "headroom_mv": headroom * 1e3,
-        "replica_ratio": live["stack_a"] / (REPLICA_RATIO * live["replica_a"]),
+        "replica_scale": scale,
+        "replica_ratio": copy["copy_stack_a"] / (scale * copy["replica_a"]),
         "loop_error_mv": abs(live["x_v"] - live["set_v"]) * 1e3,
         "ramp_settle_us": ramp_settle * 1e6,
         "ramp_started": float(ramp_ok),

@@ -1,41 +1,92 @@
 # ----------------------------------------------------------------------
-# test_benches.py    the loop bench's own wiring against the top levels
+# test_benches.py    bench copies of the core against the top levels
 # ----------------------------------------------------------------------
 import os
 import re
 
 from conftest import ROOT
 
+BLOCKS = {"xstack", "xref", "xbias", "xbuffer", "xpd"}
+ESTIMATES = {"xwoutc", "xwgn", "xwrfout", "xwpbias", "xwnbias", "xwenb"}
+TANKS = {"ltn", "rtn", "ltp", "rtp"}
 
-def instance_lines(path, names):
-    """Lines of the named instances, in lower case with single spaces."""
+
+def instance_lines(path, names, prefix=""):
+    """Lines of the named instances, in lower case with single spaces and
+    without trailing comments, keyed by name less the prefix."""
     found = {}
     with open(os.path.join(ROOT, path)) as handle:
         for line in handle:
-            words = line.split()
-            if words and words[0].lower() in names:
-                found[words[0].lower()] = " ".join(words).lower()
+            words = line.split("$")[0].split()
+            if words and words[0].lower().startswith(prefix) \
+                    and words[0].lower()[len(prefix):] in names:
+                found[words[0].lower()[len(prefix):]] = " ".join(words[1:]).lower()
     return found
+
+
+def renamed(line, nets):
+    return " ".join(nets.get(word, word) for word in line.split())
+
+
+def test_core_nets_between_blocks_carry_estimates():
+    """Every net that two blocks share, and RFOUT, carries a wire estimate
+    that names the wire it assumes."""
+    core = instance_lines("spice/himra_core.spice", BLOCKS)
+    assert set(core) == BLOCKS
+    users = {}
+    for name, line in core.items():
+        for net in line.split()[:-1]:
+            users.setdefault(net, set()).add(name)
+    shared = {net for net, names in users.items() if len(names) > 1} - {"vdd", "vss"}
+    assert shared == {"outc", "gn", "pbias", "nbias", "enb"}
+    with open(os.path.join(ROOT, "spice/himra_core.spice")) as handle:
+        estimates = {}
+        for line in handle:
+            words = line.split()
+            if len(words) > 3 and words[3] == "cparasitic":
+                assert re.search(r"\$ \d+ um of \w+", line), line
+                estimates[words[1].lower()] = words[4]
+    assert shared | {"rfout"} <= set(estimates)
 
 
 def test_loop_bench_wires_the_core():
     """The loop bench rebuilds himra_core with the probe between the
     amplifier output (amp) and the rest of GN, and nothing else changed."""
-    blocks = {"xstack", "xref", "xbias", "xbuffer", "xpd"}
-    core = instance_lines("spice/himra_core.spice", blocks)
-    bench = instance_lines("benches/loop.sp", blocks)
-    assert set(core) == blocks and set(bench) == blocks
-    for name in blocks:
-        expected = re.sub(r"\bvss\b", "0", core[name])
+    core = instance_lines("spice/himra_core.spice", BLOCKS | ESTIMATES)
+    bench = instance_lines("benches/loop.sp", BLOCKS | ESTIMATES)
+    assert set(core) == BLOCKS | ESTIMATES and set(bench) == set(core)
+    for name in core:
+        expected = renamed(core[name], {"vss": "0"})
         if name == "xbias":
-            expected = expected.replace(" gn gn ", " amp gn ")
+            expected = expected.replace("pbias nbias gn gn ", "pbias nbias amp gn ")
         assert bench[name] == expected, name
 
 
 def test_loop_bench_tanks_match_the_top():
-    parts = {"ltn", "rtn", "ltp", "rtp", "xcpad"}
-    top = instance_lines("spice/himra.spice", parts)
-    bench = instance_lines("benches/loop.sp", parts)
-    for name in parts:
-        values = top[name].split()[3:]
-        assert bench[name].split()[3:] == values, name
+    top = instance_lines("spice/himra.spice", TANKS | {"xcpad"})
+    bench = instance_lines("benches/loop.sp", TANKS | {"xcpad"})
+    for name in top:
+        assert bench[name].split()[2:] == top[name].split()[2:], name
+
+
+def test_split_copy_wires_the_core():
+    """The block copy on separate supplies is himra_core and himra's tanks
+    with each block's VDD on its own source and the replica's return on
+    its own 0 V source."""
+    core = instance_lines("spice/himra_core.spice", BLOCKS)
+    copy = instance_lines("benches/split_core.inc", {name[1:] for name in BLOCKS}, prefix="xs")
+    assert set(copy) == {name[1:] for name in BLOCKS}
+    for name in BLOCKS:
+        nets = {net: "s" + net for net in core[name].split()[:-1]}
+        nets.update({"vss": "0", "vdd": "s" + name[1:]})
+        expected = renamed(core[name], nets)
+        if name == "xbias":
+            words = expected.split()
+            words[5] = "srret"
+            expected = " ".join(words)
+        assert copy[name[1:]] == expected, name
+
+    top = instance_lines("spice/himra.spice", TANKS)
+    copy_tanks = instance_lines("benches/split_core.inc", {name[0] + "s" + name[1:] for name in TANKS})
+    for name in TANKS:
+        assert copy_tanks[name[0] + "s" + name[1:]].split()[2:] == top[name].split()[2:], name

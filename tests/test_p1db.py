@@ -14,8 +14,9 @@ FREQUENCY = 2.2e9
 LEVELS_DBM = np.arange(-40.0, -9.0, 2.0)
 
 
-def stepped_tone(folder, gains_db, points=48):
-    """Source and output of the bench with a given gain at each level."""
+def stepped_tone(folder, gains_db, points=48, ac_gain_db=None):
+    """Source and output of the bench with a given gain at each level, and
+    the ac point at 2.2 GHz (the small-signal gain unless given)."""
     slot = p1db.LEVEL_PERIODS / FREQUENCY
     time = np.arange(len(gains_db) * p1db.LEVEL_PERIODS * points + 1) / (FREQUENCY * points)
     level = np.minimum((time / slot).astype(int), len(gains_db) - 1)
@@ -24,6 +25,8 @@ def stepped_tone(folder, gains_db, points=48):
     phase = 2 * np.pi * FREQUENCY * time
     write_table(folder / "tran.txt", [("time", time), ("v(src)", emf * np.sin(phase)),
                                       ("v(rfout)", 0.4 + gain * emf / 2 * np.sin(phase - 1.0))])
+    ac_gain_db = gains_db[0] if ac_gain_db is None else ac_gain_db
+    (folder / "ac.txt").write_text(f"ac_gain = {10 ** (ac_gain_db / 20):.9e}\n")
 
 
 def test_known_compression(tmp_path):
@@ -61,4 +64,38 @@ def test_available_power():
 
 def test_missing_output(tmp_path):
     with pytest.raises(MeasurementError, match="missing"):
+        p1db.measure(str(tmp_path))
+
+
+def test_transient_against_ac(tmp_path):
+    gains = np.full(len(LEVELS_DBM), 14.0)
+    gains[LEVELS_DBM >= -20] = [13.5, 12.8, 12.0, 11.0, 10.0, 9.0]
+    stepped_tone(tmp_path, gains, ac_gain_db=14.3)
+    figures = p1db.measure(str(tmp_path))
+    assert figures["ac_gain_db"] == pytest.approx(14.3, abs=1e-6)
+    assert figures["ac_delta_db"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_transient_above_ac(tmp_path):
+    gains = np.full(len(LEVELS_DBM), 14.0)
+    gains[LEVELS_DBM >= -20] = [13.5, 12.8, 12.0, 11.0, 10.0, 9.0]
+    stepped_tone(tmp_path, gains, ac_gain_db=13.8)
+    assert p1db.measure(str(tmp_path))["ac_delta_db"] == pytest.approx(0.2, abs=0.01)
+
+
+def test_missing_ac_point(tmp_path):
+    gains = np.full(len(LEVELS_DBM), 14.0)
+    gains[LEVELS_DBM >= -20] = [13.5, 12.8, 12.0, 11.0, 10.0, 9.0]
+    stepped_tone(tmp_path, gains)
+    (tmp_path / "ac.txt").unlink()
+    with pytest.raises(MeasurementError, match="missing"):
+        p1db.measure(str(tmp_path))
+
+
+def test_garbled_ac_point(tmp_path):
+    gains = np.full(len(LEVELS_DBM), 14.0)
+    gains[LEVELS_DBM >= -20] = [13.5, 12.8, 12.0, 11.0, 10.0, 9.0]
+    stepped_tone(tmp_path, gains)
+    (tmp_path / "ac.txt").write_text("ac_gain = 5.0e+00 V\n")
+    with pytest.raises(MeasurementError):
         p1db.measure(str(tmp_path))

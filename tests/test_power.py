@@ -11,7 +11,12 @@ from meas.spicedata import MeasurementError
 VDD = 1.2
 
 
-def enable_trace(folder, stack_on, supply_on, supply_off=20e-9, steps=3201):
+SPLIT = {"split_stack_a": 7e-4, "split_ref_a": 2e-5, "split_bias_a": 1.2e-4,
+         "split_buffer_a": 5.6e-4, "split_pd_a": 1e-9}
+
+
+def enable_trace(folder, stack_on, supply_on, supply_off=20e-9, steps=3201, split=SPLIT):
+    write_values(folder / "op_split.txt", split)
     time = np.linspace(0, 3.2e-6, steps)
     on = time > 0.25e-6
     stack = np.where(on, stack_on, 0.0)
@@ -27,6 +32,11 @@ def test_known_power(tmp_path):
     assert figures["power_mw"] == pytest.approx(1.68, rel=1e-6)
     assert figures["stack_ua"] == pytest.approx(700.0)
     assert figures["standby_ua"] == pytest.approx(0.02)
+    assert figures["stack_supply_ua"] == pytest.approx(700.0)
+    assert figures["ref_supply_ua"] == pytest.approx(20.0)
+    assert figures["bias_supply_ua"] == pytest.approx(120.0)
+    assert figures["buffer_supply_ua"] == pytest.approx(560.0)
+    assert figures["pd_supply_ua"] == pytest.approx(0.001)
 
 
 def test_flat_zero_trace_fails(tmp_path):
@@ -56,4 +66,27 @@ def test_garbled_operating_point(tmp_path):
     (tmp_path / "op_live.txt").write_text("stack_a = oops\n")
     enable_trace(tmp_path, 7e-4, 1.4e-3)
     with pytest.raises(MeasurementError):
+        power.measure(str(tmp_path))
+
+
+def test_split_that_does_not_add_up_fails(tmp_path):
+    """A block copy whose reference never started draws far less than the LNA."""
+    write_values(tmp_path / "op_live.txt", {"stack_a": 7e-4, "supply_a": 1.4e-3})
+    enable_trace(tmp_path, 7e-4, 1.4e-3, split=dict(SPLIT, split_buffer_a=1e-9, split_bias_a=1e-9))
+    with pytest.raises(MeasurementError, match="block copy"):
+        power.measure(str(tmp_path))
+
+
+def test_split_above_the_total_fails(tmp_path):
+    write_values(tmp_path / "op_live.txt", {"stack_a": 7e-4, "supply_a": 1.0e-3})
+    enable_trace(tmp_path, 7e-4, 1.0e-3)
+    with pytest.raises(MeasurementError, match="block copy"):
+        power.measure(str(tmp_path))
+
+
+def test_missing_split(tmp_path):
+    write_values(tmp_path / "op_live.txt", {"stack_a": 7e-4, "supply_a": 1.4e-3})
+    enable_trace(tmp_path, 7e-4, 1.4e-3)
+    (tmp_path / "op_split.txt").unlink()
+    with pytest.raises(MeasurementError, match="missing"):
         power.measure(str(tmp_path))

@@ -14,7 +14,22 @@ VDD = 1.2
 FINAL = 7e-4
 RISES = (0.2e-6, 4.2e-6, 7.3e-6)
 FALLS = (3.2e-6, 7.2e-6)
-LIVE = {"stack_a": FINAL, "replica_a": FINAL / 12 / 1.08, "x_v": 0.998, "set_v": 1.001}
+LIVE = {"stack_a": FINAL, "x_v": 0.998, "set_v": 1.001}
+COPY = {"copy_stack_a": FINAL, "replica_a": FINAL / 24 / 1.08}
+
+# a stack of 24 NMOS fingers on GN and 48 PMOS fingers, replica of one and two
+NETLIST = """.subckt himra_stack RFIN DN DP GN OUTC VSS
+XMN DN GN XS VSS sg13_lv_nmos w=156u l=0.3u ng=24 m=1 rfmode=1
+XMP DP VSS XS XS sg13_lv_pmos w=480u l=0.13u ng=48 m=1 rfmode=1
+XCIN RFIN XS cap_cmim w=58u l=58u m=1
+.ends
+.subckt himra_bias PBIAS NBIAS GN GREP ENB RRET VDD VSS
+XMRN X GREP XR VSS sg13_lv_nmos w=6.5u l=0.3u ng=1 m=1
+XMRP RRET VSS XR XR sg13_lv_pmos w=20u l=0.13u
++ ng=2 m=1
+XMI1 D1 XL TAIL VSS sg13_lv_nmos w=40u l=1u ng=4 m=1
+.ends
+"""
 
 
 def enable_waveform(time):
@@ -39,6 +54,8 @@ def trace(folder, taus, final=FINAL, ramp_tau=0.1e-6):
                                       ("v(vdd)", np.full_like(time, VDD)), ("ramp_a", ramp),
                                       ("v(vramp)", np.minimum(time / 10e-6, 1) * 1.14)])
     write_values(folder / "op_live.txt", LIVE)
+    write_values(folder / "op_replica.txt", COPY)
+    (folder / "cells.spice").write_text(NETLIST)
 
 
 @pytest.mark.parametrize("taus", [(0.3e-6, 0.1e-6, 0.05e-6), (0.05e-6, 0.1e-6, 0.3e-6)])
@@ -50,6 +67,7 @@ def test_worst_of_three_either_order(tmp_path, taus):
     assert figures["settle_first_us"] == pytest.approx(taus[0] * math.log(50) * 1e6, abs=0.002)
     assert figures["enables_started"] == 3
     assert figures["headroom_mv"] == pytest.approx(300.0, abs=0.1)
+    assert figures["replica_scale"] == pytest.approx(24.0)
     assert figures["replica_ratio"] == pytest.approx(1.08)
     assert figures["loop_error_mv"] == pytest.approx(3.0)
     assert figures["ramp_settle_us"] == pytest.approx(0.1 * math.log(50), abs=0.002)
@@ -88,5 +106,47 @@ def test_two_enables_fail(tmp_path):
 def test_dead_live_point(tmp_path):
     trace(tmp_path, (0.1e-6,) * 3)
     write_values(tmp_path / "op_live.txt", dict(LIVE, stack_a=0.0))
+    with pytest.raises(MeasurementError, match="no current"):
+        startup.measure(str(tmp_path))
+
+
+def test_extracted_fingers_add_up():
+    """Extraction writes one line per finger, drain and source either way."""
+    fingers = "\n".join(f"X{k} {'DN GN xs' if k % 2 else 'xs GN DN'} VSS sg13_lv_nmos w=6.5u l=0.3u"
+                        for k in range(24))
+    pmos = "\n".join(f"X{k + 24} xs VSS DP xs sg13_lv_pmos w=10u l=0.13u" for k in range(48))
+    text = (".subckt himra_stack RFIN DN DP GN OUTC VSS\n" + fingers + "\n" + pmos + "\n.ends\n"
+            + NETLIST.split(".ends\n", 1)[1])
+    assert startup.replica_scale(text) == pytest.approx(24.0)
+
+
+def test_replica_of_another_scale_fails():
+    text = NETLIST.replace("w=6.5u l=0.3u ng=1", "w=13u l=0.3u ng=1")
+    with pytest.raises(MeasurementError, match="1/12"):
+        startup.replica_scale(text)
+
+
+def test_replica_of_another_length_fails():
+    text = NETLIST.replace("w=6.5u l=0.3u ng=1", "w=6.5u l=0.5u ng=1")
+    with pytest.raises(MeasurementError, match="length"):
+        startup.replica_scale(text)
+
+
+def test_netlist_without_replica_fails():
+    text = NETLIST.replace("RRET VSS XR XR", "VSS VSS XR XR")
+    with pytest.raises(MeasurementError, match="no PMOS"):
+        startup.replica_scale(text)
+
+
+def test_missing_netlist(tmp_path):
+    trace(tmp_path, (0.1e-6,) * 3)
+    (tmp_path / "cells.spice").unlink()
+    with pytest.raises(MeasurementError, match="missing"):
+        startup.measure(str(tmp_path))
+
+
+def test_dead_replica(tmp_path):
+    trace(tmp_path, (0.1e-6,) * 3)
+    write_values(tmp_path / "op_replica.txt", dict(COPY, replica_a=0.0))
     with pytest.raises(MeasurementError, match="no current"):
         startup.measure(str(tmp_path))

@@ -13,7 +13,7 @@ REN   enin  en   1k
 * stack, its bias and the off-core tanks
 Xstack rfin dn dp gn outc 0           himra_stack
 Xref   pbias nbias enb vdd 0          himra_ref
-Xbias  pbias nbias gn gn enb vdd 0    himra_bias
+Xbias  pbias nbias gn gn enb 0 vdd 0  himra_bias
 Xpd    en enb gn pbias nbias vdd 0    himra_pd
 LTN    vdd  tn   {l_tank}
 RTN    tn   dn   {r_tank}
