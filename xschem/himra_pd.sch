@@ -75,3 +75,15 @@ N 810 140 810 170 {lab=VSS}
 N 810 170 800 170 {lab=VSS}
 N 800 110 800 40 {lab=NBIAS}
 N 800 40 1000 40 {lab=NBIAS}
+
+T {wire estimates} 1100 100 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 1120 200 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+T {5 fF, 40 um of Metal2
+from the EN pin to the gates} 1130 250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1120 170 0 0 {name=l20 lab=EN}
+C {lab_pin.sym} 1120 230 0 0 {name=l21 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1280 200 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
+T {3 fF, 30 um of Metal1
+from the inverter to the clamps} 1290 250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1280 170 0 0 {name=l22 lab=ENB}
+C {lab_pin.sym} 1280 230 0 0 {name=l23 lab=VSS}

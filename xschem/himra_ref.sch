@@ -151,3 +151,30 @@ N 1170 280 1170 310 {lab=VSS}
 N 1170 310 1160 310 {lab=VSS}
 N 1300 -40 1340 -40 {lab=NBIAS}
 C {lab_pin.sym} 1300 -40 0 0 {name=l14 lab=NBIAS}
+
+T {wire estimates} 1440 100 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 1460 200 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+T {5 fF, 60 um of Metal2
+over the mirror gates} 1470 250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1460 170 0 0 {name=l20 lab=PBIAS}
+C {lab_pin.sym} 1460 230 0 0 {name=l21 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1600 200 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+T {5 fF, 60 um of Metal2
+over the mirror gates} 1610 250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1600 170 0 0 {name=l22 lab=NBIAS}
+C {lab_pin.sym} 1600 230 0 0 {name=l23 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1740 200 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
+T {3 fF, 30 um of Metal1
+from XM2 to the resistor} 1750 250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1740 170 0 0 {name=l24 lab=RS}
+C {lab_pin.sym} 1740 230 0 0 {name=l25 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1880 200 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
+T {2 fF, 20 um of Metal1
+at the kick gate} 1890 250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1880 170 0 0 {name=l26 lab=START}
+C {lab_pin.sym} 1880 230 0 0 {name=l27 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2020 200 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
+T {2 fF, 20 um of Metal1
+to the foot switch} 2030 250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2020 170 0 0 {name=l28 lab=EN}
+C {lab_pin.sym} 2020 230 0 0 {name=l29 lab=VSS}
