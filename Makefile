@@ -24,7 +24,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MODEL    := build/model/himra.osdi
 
 .SECONDARY:
-.PHONY: all netlists layout gds model plots datasheet crossings records venv table test pytest signoff clean
+.PHONY: all netlists layout gds model plots datasheet crossings records bypass-load venv table test pytest signoff clean
 
 all: table
 
@@ -142,6 +142,22 @@ records: netlists layout model venv
 	    xargs -P 3 -n 1 sh -c 'signoff sim signoff/crossings/crossings.toml model --corner $$0 --samples 0 \
 	        --out build/records/$$0 > build/records/$$0.log 2>&1; true'
 	$(PYTHON) -m meas.records build/records doc/model_records_table.rst $(RECORD_CORNERS)
+
+# ac and noise with a bypass cell's estimated load at the four corners,
+# outside CI; a run with no figures fails
+LOAD_CORNERS := tt_bypass_load ss_cold_bypass_load ss_hot_bypass_load ff_cold_bypass_load
+
+bypass-load: netlists layout venv
+	@rm -rf build/bypass_load; mkdir -p build/bypass_load
+	@for corner in $(LOAD_CORNERS); do for bench in ac noise; do echo $$bench $$corner; done; done | \
+	    xargs -P 4 -n 2 sh -c 'signoff sim signoff/records/bypass_load.toml $$0 --corner $$1 --samples 0 \
+	        --out build/bypass_load/$$0.$$1 > build/bypass_load/$$0.$$1.log 2>&1; true'
+	@for corner in $(LOAD_CORNERS); do for bench in ac noise; do \
+	    grep -q -E "^$$bench $$corner: [a-z]" build/bypass_load/$$bench.$$corner.log || \
+	        echo "$$bench $$corner: no figures" >> build/bypass_load/failed.txt; \
+	done; done
+	@grep -h -E '^[a-z]+ [a-z_]+: [a-z]' build/bypass_load/*.log | sort | tee build/bypass_load/figures.txt
+	@if [ -s build/bypass_load/failed.txt ]; then cat build/bypass_load/failed.txt; exit 1; fi
 
 clean:
 	rm -rf build

@@ -27,6 +27,11 @@ RSRC  src   rfin 50
 XDUT  rfin  rfout en vdd 0 himra
 XCL   rfout 0    cap_cmim w=10u l=10u m=1
 
+* load of a bypass cell at RFIN and OUTC, off unless a record sets bypass_load
+.param bypass_load=0
+XBRFIN rfin  0   cparasitic C={bypass_load*50f}
+XBOUTC xdut.xcore.outc 0 cparasitic C={bypass_load*20f}
+
 * operating point guess
 * The first operating point starts near the live state, the second from the
 * zero-current state, so a start-up that fails in DC shows as two answers.

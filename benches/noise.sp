@@ -20,6 +20,11 @@ RSRC  src   rfin 50 noisy=0
 XDUT  rfin  rfout en vdd 0 himra
 XCL   rfout 0    cap_cmim w=10u l=10u m=1
 
+* load of a bypass cell at RFIN and OUTC, off unless a record sets bypass_load
+.param bypass_load=0
+XBRFIN rfin  0   cparasitic C={bypass_load*50f}
+XBOUTC xdut.xcore.outc 0 cparasitic C={bypass_load*20f}
+
 .nodeset v(xdut.xcore.pbias)={vdd - 0.5} v(xdut.xcore.nbias)=0.35 v(xdut.xcore.gn)=0.9
 
 .control
