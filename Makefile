@@ -103,8 +103,10 @@ table: netlists layout model venv
 	    for (k = 1; k <= n; k++) { split(items[k], pair, "="); \
 	    printf "%-10s %-24s %12s\n", head[1], pair[1], pair[2] } }' build/table.txt
 
-# unit tests, then sign-off on every configuration
+# unit tests, then sign-off on every configuration, then the checks on the
+# netlists that sign-off simulated
 test: pytest signoff
+	$(PYTHON) -m pytest -q tests/run_folder_checks.py
 
 pytest: netlists layout model venv
 	$(PYTHON) -m pytest -q tests
