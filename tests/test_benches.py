@@ -90,3 +90,19 @@ def test_split_copy_wires_the_core():
     copy_tanks = instance_lines("benches/split_core.inc", {name[0] + "s" + name[1:] for name in TANKS})
     for name in TANKS:
         assert copy_tanks[name[0] + "s" + name[1:]].split()[2:] == top[name].split()[2:], name
+
+
+def test_model_block_decks_carry_the_core_estimates():
+    """The model's block decks hold himra_core's wire estimates on their
+    nets, OUTC's on the follower side only, so the fitted blocks see what
+    the whole LNA sees."""
+    core = instance_lines("spice/himra_core.spice", ESTIMATES)
+    decks = {"stack.sp": {"xwgn", "xwpbias", "xwnbias", "xwenb"},
+             "stack_sweep.sp": {"xwgn", "xwpbias", "xwnbias", "xwenb"},
+             "buffer.sp": {"xwoutc", "xwrfout", "xwpbias", "xwnbias", "xwenb"},
+             "buffer_sweep.sp": {"xwoutc", "xwrfout", "xwpbias", "xwnbias", "xwenb"}}
+    for deck, names in decks.items():
+        found = instance_lines(f"benches/model/{deck}", ESTIMATES)
+        assert set(found) == names, deck
+        for name in names:
+            assert found[name] == renamed(core[name], {"vss": "0"}), (deck, name)

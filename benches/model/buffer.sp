@@ -14,6 +14,13 @@ Xref    pbias nbias enb vdd 0           himra_ref
 Xpd     en enb gn pbias nbias vdd 0     himra_pd
 RGN     gn    0  1g noisy=0
 
+* wire estimates of himra_core; OUTC's is counted here, on the follower side
+XWOUTC  outc  0  cparasitic C=10f
+XWRFOUT rfout 0  cparasitic C=10f
+XWPBIAS pbias 0  cparasitic C=15f
+XWNBIAS nbias 0  cparasitic C=15f
+XWENB   enb   0  cparasitic C=10f
+
 * mixer-gate load
 XCL   rfout 0    cap_cmim w=10u l=10u m=1
 

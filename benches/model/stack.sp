@@ -20,6 +20,12 @@ RTN    tn   dn   {r_tank}
 LTP    dp   tp   {l_tank}
 RTP    tp   0    {r_tank}
 
+* wire estimates of himra_core on the nets that this block drives or shares
+XWGN    gn    0  cparasitic C=20f
+XWPBIAS pbias 0  cparasitic C=15f
+XWNBIAS nbias 0  cparasitic C=15f
+XWENB   enb   0  cparasitic C=10f
+
 * 50 ohm source, noiseless as in the noise bench
 VSRC  src   0    dc 0 ac 1
 RSRC  src   rfin 50 noisy=0

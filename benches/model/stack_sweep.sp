@@ -17,6 +17,12 @@ LTN    vdd  tn   {l_tank}
 RTN    tn   dn   {r_tank}
 LTP    dp   tp   {l_tank}
 RTP    tp   0    {r_tank}
+
+* wire estimates of himra_core on the nets that this block drives or shares
+XWGN    gn    0  cparasitic C=20f
+XWPBIAS pbias 0  cparasitic C=15f
+XWNBIAS nbias 0  cparasitic C=15f
+XWENB   enb   0  cparasitic C=10f
 ROUTC  outc 0    1g
 
 * stepped tone from 50 ohm
