@@ -43,14 +43,18 @@ N 160 20 340 20 {lab=XS}
 N 340 20 520 20 {lab=XS}
 C {lab_wire.sym} 440 20 0 0 {name=l3 lab=XS}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -80 0 0 {name=MN w=156u l=0.3u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {L 0.3 um for headroom, 13 um fingers, 1/12 in the replica} 530 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -80 0 0 {name=MN w=264u l=0.2u ng=24 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
+T {L 0.2 um keeps 100 mV of headroom at ss_cold with less XS capacitance than 0.3 um,
+24 fingers of 11 um, two in the replica} 530 -40 0 0 0.15 0.15 {}
 N 520 -110 520 -260 {lab=DN}
 N 520 -50 520 20 {lab=XS}
 N 520 -80 600 -80 {lab=VSS}
 C {lab_pin.sym} 600 -80 0 1 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 80 0 0 {name=MP w=240u l=0.13u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {minimum L, well on XS, 10 um fingers, 1/12 in the replica} 530 120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 80 0 0 {name=MP w=192u l=0.13u ng=24 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
+T {minimum L, well on XS, 24 fingers of 8 um, two in the replica;
+wider adds XS capacitance and drain feedback faster than g_m} 530 120 0 0 0.15 0.15 {}
 N 520 20 520 50 {lab=XS}
 N 520 80 530 80 {lab=XS}
 N 530 80 530 50 {lab=XS}
@@ -59,14 +63,14 @@ N 480 80 460 80 {lab=VSS}
 N 460 80 460 420 {lab=VSS}
 N 520 110 520 260 {lab=DP}
 
-C {sg13g2_pr/cap_cmim.sym} 700 -230 0 0 {name=CTN w=20u l=20u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -230 0 0 {name=CTN w=19.5u l=19.5u m=1 model=cap_cmim spiceprefix=X}
 T {resonates LTN at 2.2 GHz with the drain and Ccn} 680 -300 0 0 0.15 0.15 {}
 N 520 -260 700 -260 {lab=DN}
 N 700 -260 900 -260 {lab=DN}
 N 900 -260 1080 -260 {lab=DN}
 N 700 -200 700 -180 {lab=VSS}
 C {lab_pin.sym} 700 -180 0 1 {name=l5 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 700 290 0 0 {name=CTP w=20u l=20u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 290 0 0 {name=CTP w=19.5u l=19.5u m=1 model=cap_cmim spiceprefix=X}
 T {resonates LTP at 2.2 GHz with the drain and Ccp} 715 335 0 0 0.15 0.15 {}
 N 520 260 700 260 {lab=DP}
 N 700 260 900 260 {lab=DP}
