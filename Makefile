@@ -13,8 +13,8 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/mag
 CROSSINGS        := ss_cold_bcs ff_hot_low ff_hot_high ss_hot_high tt_cold_low ff_cold_wcs
 CROSSING_BENCHES := ac noise p1db power startup loop
 
-# XS sits at 0.49 V at tt; the n-well junction is sized at that bias
-XS_BIAS  := 0.49
+# XS sits at 0.48 V at tt; the n-well junction is sized at that bias
+XS_BIAS  := 0.48
 BUFFER_RESISTOR_BODIES := 33
 
 export PDK_ROOT ?= /opt/pdk

@@ -5,15 +5,15 @@
 # ----------------------------------------------------------------------
 # Device sizes
 # ----------------------------------------------------------------------
-set mn_finger    13     ;# 13 um fingers
-set mn_fingers   12     ;# 156 um, with MP sets the 50 ohm input
-set mn_length    0.3    ;# above minimum for drain headroom
-set mp_finger    10     ;# 10 um fingers
-set mp_fingers   24     ;# 240 um, shares the MN bias current
+set mn_finger    11     ;# 11 um fingers
+set mn_fingers   24     ;# 264 um, with MP sets the input match
+set mn_length    0.2    ;# above minimum for gate headroom
+set mp_finger    8      ;# 8 um fingers
+set mp_fingers   24     ;# 192 um, shares the MN bias current
 set mp_length    0.13   ;# minimum
 set cin_side     58     ;# two halves, 10 pF keeps Cin under 8 ohm
 set cdec_side    58     ;# two halves, 10 pF gate decoupling
-set trim_side    20     ;# tank trim on each drain
+set trim_side    19.7   ;# tank trim on each drain
 set couple_side  16     ;# Ccn equal to Ccp
 
 # ----------------------------------------------------------------------
@@ -27,6 +27,7 @@ set tie_pitch    1.6    ;# device edge to tie centre
 set bar          1.0    ;# drain bars and XS bus
 set exit_width   6.0    ;# DN and DP leave on wide TopMetal1
 set strip_via    25     ;# percent of a strip under Via1
+set strip_contact 50    ;# percent of a strip under contacts
 
 # ----------------------------------------------------------------------
 # Helpers
@@ -131,12 +132,15 @@ cd build/layout/himra_stack
 # Via1 covers only the outer quarter of each strip, drains at the gate
 # end and sources at the bus end, to keep Metal2 from running beside a
 # strip of the other net. This halves the drain to XS coupling.
+# Contacts and Metal1 cover only the middle half of each strip, which
+# halves it again. The in-phase drain gain multiplies that coupling at
+# XS, while the silicided ends add well under 1 ohm to the source.
 set mn [magic::gencell_makecell sg13g2::sg13_lv_nmos w $mn_finger l $mn_length \
     nf $mn_fingers topc 1 botc 0 conn_gates 1 viagate 0 guard 0 \
-    viadrn -$strip_via viasrc +$strip_via]
+    diffcov $strip_contact viadrn -$strip_via viasrc +$strip_via]
 set mp [magic::gencell_makecell sg13g2::sg13_lv_pmos w $mp_finger l $mp_length \
     nf $mp_fingers topc 1 botc 0 conn_gates 1 viagate 0 guard 0 \
-    viadrn -$strip_via viasrc +$strip_via]
+    diffcov $strip_contact viadrn -$strip_via viasrc +$strip_via]
 set cin    [mim $cin_side]
 set cdec   [mim $cdec_side]
 set trim   [mim $trim_side]

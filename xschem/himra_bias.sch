@@ -16,7 +16,7 @@ by one Vgs, so the pair's tail leaves GN room down to about 0.3 V.
 The amplifier is MI1, MI2, MLD, MLO and MT. Its pair sees drains at MIR
 and GN, up to 0.36 V apart at the ends of GN's range, and drain-induced
 barrier lowering turns that into an offset between X and SET. The pair at
-L = 8 um and the load at L = 2 um hold it under 10 mV at the corners.} 440 420 0 0 0.2 0.2 {}
+L = 8 um and the load at L = 4 um hold it under 10 mV at the corners.} 440 420 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -220 0 1 {name=p1 lab=PBIAS}
 C {iopin.sym} 0 280 0 1 {name=p2 lab=NBIAS}
 C {iopin.sym} 1740 -80 0 0 {name=p3 lab=GN}
@@ -47,8 +47,8 @@ N 200 -220 210 -220 {lab=VDD}
 N 210 -220 210 -250 {lab=VDD}
 N 210 -250 200 -250 {lab=VDD}
 N 200 -190 200 -160 {lab=X}
-C {sg13g2_pr/rppd.sym} 300 -220 0 0 {name=RX w=1u l=55u m=1 b=0 body=VSS model=rppd spiceprefix=X}
-T {14.5 kohm adds 14 uA and holds A_X near 2} 320 -250 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 300 -220 0 0 {name=RX w=1u l=49u m=1 b=0 body=VSS model=rppd spiceprefix=X}
+T {13 kohm adds 17 uA and holds A_X near 2} 320 -250 0 0 0.15 0.15 {}
 N 300 -360 300 -350 {lab=VDD}
 N 300 -190 300 -160 {lab=X}
 N 300 -290 300 -250 {lab=RTOP}
@@ -65,16 +65,16 @@ N 200 -160 300 -160 {lab=X}
 N 300 -160 480 -160 {lab=X}
 C {lab_wire.sym} 420 -160 0 0 {name=l3 lab=X}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 -100 0 0 {name=MRN w=6.5u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1/24 of MN (12 x 13u/0.3u), half a finger until MN is resized} 210 -64 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -100 0 0 {name=MRN w=11u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1/24 of MN (24 x 11u/0.2u), one finger, 2.2 um2} 210 -64 0 0 0.15 0.15 {}
 N 0 -100 160 -100 {lab=GREP}
 N 200 -160 200 -130 {lab=X}
 N 200 -100 260 -100 {lab=VSS}
 C {lab_pin.sym} 260 -100 0 1 {name=l4 lab=VSS}
 N 200 -70 200 -30 {lab=XR}
 C {lab_pin.sym} 200 -50 0 0 {name=l5 lab=XR}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 0 0 0 {name=MRP w=10u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1/24 of MP (24 x 10u/0.13u), one finger,
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 0 0 0 {name=MRP w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1/24 of MP (24 x 8u/0.13u), one finger, 1.04 um2,
 well on its source, drain out as RRET} 210 36 0 0 0.15 0.15 {}
 N 200 0 210 0 {lab=XR}
 N 210 0 210 -30 {lab=XR}
@@ -95,8 +95,8 @@ N 520 -130 520 80 {lab=XL}
 N 520 80 520 170 {lab=XL}
 N 520 80 720 80 {lab=XL}
 C {lab_wire.sym} 640 80 0 0 {name=l7 lab=XL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 200 0 1 {name=MSXB w=3u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {3/4 of a reference unit, 7.5 uA} 510 236 0 1 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 200 0 1 {name=MSXB w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half a reference unit, 5 uA} 510 236 0 1 0.15 0.15 {}
 N 520 230 520 360 {lab=VSS}
 N 520 200 510 200 {lab=VSS}
 N 510 200 510 230 {lab=VSS}
@@ -106,7 +106,7 @@ N 860 200 860 220 {lab=NBIAS}
 N 860 220 880 220 {lab=NBIAS}
 C {lab_wire.sym} 720 200 0 0 {name=l8 lab=NBIAS}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -240 0 0 {name=MEN w=10u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -240 0 0 {name=MEN w=20u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {header outside the amplifier,
 cuts the load off with EN low} 870 -214 0 1 0.15 0.15 {}
 N 840 -240 880 -240 {lab=ENB}
@@ -119,7 +119,7 @@ N 920 -210 920 -190 {lab=TOP}
 N 760 -190 920 -190 {lab=TOP}
 N 920 -190 1080 -190 {lab=TOP}
 C {lab_wire.sym} 1020 -190 0 0 {name=l10 lab=TOP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 -140 0 1 {name=MLD w=160u l=2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -140 0 1 {name=MLD w=320u l=4u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {weak inversion, MIR near the middle of GN's range} 740 -104 0 1 0.15 0.15 {}
 N 760 -190 760 -170 {lab=TOP}
 N 760 -140 750 -140 {lab=TOP}
@@ -130,7 +130,7 @@ N 760 -80 760 50 {lab=MIR}
 N 760 -80 820 -80 {lab=MIR}
 N 820 -80 820 -140 {lab=MIR}
 C {lab_pin.sym} 760 -65 0 0 {name=l11 lab=MIR}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -140 0 0 {name=MLO w=160u l=2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -140 0 0 {name=MLO w=320u l=4u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {long L for output resistance, GN up to VDD - 0.1 V} 1100 -104 0 0 0.15 0.15 {}
 N 1080 -190 1080 -170 {lab=TOP}
 N 1080 -140 1090 -140 {lab=TOP}
@@ -142,10 +142,10 @@ N 1080 -110 1080 -80 {lab=GN}
 N 1080 -80 1080 50 {lab=GN}
 N 1080 -80 1180 -80 {lab=GN}
 C {lab_pin.sym} 1180 -80 0 1 {name=l12 lab=GN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 80 0 0 {name=MI1 w=10u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 80 0 0 {name=MI1 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {shifted X on the diode side,
 long L against barrier lowering} 770 116 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 80 0 1 {name=MI2 w=10u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 80 0 1 {name=MI2 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {shifted set point on the output side} 1070 116 0 1 0.15 0.15 {}
 N 760 80 1080 80 {lab=VSS}
 C {lab_wire.sym} 940 80 0 0 {name=l13 lab=VSS}
@@ -154,8 +154,8 @@ N 1080 110 1080 160 {lab=TAIL}
 N 760 160 920 160 {lab=TAIL}
 N 920 160 1080 160 {lab=TAIL}
 C {lab_wire.sym} 1020 160 0 0 {name=l14 lab=TAIL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 220 0 0 {name=MT w=8u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {two reference units, 20 uA tail slews Cdec} 930 256 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 220 0 0 {name=MT w=10u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.5 reference units, 25 uA tail slews Cdec} 930 256 0 0 0.15 0.15 {}
 N 920 160 920 190 {lab=TAIL}
 N 920 250 920 360 {lab=VSS}
 N 920 220 930 220 {lab=VSS}
@@ -171,8 +171,8 @@ N 1320 -130 1320 80 {lab=SL}
 N 1320 80 1320 170 {lab=SL}
 N 1120 80 1320 80 {lab=SL}
 C {lab_wire.sym} 1240 80 0 0 {name=l16 lab=SL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 200 0 1 {name=MSSB w=3u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {3/4 of a reference unit, 7.5 uA} 1310 236 0 1 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 200 0 1 {name=MSSB w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half a reference unit, 5 uA} 1310 236 0 1 0.15 0.15 {}
 N 1320 230 1320 360 {lab=VSS}
 N 1320 200 1310 200 {lab=VSS}
 N 1310 200 1310 230 {lab=VSS}
@@ -180,8 +180,8 @@ N 1310 230 1320 230 {lab=VSS}
 N 1360 200 1520 200 {lab=NBIAS}
 C {lab_wire.sym} 1460 200 0 0 {name=l17 lab=NBIAS}
 
-C {sg13g2_pr/rppd.sym} 1560 -220 0 0 {name=RSET w=1u l=152u m=1 b=0 body=VSS model=rppd spiceprefix=X}
-T {40 kohm, SET 0.2 V below VDD at 5 uA} 1580 -170 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1560 -220 0 0 {name=RSET w=1u l=101u m=1 b=0 body=VSS model=rppd spiceprefix=X}
+T {26.7 kohm, SET 0.2 V below VDD at 7.5 uA} 1580 -170 0 0 0.15 0.15 {}
 N 1560 -280 1560 -250 {lab=RTOP}
 N 1520 -280 1560 -280 {lab=RTOP}
 C {lab_pin.sym} 1520 -280 0 0 {name=l42 lab=RTOP}
@@ -189,8 +189,9 @@ N 1560 -190 1560 -160 {lab=SET}
 N 1560 -160 1560 170 {lab=SET}
 N 1360 -160 1560 -160 {lab=SET}
 C {lab_wire.sym} 1480 -160 0 0 {name=l18 lab=SET}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 200 0 0 {name=MSET w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {half a reference unit, 5 uA} 1570 236 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 200 0 0 {name=MSET w=3u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {3/4 of a reference unit, 7.5 uA,
+its mismatch moves the replica current} 1570 236 0 0 0.15 0.15 {}
 N 1560 230 1560 360 {lab=VSS}
 N 1560 200 1570 200 {lab=VSS}
 N 1570 200 1570 230 {lab=VSS}
