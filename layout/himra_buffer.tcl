@@ -1,32 +1,38 @@
 # ----------------------------------------------------------------------
-# himra_buffer.tcl    source-follower buffer, placed and wired
+# himra_buffer.tcl    push-pull output buffer, placed and wired
 # ----------------------------------------------------------------------
 
 # ======================================================================
 # Sizes
 # ======================================================================
-set follower_w      3.6    ;# XM1 finger, 15 of them give 54 um of gm
-set follower_nf     15
+set follower_w      2.4    ;# XM1 finger, 30 of them give 72 um of gm
+set follower_nf     30
 set sink_w          0.5    ;# XM2 finger, equal to the reference XM4
-set sink_nf         34     ;# each half of XM2, 68 fingers in all
-set source_w        8      ;# XM3, XM5a, XM5b unit sources
+set sink_nf         28     ;# 28 times XM4 for 250 uA
+set pull_w          1.5    ;# XM7 finger, equal to the replica XM8
+set pull_nf         6
+set source_w        8      ;# XM3 and XM5, 10 uA units
 set source_l        1      ;# long for output resistance and matching
-set replica_w       3.6    ;# XM6, one follower finger
-set degen_units     20     ;# XR1, 20 in parallel give 290 ohm
-set degen_l         22
-set diode_units     4      ;# XR2, 76 um in series, same unit width as XR1
-set diode_l         19.0
-set ratio_w         1      ;# XR1 and XR2 unit width, their ratio sets the sink
-set replica_units   8      ;# XR3, 184 um in series
-set replica_l       23
-set replica_res_w   0.5
-set feed_w          0.5    ;# XR4 rhigh, 78 kohm into OUTC
+set unit_w          1      ;# XR1 and XR2 unit, their ratio sets the sink
+set unit_l          19
+set degen_units     7      ;# XR1, seven in parallel give 700 ohm
+set diode_units     4      ;# XR2, 76 um in series
+set feed_w          0.5    ;# XR4 and XR5 rhigh, 78 kohm each
 set feed_l          24
-set cap_side        18     ;# XC2, XC3, 0.5 pF each
+set bias_side       18     ;# XC2 and XC3, 0.5 pF each
+set couple_side     14     ;# XC4, 0.3 pF
 
 set lmin            0.13
-set gap             0.3    ;# between MOS cells in a row
-set res_gap         1.0    ;# poly to poly, keeps EXTBlock gaps legal
+
+# ======================================================================
+# Spacings (um)
+# ======================================================================
+set cell_gap        0.3    ;# XM4 to XM2
+set pair_gap        0.5    ;# between NMOS cells of one row
+set well_gap        2.0    ;# NWell of another net, or NMOS to NWell
+set res_pitch       2.4    ;# rppd units, keeps EXTBlock gaps legal
+set plate_gap       1.0    ;# MIM cells, TopMetal1 plates 1.8 apart
+set band_bottom     1.8    ;# lower edge of the capacitor band
 
 set out build/layout/himra_buffer
 file mkdir $out
@@ -65,6 +71,14 @@ proc place {name x y} {
     return [box values]
 }
 
+proc size {name} {
+    load $name
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    load himra_buffer
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
 # Centre of each source/drain strip; margin is the well around a PMOS.
 proc strips {bbox nf {margin 0}} {
     lassign $bbox x1 y1 x2 y2
@@ -74,14 +88,6 @@ proc strips {bbox nf {margin 0}} {
         lappend centres [expr {$x1 + $margin + 0.15 + $k * $pitch}]
     }
     return $centres
-}
-
-proc size {name} {
-    load $name
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    load himra_buffer
-    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 
 proc every_other {items first} {
@@ -98,13 +104,26 @@ proc strap {x bbox y} {
     rect m2 [expr {$x - 0.1}] [expr {min($y, $middle)}] [expr {$x + 0.1}] [expr {max($y, $middle)}]
 }
 
-# Join a strip's Metal1 to the gate contact below it (diode or dummy).
+# Via2 down a strip, under a Metal3 bar already painted.
+proc drop {x y1 y2} {
+    rect via2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+}
+
+# Join a strip's Metal1 to the gate contact below it (diode or tie).
 proc tie_gate {x bbox} {
     set bottom [lindex $bbox 1]
     rect m1 [expr {$x - 0.15}] [expr {$bottom + 0.07}] [expr {$x + 0.15}] [expr {$bottom + 0.6}]
 }
 
 proc gate_y {bbox} { return [expr {[lindex $bbox 1] + 0.15}] }
+
+proc centre_x {bbox} { return [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}] }
+
+# Magic's box of a resistor is its poly, and the head contacts sit 0.19 um inside.
+proc head {bbox end} {
+    set y [expr {$end eq "top" ? [lindex $bbox 3] - 0.19 : [lindex $bbox 1] + 0.19}]
+    return [list [centre_x $bbox] $y]
+}
 
 proc ptap {x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -117,283 +136,324 @@ proc ntap {x1 y1 x2 y2} {
     rect m1 [expr {$x1 - 0.05}] $y1 [expr {$x2 + 0.05}] $y2
 }
 
+# Top plate tab from inside the plate to a stack at y.
+proc tab {bbox x y from inside} {
+    set edge [expr {$inside eq "top" ? [lindex $bbox 3] - 1.5 : [lindex $bbox 1] + 1.5}]
+    rect m6 [expr {$x - 0.82}] [expr {min($y, $edge)}] [expr {$x + 0.82}] [expr {max($y, $edge)}]
+    stack $x $y $from 6
+}
+
 # ======================================================================
 # Devices
 # ======================================================================
 set mos {topc 0 botc 1 viagate 0 guard 0}
 set follower  [magic::gencell_makecell sg13g2::sg13_lv_nmos w $follower_w l $lmin nf $follower_nf conn_gates 1 {*}$mos]
+set replica   [magic::gencell_makecell sg13g2::sg13_lv_nmos w $follower_w l $lmin nf 1 {*}$mos]
 set sink      [magic::gencell_makecell sg13g2::sg13_lv_nmos w $sink_w l $lmin nf $sink_nf conn_gates 1 {*}$mos]
-set finger    [magic::gencell_makecell sg13g2::sg13_lv_nmos w $sink_w l $lmin nf 1 {*}$mos]
-set replica   [magic::gencell_makecell sg13g2::sg13_lv_nmos w $replica_w l $lmin nf 1 {*}$mos]
+set reference [magic::gencell_makecell sg13g2::sg13_lv_nmos w $sink_w l $lmin nf 1 {*}$mos]
+set pull      [magic::gencell_makecell sg13g2::sg13_lv_pmos w $pull_w l $lmin nf $pull_nf conn_gates 1 {*}$mos]
+set pull_copy [magic::gencell_makecell sg13g2::sg13_lv_pmos w $pull_w l $lmin nf 1 {*}$mos]
 set unit      [magic::gencell_makecell sg13g2::sg13_lv_pmos w $source_w l $source_l nf 1 {*}$mos]
-set degen     [magic::gencell_makecell sg13g2::rppd w $ratio_w l $degen_l guard 0 bar 0]
-set diode     [magic::gencell_makecell sg13g2::rppd w $ratio_w l $diode_l guard 0 bar 0]
-set ballast   [magic::gencell_makecell sg13g2::rppd w $replica_res_w l $replica_l guard 0 bar 0]
+set ratio     [magic::gencell_makecell sg13g2::rppd w $unit_w l $unit_l guard 0 bar 0]
 set feed      [magic::gencell_makecell sg13g2::rhigh w $feed_w l $feed_l guard 0 bar 0]
-set cap       [magic::gencell_makecell sg13g2::cap_cmim w $cap_side l $cap_side]
+set bias_cap  [magic::gencell_makecell sg13g2::cap_cmim w $bias_side l $bias_side]
+set couple    [magic::gencell_makecell sg13g2::cap_cmim w $couple_side l $couple_side]
 
 load himra_buffer
 
+set unit_width      [lindex [size $unit] 0]
+set reference_width [lindex [size $reference] 0]
+set sink_width      [lindex [size $sink] 0]
+set follower_width  [lindex [size $follower] 0]
+set replica_width   [lindex [size $replica] 0]
+set copy_width      [lindex [size $pull_copy] 0]
+set pull_width      [lindex [size $pull] 0]
+set bias_width      [lindex [size $bias_cap] 0]
+set couple_width    [lindex [size $couple] 0]
+lassign [size $feed] feed_width feed_height
+
 # ======================================================================
-# Resistor row: XR3, XR1a, XR2, XR1b
+# Floor plan
 # ======================================================================
-set y_res 1.2
-set x 1.5
-set replica_res {}
-for {set k 0} {$k < $replica_units} {incr k} {
-    set bbox [place $ballast $x $y_res]
-    lappend replica_res $bbox
-    set x [expr {[lindex $bbox 2] + $res_gap}]
-}
-set x [expr {$x + 0.4}]
-set degen_res {}
-set diode_res {}
-set half [expr {$degen_units / 2}]
-for {set k 0} {$k < $degen_units + $diode_units} {incr k} {
-    if {$k >= $half && $k < $half + $diode_units} {
-        set bbox [place $diode $x $y_res]
-        lappend diode_res $bbox
-    } else {
-        set bbox [place $degen $x $y_res]
-        lappend degen_res $bbox
+# The capacitor band sits under the device row, so the gates face their
+# plates; XR4 stands under the last follower strip to keep OUTC short.
+set x_mirror_cap  1.0
+set x_pbias_cap   [expr {$x_mirror_cap + $bias_width + $plate_gap}]
+set x_feed        [expr {$x_pbias_cap + $bias_width + 0.18 + $plate_gap}]
+set x_follower    [expr {$x_feed + $feed_width / 2.0 - 0.15 - $follower_nf * 0.51}]
+set x_sink        [expr {$x_follower - $pair_gap - $sink_width}]
+set x_reference   [expr {$x_sink - $cell_gap - $reference_width}]
+set x_pbias_unit  [expr {$x_reference - $well_gap - $unit_width}]
+set x_mirror_unit [expr {$x_pbias_unit - 0.4 - $unit_width}]
+set x_replica     [expr {$x_follower + $follower_width + $pair_gap}]
+set x_copy        [expr {$x_replica + $replica_width + 1.0 + 1.2}]
+set x_pull        [expr {$x_copy + $copy_width + $well_gap}]
+set x_couple      [expr {$x_feed + $feed_width + 0.18 + $plate_gap}]
+set x_hold        [expr {$x_couple + $couple_width + $plate_gap + 0.18}]
+
+set y_top_band [expr {$band_bottom + $feed_height}]
+set y_line     [expr {$y_top_band + 1.4}]
+set y_bias     [expr {$y_top_band + 2.3}]
+set y_row      [expr {$y_top_band + 3.3}]
+set y_res      [expr {$y_row + 6.5}]
+
+# ======================================================================
+# Capacitor band: XC2, XC3, XR4, XC4, XR5
+# ======================================================================
+set y_cap [expr {$y_top_band - $bias_width}]
+set mirror_cap_box [place $bias_cap $x_mirror_cap $y_cap]
+set pbias_cap_box  [place $bias_cap $x_pbias_cap $y_cap]
+set feed_box       [place $feed $x_feed $band_bottom]
+set couple_box     [place $couple $x_couple [expr {$y_top_band - $couple_width}]]
+set hold_box       [place $feed $x_hold $band_bottom]
+
+# rhigh heads carry too little Metal2 for M2.d on their own
+foreach bbox [list $feed_box $hold_box] {
+    foreach end {top bottom} {
+        lassign [head $bbox $end] x y
+        rect m2 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
     }
-    set x [expr {[lindex $bbox 2] + $res_gap}]
-}
-set x_right [expr {$x + 0.4}]
-set res_top [lindex [lindex $replica_res 0] 3]
-
-# Magic's box of a resistor is its poly, and the head contacts sit 0.19 um inside.
-proc head {bbox end} {
-    set x [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}]
-    set y [expr {$end eq "top" ? [lindex $bbox 3] - 0.19 : [lindex $bbox 1] + 0.19}]
-    return [list $x $y]
-}
-
-# Series chains, alternately joined at the bottom and the top
-proc chain {units} {
-    for {set k 0} {$k < [llength $units] - 1} {incr k} {
-        set end [expr {$k % 2 == 0 ? "bottom" : "top"}]
-        lassign [head [lindex $units $k] $end] x1 y
-        lassign [head [lindex $units [expr {$k + 1}]] $end] x2
-        rect m1 $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
-        rect m2 $x1 [expr {$y - 0.185}] $x2 [expr {$y + 0.185}]
-    }
-}
-chain $replica_res
-chain $diode_res
-
-# ======================================================================
-# Substrate ties
-# ======================================================================
-set x_left 1.0
-set x_column [expr {$x_right + 0.3}]
-ptap $x_left 0.25 [expr {$x_column + 0.15}] 0.55
-rect m1 $x_left 0.2 $x_right 0.6
-set y_tie [expr {$res_top + 0.8}]
-ptap $x_left $y_tie [expr {$x_column + 0.15}] [expr {$y_tie + 0.3}]
-rect m1 $x_left [expr {$y_tie - 0.05}] $x_right [expr {$y_tie + 0.35}]
-
-foreach bbox $degen_res {
-    lassign [head $bbox bottom] x y
-    rect m1 [expr {$x - 0.3}] 0.5 [expr {$x + 0.3}] $y
-}
-foreach bbox [list [lindex $replica_res 0] [lindex $diode_res end]] {
-    lassign [head $bbox top] x y
-    rect m1 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y_tie + 0.1}]
-}
-lassign [head [lindex $replica_res 0] top] x y
-rect m2 [expr {$x - 0.18}] [expr {$y - 0.25}] [expr {$x + 0.18}] [expr {$y + 0.25}]
-
-# ======================================================================
-# Sink row: dummy, XM2a, XM4, XM2b, dummy
-# ======================================================================
-set diode_left  [lindex [lindex $diode_res 0] 0]
-set diode_right [lindex [lindex $diode_res end] 2]
-set centre [expr {($diode_left + $diode_right) / 2.0}]
-set y_sink [expr {$y_tie + 3.2}]
-
-set finger_width [lindex [size $finger] 0]
-set sink_width   [lindex [size $sink] 0]
-set reference [place $finger [expr {$centre - $finger_width / 2.0}] $y_sink]
-set sink_a  [place $sink [expr {[lindex $reference 0] - $gap - $sink_width}] $y_sink]
-set sink_b  [place $sink [expr {[lindex $reference 2] + $gap}] $y_sink]
-set dummy_a [place $finger [expr {[lindex $sink_a 0] - $gap - $finger_width}] $y_sink]
-set dummy_b [place $finger [expr {[lindex $sink_b 2] + $gap}] $y_sink]
-set sink_height [lindex [size $sink] 1]
-
-set a_strips [strips $sink_a $sink_nf]
-set b_strips [strips $sink_b $sink_nf]
-lassign [strips $reference 1] mirror_x diode_x
-
-# ======================================================================
-# Upper row: XR4, XM1, XM6, XM5a, XM5b, XM3
-# ======================================================================
-set y_rfout   [expr {$y_sink + $sink_height + 0.9}]
-set y_up      [expr {$y_rfout + 3.5}]
-set y_line    [expr {$y_up - 1.2}]
-set y_replica [expr {$y_rfout + 1.45}]
-
-lassign [head [lindex $replica_res end] top] replica_x replica_y
-set replica_box  [place $replica [expr {$replica_x - 0.15}] $y_up]
-set follower_box [place $follower [expr {[lindex $replica_box 0] - 1.0 - [lindex [size $follower] 0]}] $y_up]
-set feed_box     [place $feed [expr {[lindex [lindex $replica_res 0] 0] - 1.0 - [lindex [size $feed] 0]}] \
-                      [expr {$y_up + 0.34 - [lindex [size $feed] 1]}]]
-set source_a [place $unit [expr {[lindex $replica_box 2] + 1.0}] $y_up]
-set source_b [place $unit [expr {[lindex $source_a 2] + 0.4}] $y_up]
-set mirror_source [place $unit [expr {[lindex $source_b 2] + 0.4}] $y_up]
-
-set y_vdd [expr {[lindex $source_a 3] + 0.25}]
-rect nwell [lindex $source_a 0] [expr {$y_up + 0.06}] [lindex $mirror_source 2] [expr {$y_vdd + 1.2}]
-ntap [expr {[lindex $source_a 0] + 0.5}] [expr {$y_vdd + 0.35}] [expr {[lindex $mirror_source 2] - 0.5}] [expr {$y_vdd + 0.65}]
-
-# ======================================================================
-# Capacitors
-# ======================================================================
-set bias_cap   [place $cap [expr {[lindex $mirror_source 2] + 1.0}] $y_up]
-set mirror_cap [place $cap [expr {[lindex $bias_cap 2] + 0.6}] $y_up]
-rect m5 [lindex $bias_cap 2] [lindex $bias_cap 1] [lindex $mirror_cap 0] [lindex $bias_cap 3]
-
-# Top plate tabs come out below the plates, 0.8 um clear of the MIM.
-proc tab {bbox bottom} {
-    global y_line
-    set x [expr {[lindex $bbox 0] + 2.0}]
-    rect m6 [expr {$x - 0.82}] $y_line [expr {$x + 0.82}] [expr {[lindex $bbox 1] + 1.5}]
-    stack $x $y_line $bottom 6
-    return $x
-}
-set bias_tab   [tab $bias_cap 4]
-set mirror_tab [tab $mirror_cap 3]
-
-# ======================================================================
-# VSS: resistor ends, dummies, right column, capacitor plates
-# ======================================================================
-set y_column [expr {$y_up + 2.0}]
-ptap [expr {$x_column - 0.15}] 0.25 [expr {$x_column + 0.15}] [expr {$y_column + 0.3}]
-rect m1 $x_right 0.2 [expr {$x_column + 0.2}] 0.6
-rect m1 $x_right [expr {$y_tie - 0.05}] [expr {$x_column + 0.2}] [expr {$y_tie + 0.35}]
-rect m5 [lindex $mirror_cap 2] [expr {$y_column - 0.5}] [expr {$x_column + 0.3}] [expr {$y_column + 0.5}]
-stack $x_column $y_column 1 5
-
-foreach bbox [list $dummy_a $dummy_b] {
-    lassign [strips $bbox 1] left right
-    tie_gate $left $bbox
-    tie_gate $right $bbox
-    foreach x [list $left $right] { strap $x $bbox [expr {[lindex $bbox 3] + 0.2}] }
-    set x [expr {($left + $right) / 2.0}]
-    rect m1 [expr {$x - 0.15}] $y_tie [expr {$x + 0.15}] [gate_y $bbox]
 }
 
 # ======================================================================
-# MIRROR: sink gates, XM4 diode, XM3 drain, XC2
+# Device row: XM3, XM5 | XM4, XM2 | XM1 | XM6 | XM8 | XM7
 # ======================================================================
-set gate [gate_y $sink_a]
-rect m1 [expr {[lindex $a_strips end] - 0.2}] [expr {$gate - 0.08}] [expr {[lindex $b_strips 0] + 0.2}] [expr {$gate + 0.08}]
-tie_gate $mirror_x $reference
-set y_mirror [expr {$y_sink + $sink_height + 0.3}]
-strap $mirror_x $reference $y_mirror
-stack $mirror_x $y_mirror 2 3
-rect m3 [expr {$mirror_x - 0.2}] $y_mirror [expr {$mirror_x + 0.2}] $y_line
+set mirror_unit_box [place $unit $x_mirror_unit $y_row]
+set pbias_unit_box  [place $unit $x_pbias_unit $y_row]
+set reference_box   [place $reference $x_reference $y_row]
+set sink_box        [place $sink $x_sink $y_row]
+set follower_box    [place $follower $x_follower $y_row]
+set replica_box     [place $replica $x_replica $y_row]
+set copy_box        [place $pull_copy $x_copy $y_row]
+set pull_box        [place $pull $x_pull $y_row]
 
-lassign [strips $mirror_source 1 0.31] vdd_x drain_x
-strap $drain_x $mirror_source $y_line
-stack $drain_x $y_line 2 3
-rect m3 $drain_x [expr {$y_line - 0.25}] $mirror_tab [expr {$y_line + 0.25}]
-
-# ======================================================================
-# RFOUT: sink drains, follower sources
-# ======================================================================
-foreach x [concat [every_other $a_strips 1] [every_other $b_strips 1]] {
-    strap $x $sink_a [expr {$y_rfout + 0.5}]
-}
 set follower_strips [strips $follower_box $follower_nf]
+set sink_strips     [strips $sink_box $sink_nf]
+set pull_strips     [strips $pull_box $pull_nf 0.31]
+lassign [strips $reference_box 1] mirror_x diode_x
+lassign [strips $replica_box 1] replica_bias_x replica_x
+lassign [strips $copy_box 1 0.31] copy_replica_x copy_vss_x
+lassign [strips $mirror_unit_box 1 0.31] mirror_drain_x vdd_left
+lassign [strips $pbias_unit_box 1 0.31] vdd_right bias_drain_x
+
+set x_edge [expr {[lindex $hold_box 2] + 1.5}]
+set gate   [gate_y $follower_box]
+
+# ======================================================================
+# Resistor row: XR2 then XR1, above the sink
+# ======================================================================
+set diode_res {}
+set degen_res {}
+for {set k 0} {$k < $diode_units + $degen_units} {incr k} {
+    set x [expr {$diode_x - $unit_w / 2.0 + $k * $res_pitch}]
+    set bbox [place $ratio $x $y_res]
+    if {$k < $diode_units} { lappend diode_res $bbox } else { lappend degen_res $bbox }
+}
+
+# Series chain, joined at the bottom, the top, then the bottom again
+for {set k 0} {$k < $diode_units - 1} {incr k} {
+    set end [expr {$k % 2 == 0 ? "bottom" : "top"}]
+    lassign [head [lindex $diode_res $k] $end] x1 y
+    lassign [head [lindex $diode_res [expr {$k + 1}]] $end] x2
+    rect m1 $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
+    rect m2 $x1 [expr {$y - 0.185}] $x2 [expr {$y + 0.185}]
+}
+
+# ======================================================================
+# VSS: three substrate ties joined at the right edge
+# ======================================================================
+set y_tie_top [expr {[lindex [lindex $degen_res 0] 3] + 0.8}]
+set y_tie_mid [expr {$y_row + 5.0}]
+set x_tie_mid [expr {[lindex $reference_box 0] + 0.2}]
+
+ptap 1.0 0.25 $x_edge 0.55
+rect m1 1.0 0.2 [expr {$x_edge + 0.2}] 0.6
+ptap $x_tie_mid $y_tie_mid $x_edge [expr {$y_tie_mid + 0.3}]
+rect m1 $x_tie_mid [expr {$y_tie_mid - 0.05}] [expr {$x_edge + 0.2}] [expr {$y_tie_mid + 0.35}]
+set x_tie_top [expr {[lindex [lindex $diode_res 0] 0]}]
+ptap $x_tie_top $y_tie_top $x_edge [expr {$y_tie_top + 0.3}]
+rect m1 $x_tie_top [expr {$y_tie_top - 0.05}] [expr {$x_edge + 0.2}] [expr {$y_tie_top + 0.35}]
+rect m1 [expr {$x_edge - 0.2}] 0.2 [expr {$x_edge + 0.2}] [expr {$y_tie_top + 0.35}]
+
+# resistor tops and XR5 bottom
+foreach bbox [concat [list [lindex $diode_res end]] $degen_res] {
+    lassign [head $bbox top] x y
+    rect m1 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y_tie_top + 0.1}]
+}
+lassign [head $hold_box bottom] x y
+rect m1 [expr {$x - 0.2}] 0.5 [expr {$x + 0.2}] $y
+
+# XC2 and XC3 bottom plates
+set x_vss_stack [expr {[lindex $mirror_cap_box 0] + 2.0}]
+rect m5 [lindex $mirror_cap_box 2] [lindex $mirror_cap_box 1] [lindex $pbias_cap_box 0] [lindex $mirror_cap_box 3]
+rect m5 [expr {$x_vss_stack - 0.5}] 5.1 [expr {$x_vss_stack + 0.5}] [expr {[lindex $mirror_cap_box 1] + 0.5}]
+stack $x_vss_stack 5.3 1 5
+rect m1 [expr {$x_vss_stack - 0.2}] 0.5 [expr {$x_vss_stack + 0.2}] 5.3
+
+# XM8 gate and drain, XM7 drains, on a bar up to the middle tie
+set y_vss_bar [expr {$y_row + 4.2}]
+tie_gate $copy_vss_x $copy_box
+foreach x [concat [list $copy_vss_x] [every_other $pull_strips 1]] {
+    strap $x $pull_box [expr {$y_vss_bar + 0.5}]
+}
+rect m2 [expr {$copy_vss_x - 0.1}] $y_vss_bar [expr {[lindex $pull_strips 5] + 0.1}] [expr {$y_vss_bar + 0.5}]
+set x [lindex $pull_strips 1]
+stack $x [expr {$y_vss_bar + 0.25}] 1 2
+rect m1 [expr {$x - 0.2}] [expr {$y_vss_bar + 0.25}] [expr {$x + 0.2}] $y_tie_mid
+
+# ======================================================================
+# RFOUT: one wide Metal3 bar over the sink, follower and pull-down
+# ======================================================================
+set x_rfout_end [expr {[lindex $pull_box 2] + 2.0}]
+rect m3 [expr {[lindex $sink_box 0] + 0.4}] [expr {$y_row + 0.4}] $x_rfout_end [expr {$y_row + 2.5}]
+# Short sink strips are stretched to clear the Metal2 area rule.
+foreach x [every_other $sink_strips 1] {
+    strap $x $sink_box [expr {$y_row + 2.5}]
+    drop $x [expr {$y_row + 0.6}] [expr {$y_row + 2.3}]
+}
 foreach x [every_other $follower_strips 1] {
-    strap $x $follower_box [expr {$y_rfout + 0.5}]
+    drop $x [expr {$y_row + 0.6}] [expr {$y_row + 2.5}]
 }
-set x_edge [expr {$x_column + 1.0}]
-rect m2 [lindex $follower_box 0] $y_rfout $x_edge [expr {$y_rfout + 1.0}]
+foreach x [every_other $pull_strips 0] {
+    drop $x [expr {$y_row + 0.55}] [expr {$y_row + 1.65}]
+}
+
+# XM7 well tie on RFOUT
+set x_pull_tie [expr {[lindex $pull_box 2] + 0.6}]
+rect nwell [lindex $pull_box 0] [expr {$y_row + 0.06}] [expr {$x_pull_tie + 0.9}] [expr {$y_row + 2.4}]
+ntap $x_pull_tie [expr {$y_row + 0.8}] [expr {$x_pull_tie + 0.3}] [expr {$y_row + 1.7}]
+stack [expr {$x_pull_tie + 0.15}] [expr {$y_row + 1.25}] 1 3
 
 # ======================================================================
-# DEGEN: sink sources to XR1, both halves joined on Metal3
+# REPLICA: XM6 source, XM8 source and its well
 # ======================================================================
-set y_degen [expr {$y_tie + 1.7}]
-foreach strips_half [list $a_strips $b_strips] units [list [lrange $degen_res 0 [expr {$half - 1}]] [lrange $degen_res $half end]] {
-    foreach x [every_other $strips_half 0] {
-        strap $x $sink_a [expr {$y_degen + 0.4}]
-    }
-    rect m2 [expr {[lindex $strips_half 0] - 0.1}] $y_degen [expr {[lindex $strips_half end] + 0.1}] [expr {$y_degen + 0.8}]
-    lassign [head [lindex $units 0] top] x1 y
-    lassign [head [lindex $units end] top] x2
-    rect m2 [expr {$x1 - 0.43}] [expr {$y - 0.185}] [expr {$x2 + 0.43}] [expr {$y_degen + 0.8}]
-}
-set x [expr {[lindex $a_strips 0] + 0.4}]
-while {$x < [lindex $b_strips end]} {
-    if {abs($x - $diode_x) > 1.2} { stack $x [expr {$y_degen + 0.4}] 2 3 }
-    set x [expr {$x + 2.0}]
-}
-rect m3 [expr {[lindex $a_strips 0] + 0.2}] [expr {$y_degen + 0.15}] [expr {[lindex $b_strips end] - 0.2}] [expr {$y_degen + 0.65}]
+set y_replica [expr {$y_row + 3.3}]
+foreach x [list $replica_x $copy_replica_x] { strap $x $replica_box [expr {$y_replica + 0.5}] }
+rect m2 [expr {$replica_x - 0.1}] $y_replica [expr {$copy_replica_x + 0.1}] [expr {$y_replica + 0.5}]
+
+set x_copy_tie [expr {[lindex $copy_box 0] - 0.9}]
+rect nwell [expr {$x_copy_tie - 0.6}] [expr {$y_row + 0.06}] [lindex $copy_box 2] [expr {$y_row + 2.4}]
+ntap $x_copy_tie [expr {$y_row + 0.8}] [expr {$x_copy_tie + 0.3}] [expr {$y_row + 1.7}]
+set x [expr {$x_copy_tie + 0.15}]
+rect m1 [expr {$x - 0.2}] [expr {$y_row + 0.8}] [expr {$x + 0.2}] [expr {$y_replica + 0.25}]
+stack $x [expr {$y_replica + 0.25}] 1 2
 
 # ======================================================================
-# DIODE: XM4 source to XR2
+# VDD: XM3 and XM5 sources, their well, the follower drains
 # ======================================================================
-set y_jog [expr {$y_tie + 0.9}]
-lassign [head [lindex $diode_res 0] top] x y
-strap $diode_x $reference $y_jog
-rect m2 $x [expr {$y_jog - 0.15}] [expr {$diode_x + 0.1}] [expr {$y_jog + 0.15}]
-rect m2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y_jog + 0.15}]
-
-# ======================================================================
-# PBIAS, STACK, VDD: the source units and the follower drain
-# ======================================================================
-rect m1 [expr {[lindex $source_a 0] + 1.0}] [expr {[gate_y $source_a] - 0.08}] \
-    [expr {[lindex $mirror_source 2] - 1.0}] [expr {[gate_y $source_a] + 0.08}]
-lassign [strips $source_a 1 0.31] bias_x stack_left
-lassign [strips $source_b 1 0.31] stack_right vdd_b
-set y_middle [expr {$y_up + 4.3}]
-rect m1 [expr {$stack_left - 0.15}] [expr {$y_middle - 0.3}] [expr {$stack_right + 0.15}] [expr {$y_middle + 0.3}]
-
-foreach x [list $vdd_b $vdd_x] bbox [list $source_b $mirror_source] {
-    strap $x $bbox [expr {$y_vdd + 0.5}]
-}
-foreach x [every_other $follower_strips 0] {
-    strap $x $follower_box [expr {$y_vdd + 0.5}]
-}
-rect m2 [lindex $follower_box 0] $y_vdd [lindex $mirror_source 2] [expr {$y_vdd + 1.0}]
-set x [expr {[lindex $source_a 0] + 1.0}]
-while {$x < [lindex $mirror_source 2] - 0.8} {
+set y_vdd [expr {[lindex $pbias_unit_box 3] + 0.25}]
+set x_well_left  [lindex $mirror_unit_box 0]
+set x_well_right [lindex $pbias_unit_box 2]
+rect nwell $x_well_left [expr {$y_row + 0.06}] $x_well_right [expr {$y_vdd + 1.2}]
+ntap [expr {$x_well_left + 0.5}] [expr {$y_vdd + 0.35}] [expr {$x_well_right - 0.5}] [expr {$y_vdd + 0.65}]
+foreach x [list $vdd_left $vdd_right] { strap $x $pbias_unit_box [expr {$y_vdd + 0.5}] }
+rect m2 $x_well_left $y_vdd $x_well_right [expr {$y_vdd + 1.0}]
+set x [expr {$x_well_left + 0.8}]
+while {$x < $x_well_right - 0.6} {
     stack $x [expr {$y_vdd + 0.5}] 1 2
     set x [expr {$x + 1.5}]
 }
 
-# ======================================================================
-# BIAS: XM5a drain, XM6 diode, XR4, XC3 on Metal4
-# ======================================================================
-strap $bias_x $source_a $y_line
-stack [expr {$bias_x - 0.1}] $y_line 2 4
-lassign [strips $replica_box 1] replica_source replica_drain
-tie_gate $replica_drain $replica_box
-strap $replica_drain $replica_box $y_line
-stack [expr {$replica_drain + 0.1}] $y_line 2 4
+set y_drain [expr {$y_row + 3.3}]
+foreach x [every_other $follower_strips 0] {
+    strap $x $follower_box [expr {$y_drain + 0.5}]
+}
+rect m2 [expr {[lindex $follower_strips 0] - 0.1}] $y_drain [expr {[lindex $follower_strips end] + 0.1}] [expr {$y_drain + 1.0}]
 
-lassign [head $feed_box bottom] feed_x feed_y
-stack $feed_x $feed_y 2 3
-rect m3 [expr {$feed_x - 0.2}] $feed_y [expr {$feed_x + 0.2}] $y_line
-stack $feed_x $y_line 3 4
-rect m4 $feed_x [expr {$y_line - 0.25}] $bias_tab [expr {$y_line + 0.25}]
+# Metal4 over the sink joins the follower drains to the source units
+set y_vdd_link [expr {$y_drain + 0.5}]
+set x_link [expr {[lindex $follower_strips 0] + 0.4}]
+stack $x_link $y_vdd_link 2 4
+stack $vdd_right $y_vdd_link 2 4
+rect m4 $vdd_right [expr {$y_vdd_link - 0.25}] $x_link [expr {$y_vdd_link + 0.25}]
 
 # ======================================================================
-# REPLICA: XM6 source to XR3, under the RFOUT strip on Metal3
+# PBIAS: gates of the source units
 # ======================================================================
-strap $replica_source $replica_box $y_replica
-stack $replica_source $y_replica 2 3
-rect m3 [expr {$replica_source - 0.2}] $replica_y [expr {$replica_source + 0.2}] $y_replica
-stack $replica_source $replica_y 2 3
+set y_pbias [gate_y $pbias_unit_box]
+rect m1 [expr {$x_well_left + 1.0}] [expr {$y_pbias - 0.08}] [expr {$x_well_right - 1.0}] [expr {$y_pbias + 0.08}]
 
 # ======================================================================
-# OUTC: XR4 to the follower gates
+# MIRROR: XM3 drain, XM4 diode, XM2 gates, XC2 on Metal3
 # ======================================================================
-lassign [head $feed_box top] outc_x outc_y
-rect m1 [expr {$outc_x - 0.23}] [expr {$outc_y - 0.1}] [expr {[lindex $follower_box 0] + 0.5}] [expr {$outc_y + 0.1}]
-rect m2 [expr {$outc_x - 0.18}] [expr {$outc_y - 0.25}] [expr {$outc_x + 0.18}] [expr {$outc_y + 0.25}]
+tie_gate $mirror_x $reference_box
+rect m1 [expr {$mirror_x + 0.25}] [expr {$gate - 0.08}] [expr {[lindex $sink_strips 0] + 0.25}] [expr {$gate + 0.08}]
+rect m1 [expr {$mirror_x - 0.15}] $y_line [expr {$mirror_x + 0.15}] [expr {$gate + 0.08}]
+strap $mirror_x $reference_box $y_line
+stack $mirror_x $y_line 1 3
+
+strap $mirror_drain_x $mirror_unit_box $y_line
+stack $mirror_drain_x $y_line 2 3
+
+set x_mirror_tab [expr {[lindex $mirror_cap_box 0] + 2.0}]
+tab $mirror_cap_box $x_mirror_tab $y_line 3 top
+rect m3 $x_mirror_tab [expr {$y_line - 0.25}] $mirror_x [expr {$y_line + 0.25}]
+
+# ======================================================================
+# BIAS: XM5 drain, XM6 diode, XC3 and XR4 on Metal4
+# ======================================================================
+strap $bias_drain_x $pbias_unit_box $y_bias
+stack $bias_drain_x $y_bias 2 4
+tie_gate $replica_bias_x $replica_box
+strap $replica_bias_x $replica_box $y_bias
+stack $replica_bias_x $y_bias 2 4
+
+set x_bias_tab [expr {[lindex $pbias_cap_box 0] + 2.0}]
+tab $pbias_cap_box $x_bias_tab $y_bias 4 top
+rect m4 $bias_drain_x [expr {$y_bias - 0.25}] $replica_bias_x [expr {$y_bias + 0.25}]
+
+# XR4 reaches the same plate from below
+set x_feed_tab [expr {[lindex $pbias_cap_box 2] - 2.0}]
+set y_feed_tab 5.3
+tab $pbias_cap_box $x_feed_tab $y_feed_tab 2 bottom
+lassign [head $feed_box bottom] x y
+rect m2 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y_feed_tab + 0.2}]
+rect m2 $x_feed_tab [expr {$y_feed_tab - 0.2}] [expr {$x + 0.2}] [expr {$y_feed_tab + 0.2}]
+
+# ======================================================================
+# DIODE: XM4 source up to the first XR2 unit on Metal3
+# ======================================================================
+set y_diode [expr {$y_row + 1.6}]
+strap $diode_x $reference_box $y_diode
+stack $diode_x $y_diode 2 3
+lassign [head [lindex $diode_res 0] top] x y
+stack $x $y 2 3
+rect m3 [expr {$x - 0.2}] $y_diode [expr {$x + 0.2}] $y
+
+# ======================================================================
+# DEGEN: sink sources to the XR1 heads
+# ======================================================================
+set y_degen [expr {$y_row + 3.3}]
+foreach x [every_other $sink_strips 0] {
+    strap $x $sink_box [expr {$y_degen + 0.4}]
+}
+rect m2 [expr {[lindex $sink_strips 0] - 0.1}] $y_degen [expr {[lindex $sink_strips end] + 0.1}] [expr {$y_degen + 0.8}]
+lassign [head [lindex $degen_res 0] bottom] x1 y
+lassign [head [lindex $degen_res end] bottom] x2
+rect m2 [expr {$x1 - 0.43}] [expr {$y - 0.185}] [expr {$x2 + 0.43}] [expr {$y + 0.185}]
+rect m2 [expr {$x1 - 0.43}] $y_degen [expr {[lindex $sink_strips end] + 0.1}] [expr {$y + 0.185}]
+
+# ======================================================================
+# OUTC: follower gates, XR4 top, XC4 top plate
+# ======================================================================
+set x_outc [lindex $follower_strips end]
+lassign [head $feed_box top] x y
+rect m1 [expr {$x_outc - 0.15}] [expr {$y - 0.145}] [expr {$x_outc + 0.15}] [expr {$gate + 0.08}]
+set x_couple_tab [expr {[lindex $couple_box 0] + 2.0}]
+tab $couple_box $x_couple_tab $y_line 1 top
+rect m1 [expr {$x_outc - 0.15}] [expr {$y_line - 0.15}] $x_couple_tab [expr {$y_line + 0.15}]
+
+# ======================================================================
+# PGATE: XM7 gates, XC4 bottom plate, XR5 top
+# ======================================================================
+set x_pgate [lindex $pull_strips end]
+set y_pgate [expr {$y_top_band + 0.5}]
+rect m1 [expr {$x_pgate - 0.15}] [expr {$y_pgate - 0.15}] [expr {$x_pgate + 0.15}] [expr {$gate + 0.08}]
+stack $x_pgate $y_line 1 5
+rect m5 [expr {$x_pgate - 0.5}] [expr {$y_top_band - 0.5}] [expr {$x_pgate + 0.5}] [expr {$y_line + 0.2}]
+lassign [head $hold_box top] x y
+rect m1 $x_pgate [expr {$y_pgate - 0.15}] [expr {$x + 0.2}] [expr {$y_pgate + 0.15}]
+rect m1 [expr {$x - 0.2}] [expr {$y - 0.145}] [expr {$x + 0.2}] [expr {$y_pgate + 0.15}]
 
 # ======================================================================
 # Ports
@@ -404,15 +464,15 @@ proc port_label {name layer x1 y1 x2 y2} {
     select area label
     port make
 }
-port_label OUTC  metal1 [expr {$outc_x - 0.2}] [expr {$outc_y - 0.1}] [expr {$outc_x + 0.2}] [expr {$outc_y + 0.1}]
-port_label RFOUT metal2 [expr {$x_edge - 0.6}] $y_rfout $x_edge [expr {$y_rfout + 1.0}]
-set x [expr {([lindex $source_a 2] + [lindex $source_b 0]) / 2.0}]
-port_label PBIAS metal1 [expr {$x - 0.1}] [expr {[gate_y $source_a] - 0.08}] [expr {$x + 0.1}] [expr {[gate_y $source_a] + 0.08}]
-set x [lindex $follower_box 0]
-rect m2 $x [expr {$y_vdd + 1.5}] [expr {$x + 1.0}] [expr {$y_vdd + 1.9}]
-port_label NBIAS metal2 $x [expr {$y_vdd + 1.5}] [expr {$x + 1.0}] [expr {$y_vdd + 1.9}]
-port_label VDD   metal2 [expr {$x + 1.0}] $y_vdd [expr {$x + 2.0}] [expr {$y_vdd + 1.0}]
-port_label VSS   metal1 [expr {$x_right - 1.0}] [expr {$y_tie - 0.05}] $x_right [expr {$y_tie + 0.35}]
+set y [expr {$y_top_band + 0.8}]
+port_label OUTC  metal1 [expr {$x_outc - 0.15}] [expr {$y - 0.1}] [expr {$x_outc + 0.15}] [expr {$y + 0.1}]
+port_label RFOUT metal3 [expr {$x_rfout_end - 0.6}] [expr {$y_row + 0.4}] $x_rfout_end [expr {$y_row + 2.5}]
+set x [expr {([lindex $mirror_unit_box 2] + [lindex $pbias_unit_box 0]) / 2.0}]
+port_label PBIAS metal1 [expr {$x - 0.1}] [expr {$y_pbias - 0.08}] [expr {$x + 0.1}] [expr {$y_pbias + 0.08}]
+rect m2 $x_well_left [expr {$y_vdd + 1.5}] [expr {$x_well_left + 1.0}] [expr {$y_vdd + 1.9}]
+port_label NBIAS metal2 $x_well_left [expr {$y_vdd + 1.5}] [expr {$x_well_left + 1.0}] [expr {$y_vdd + 1.9}]
+port_label VDD   metal2 [expr {$x_well_left + 1.0}] $y_vdd [expr {$x_well_left + 2.0}] [expr {$y_vdd + 1.0}]
+port_label VSS   metal1 [expr {$x_edge - 1.0}] 0.2 $x_edge 0.6
 
 # ======================================================================
 # Output
