@@ -13,10 +13,11 @@ set pull_w          1.5    ;# XM7 finger, equal to the replica XM8
 set pull_nf         6
 set source_w        8      ;# XM3 and XM5, 10 uA units
 set source_l        1      ;# long for output resistance and matching
-set unit_w          1      ;# XR1 and XR2 unit, their ratio sets the sink
-set unit_l          19
+set unit_w          1      ;# XR1 and XR2 unit width, their ratio sets the sink
 set degen_units     7      ;# XR1, seven in parallel give 700 ohm
+set degen_l         19
 set diode_units     4      ;# XR2, 76 um in series
+set diode_l         19
 set feed_w          0.5    ;# XR4 and XR5 rhigh, 78 kohm each
 set feed_l          24
 set bias_side       18     ;# XC2 and XC3, 0.5 pF each
@@ -154,7 +155,8 @@ set reference [magic::gencell_makecell sg13g2::sg13_lv_nmos w $sink_w l $lmin nf
 set pull      [magic::gencell_makecell sg13g2::sg13_lv_pmos w $pull_w l $lmin nf $pull_nf conn_gates 1 {*}$mos]
 set pull_copy [magic::gencell_makecell sg13g2::sg13_lv_pmos w $pull_w l $lmin nf 1 {*}$mos]
 set unit      [magic::gencell_makecell sg13g2::sg13_lv_pmos w $source_w l $source_l nf 1 {*}$mos]
-set ratio     [magic::gencell_makecell sg13g2::rppd w $unit_w l $unit_l guard 0 bar 0]
+set degen     [magic::gencell_makecell sg13g2::rppd w $unit_w l $degen_l guard 0 bar 0]
+set diode     [magic::gencell_makecell sg13g2::rppd w $unit_w l $diode_l guard 0 bar 0]
 set feed      [magic::gencell_makecell sg13g2::rhigh w $feed_w l $feed_l guard 0 bar 0]
 set bias_cap  [magic::gencell_makecell sg13g2::cap_cmim w $bias_side l $bias_side]
 set couple    [magic::gencell_makecell sg13g2::cap_cmim w $couple_side l $couple_side]
@@ -246,8 +248,11 @@ set diode_res {}
 set degen_res {}
 for {set k 0} {$k < $diode_units + $degen_units} {incr k} {
     set x [expr {$diode_x - $unit_w / 2.0 + $k * $res_pitch}]
-    set bbox [place $ratio $x $y_res]
-    if {$k < $diode_units} { lappend diode_res $bbox } else { lappend degen_res $bbox }
+    if {$k < $diode_units} {
+        lappend diode_res [place $diode $x $y_res]
+    } else {
+        lappend degen_res [place $degen $x $y_res]
+    }
 }
 
 # Series chain, joined at the bottom, the top, then the bottom again
