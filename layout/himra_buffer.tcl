@@ -169,7 +169,6 @@ set sink_width      [lindex [size $sink] 0]
 set follower_width  [lindex [size $follower] 0]
 set replica_width   [lindex [size $replica] 0]
 set copy_width      [lindex [size $pull_copy] 0]
-set pull_width      [lindex [size $pull] 0]
 set bias_width      [lindex [size $bias_cap] 0]
 set couple_width    [lindex [size $couple] 0]
 lassign [size $feed] feed_width feed_height
