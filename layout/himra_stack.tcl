@@ -13,7 +13,7 @@ set mp_fingers   24     ;# 192 um, shares the MN bias current
 set mp_length    0.13   ;# minimum
 set cin_side     58     ;# two halves, 10 pF keeps Cin under 8 ohm
 set cdec_side    58     ;# two halves, 10 pF gate decoupling
-set trim_side    19.7   ;# tank trim on each drain
+set trim_side    19.1   ;# tank trim on each drain
 set couple_side  16     ;# Ccn equal to Ccp
 
 # ----------------------------------------------------------------------
