@@ -3,6 +3,7 @@
 # power.py    supply power and standby current from the power bench
 # ----------------------------------------------------------------------
 import os
+import sys
 
 import numpy as np
 
@@ -41,6 +42,16 @@ def block_split(folder, total):
     return {f"{block}_supply_ua": split[f"split_{block}_a"] * 1e6 for block in BLOCKS}
 
 
+def mismatch_sample(folder):
+    """True where the run loads the kit's mismatch libraries."""
+    path = os.path.join(folder, "run.sp")
+    if not os.path.exists(path):
+        raise MeasurementError(f"{path} is missing")
+    with open(path) as handle:
+        return any(line.startswith(".lib") and line.split()[-1].endswith("_mismatch")
+                   for line in handle)
+
+
 def measure(folder):
     live = read_values(os.path.join(folder, "op_live.txt"), ["stack_a", "supply_a"])
     time, power, stack, supply = read_vectors(folder, "tran.txt",
@@ -52,7 +63,13 @@ def measure(folder):
         "stack_ua": final * 1e6,
         "standby_ua": window_mean(time, supply, STANDBY_WINDOW_S) * 1e6,
     }
-    figures.update(block_split(folder, live["supply_a"]))
+    # The block copy draws its own mismatch, so it only matches the LNA
+    # at a corner without mismatch.
+    if mismatch_sample(folder):
+        print("block split not measured: a mismatch sample's copy draws its own mismatch",
+              file=sys.stderr)
+    else:
+        figures.update(block_split(folder, live["supply_a"]))
     return figures
 
 

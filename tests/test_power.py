@@ -15,7 +15,13 @@ SPLIT = {"split_stack_a": 7e-4, "split_ref_a": 2e-5, "split_bias_a": 1.2e-4,
          "split_buffer_a": 5.6e-4, "split_pd_a": 1e-9}
 
 
-def enable_trace(folder, stack_on, supply_on, supply_off=20e-9, steps=3201, split=SPLIT):
+NOMINAL_LIB = ".lib /kit/models/cornerMOSlv.lib mos_tt\n"
+MISMATCH_LIB = ".lib /kit/models/cornerMOSlv.lib mos_tt_mismatch\n"
+
+
+def enable_trace(folder, stack_on, supply_on, supply_off=20e-9, steps=3201, split=SPLIT,
+                 lib=NOMINAL_LIB):
+    (folder / "run.sp").write_text("* run at tt\n" + lib)
     write_values(folder / "op_split.txt", split)
     time = np.linspace(0, 3.2e-6, steps)
     on = time > 0.25e-6
@@ -89,4 +95,21 @@ def test_missing_split(tmp_path):
     enable_trace(tmp_path, 7e-4, 1.4e-3)
     (tmp_path / "op_split.txt").unlink()
     with pytest.raises(MeasurementError, match="missing"):
+        power.measure(str(tmp_path))
+
+
+def test_mismatch_sample_skips_the_split(tmp_path):
+    write_values(tmp_path / "op_live.txt", {"stack_a": 7e-4, "supply_a": 1.4e-3})
+    enable_trace(tmp_path, 7e-4, 1.4e-3, split=dict(SPLIT, split_stack_a=9e-4),
+                 lib=MISMATCH_LIB)
+    figures = power.measure(str(tmp_path))
+    assert figures["power_mw"] == pytest.approx(1.68, rel=1e-6)
+    assert "stack_supply_ua" not in figures
+
+
+def test_missing_run_deck_fails(tmp_path):
+    write_values(tmp_path / "op_live.txt", {"stack_a": 7e-4, "supply_a": 1.4e-3})
+    enable_trace(tmp_path, 7e-4, 1.4e-3)
+    (tmp_path / "run.sp").unlink()
+    with pytest.raises(MeasurementError):
         power.measure(str(tmp_path))
