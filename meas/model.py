@@ -15,7 +15,7 @@ from scipy import optimize
 from meas import intercept, noise, p1db
 from meas.fourier import fundamental
 from meas.spicedata import (FREQUENCY_HZ, SOURCE_OHM, MeasurementError, column, read_table,
-                            read_values, read_vectors, report)
+                            read_values, read_vectors, report, within)
 
 DECKS = os.path.join("benches", "model")
 LNA = os.path.join("spice", "himra.spice")
@@ -23,10 +23,15 @@ OMEGA = 2 * math.pi * FREQUENCY_HZ
 NODES = ["rfin", "dn", "dp", "outc"]
 
 # follower sweep, as in buffer_sweep.sp and follower.sp
-SWEEP_PERIODS = 32
-SWEEP_WINDOW = 12
-SWEEP_LEVELS = 16
-FOLLOWER_FIT_DB = 2.0      # levels compressed by at most this fit the knee
+SWEEP_PERIODS          = 32
+SWEEP_WINDOW           = 12
+SWEEP_LEVELS           = 16
+FOLLOWER_FIT_DB        = 2.0   # levels compressed by at most this fit the knee
+FOLLOWER_BIAS_RANGE    = 4.0   # fitted sink and pull stay within this factor of the op
+FOLLOWER_FIT_STEPS     = 20    # least-squares steps
+FOLLOWER_FIT_RUNS      = 100   # model runs, the Jacobian's included
+FOLLOWER_FIT_TOLERANCE = 1e-3
+BALANCE_SHARE          = 0.02  # push against sink plus pull at the op
 
 # stack sweep, as in stack_sweep.sp
 STACK_PERIODS = 48
@@ -259,11 +264,13 @@ def stack_polynomial(sweep, stack, linear):
 # Follower
 # ======================================================================
 def buffer_linear(folder):
-    """Two-port of the follower without its load, and its output noise."""
-    names = ["v(outc)", "v(rfout)"]
+    """Two-port of the follower without its load, its output noise, and the
+    quiescent currents and transconductance of the push and the pull."""
+    names = ["v(outc)", "v(rfout)", "v(xbuffer.pgate)"]
     at_outc, _ = complex_row(os.path.join(folder, "inject_outc.txt"), names)
     at_out, _ = complex_row(os.path.join(folder, "inject_out.txt"), names)
-    admittance = np.linalg.inv(np.array([at_outc, at_out]).T)
+    ports = np.array([at_outc[:2], at_out[:2]])
+    admittance = np.linalg.inv(ports.T)
     load_row, frequency = complex_row(os.path.join(folder, "zout.txt"), ["v(rfout)", "i(vload)"])
     if abs(frequency - FREQUENCY_HZ) > 1.0:
         raise MeasurementError(f"follower ac at {frequency:g} Hz")
@@ -279,10 +286,29 @@ def buffer_linear(folder):
     }
     output = read_values(os.path.join(folder, "noise_out.txt"), ["onoise_spectrum"])
     parameters["s_b"] = (output["onoise_spectrum"] / abs(load_row[0])) ** 2
-    current = read_values(os.path.join(folder, "op.txt"), ["buffer_a"])["buffer_a"]
-    if current <= 0:
-        raise MeasurementError("the follower draws no current")
-    return parameters, current
+
+    # operating point of XM1, XM7 and XM2
+    op = read_values(os.path.join(folder, "op.txt"),
+                     ["buffer_a", "push_a", "push_gm", "pull_a", "pull_gm", "sink_a"])
+    push, pull, sink = abs(op["push_a"]), abs(op["pull_a"]), abs(op["sink_a"])
+    if op["buffer_a"] <= 0 or min(push, pull, sink) <= 0:
+        raise MeasurementError(f"the follower draws push {push * 1e6:.4g}, pull {pull * 1e6:.4g} "
+                               f"and sink {sink * 1e6:.4g} uA")
+    if not within(push, sink + pull, BALANCE_SHARE):
+        raise MeasurementError(f"push {push * 1e6:.4g} uA does not balance sink "
+                               f"{sink * 1e6:.4g} and pull {pull * 1e6:.4g} uA")
+
+    # split of g_f
+    # XC4 hands XM7 only part of OUTC, so the pull's share of g_f is its gm
+    # times PGATE over OUTC with RFOUT held, as in y21, solved from both
+    # test currents.
+    coupling = np.linalg.solve(ports, [at_outc[2], at_out[2]])[0].real
+    pull_gm = abs(op["pull_gm"]) * coupling
+    if pull_gm <= 0 or op["push_gm"] <= 0:
+        raise MeasurementError(f"push gm {op['push_gm']:.3g} S, pull gm {op['pull_gm']:.3g} S, "
+                               f"PGATE follows OUTC by {coupling:.3g}")
+    parameters["pull_share"] = pull_gm / (abs(op["push_gm"]) + pull_gm)
+    return parameters, {"i_sink": sink, "i_pull": pull, "coupling": coupling}
 
 
 def follower_response(folder):
@@ -300,27 +326,42 @@ def follower_response(folder):
     return np.array(gain)
 
 
-def fit_follower(folder, transistor_gain, parameters, current, run_model):
-    """Sink current and knee of the follower from the OUTC sweep on
-    transistors, by running the model follower through the same sweep."""
+def fit_follower(folder, transistor_gain, parameters, bias, run_model):
+    """Sink, quiescent pull and knee of the follower from the OUTC sweep on
+    transistors, by running the model follower through the same sweep,
+    starting from the operating point."""
+    # The linear terms set the small-signal gain, so the fit compares the
+    # compression from the lowest level only; an offset would bend the knee.
     target_db = 20 * np.log10(np.abs(transistor_gain))
-    fitted = target_db[0] - target_db <= FOLLOWER_FIT_DB
+    target_db -= target_db[0]
+    fitted = -target_db <= FOLLOWER_FIT_DB
+    fitted[0] = False
+    names = ("i_sink", "i_pull", "shape")
+    start = np.array([bias["i_sink"], bias["i_pull"], 1.0])
+    lower = [start[0] / FOLLOWER_BIAS_RANGE, start[1] / FOLLOWER_BIAS_RANGE, -8.0]
+    upper = [start[0] * FOLLOWER_BIAS_RANGE, start[1] * FOLLOWER_BIAS_RANGE, 8.0]
     evaluations = []
 
     def residual(x):
-        trial = dict(parameters, i_sink=float(x[0]), shape=float(x[1]))
+        if len(evaluations) >= FOLLOWER_FIT_RUNS:
+            raise MeasurementError(f"follower fit took more than {FOLLOWER_FIT_RUNS} model runs")
+        trial = dict(parameters, **dict(zip(names, map(float, x))))
         run_model(folder, trial)
         gain = follower_response(folder)
         evaluations.append(x)
-        return (20 * np.log10(np.abs(gain)) - target_db)[fitted]
+        gain_db = 20 * np.log10(np.abs(gain))
+        return (gain_db - gain_db[0] - target_db)[fitted]
 
-    result = optimize.least_squares(residual, x0=[current, 1.0],
-                                    bounds=([0.05 * current, -8.0], [5 * current, 8.0]),
-                                    diff_step=[0.01, 0.05], max_nfev=40)
+    # trf leaves the runs of its difference Jacobian out of max_nfev, so
+    # residual counts every model run and stops at FOLLOWER_FIT_RUNS.
+    result = optimize.least_squares(residual, x0=start, bounds=(lower, upper),
+                                    x_scale=[start[0], start[1], 1.0],
+                                    diff_step=[0.01, 0.01, 0.05], ftol=FOLLOWER_FIT_TOLERANCE,
+                                    xtol=FOLLOWER_FIT_TOLERANCE, max_nfev=FOLLOWER_FIT_STEPS)
     if not result.success:
         raise MeasurementError(f"follower fit failed: {result.message}")
-    return {"i_sink": float(result.x[0]), "shape": float(result.x[1])}, \
-        float(np.max(np.abs(result.fun))), len(evaluations)
+    return dict(zip(names, map(float, result.x))), float(np.max(np.abs(result.fun))), \
+        len(evaluations)
 
 
 # ======================================================================
@@ -354,7 +395,7 @@ class Bench:
         stack, impedance = stack_linear(self.where("stack"), self.passives)
         densities, noise_scale = stack_noise(self.where("stack"), impedance)
         polynomial = stack_polynomial(self.where("stack_sweep"), self.where("stack"), stack)
-        follower, current = buffer_linear(self.where("buffer"))
+        follower, bias = buffer_linear(self.where("buffer"))
         parameters = {**self.passives, **stack, **polynomial, **densities, **follower}
 
         def run_model(where, trial):
@@ -363,13 +404,15 @@ class Bench:
 
         transistor_gain = follower_response(self.where("buffer_sweep"))
         knee, knee_error, evaluations = fit_follower(self.where("follower_fit"), transistor_gain,
-                                                     parameters, current, run_model)
+                                                     parameters, bias, run_model)
         parameters.update(knee)
         with open(self.where("fit.log"), "w") as handle:
             handle.write(f"follower fit: {evaluations} model runs, worst level {knee_error:.3g} dB\n")
+            handle.write(f"follower op: sink {bias['i_sink'] * 1e6:.4g} uA, pull "
+                         f"{bias['i_pull'] * 1e6:.4g} uA, PGATE follows OUTC by {bias['coupling']:.4g}\n")
             handle.write(f"stack noise scaled by {noise_scale:.4g} to meet OUTC\n")
             for name, value in parameters.items():
-                handle.write(f"{name:8s} {value:.6g}\n")
+                handle.write(f"{name:10s} {value:.6g}\n")
         return parameters, knee_error
 
     def model_figures(self):
@@ -430,7 +473,8 @@ def main():
         "transistor_nf_db": transistor["nf_db"],
         "nf_error_db": abs(figures["model_nf_db"] - transistor["nf_db"]),
         "follower_fit_db": knee_error,
-        "i_sink_ua": parameters["i_sink"] * 1e6,
+        "follower_sink_ua": parameters["i_sink"] * 1e6,
+        "follower_pull_ua": parameters["i_pull"] * 1e6,
     })
     if transistor_p1db is not None:
         figures["transistor_ip1db_dbm"] = transistor_p1db["ip1db_dbm"]

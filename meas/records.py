@@ -14,7 +14,8 @@ FIGURES = [("ip1db_dbm", "Model P1dB", "dBm"),
            ("gain_error_db", "Gain error", "dB"),
            ("model_nf_db", "Model NF", "dB"),
            ("transistor_nf_db", "Transistor NF", "dB"),
-           ("i_sink_ua", "Fitted sink", "uA")]
+           ("follower_sink_ua", "Fitted follower sink", "uA"),
+           ("follower_pull_ua", "Fitted follower pull", "uA")]
 CURVES = ("model_p1db.txt", "model_two_tone.txt")
 
 

@@ -56,25 +56,35 @@ module himra_va(rfin, rfout, outc, vss);
     parameter real g_bi   = 0;            // OUTC, follower input
     parameter real c_bi   = 0;
 
-    // follower
-    parameter real g_f    = 10e-3   from (0:inf);
-    parameter real i_sink = 600e-6  from (0:inf);
-    parameter real shape  = 1       from (-20:20);
-    parameter real c_gs   = 0;
-    parameter real g_s    = 0;
-    parameter real c_s    = 0;
+    // follower: NMOS push, fixed sink, PMOS pull
+    parameter real g_f        = 10e-3   from (0:inf);
+    parameter real pull_share = 0.1     from [0:1);   // part of g_f that the pull carries
+    parameter real i_sink     = 250e-6  from (0:inf);
+    parameter real i_pull     = 60e-6   from (0:inf); // at rest, as i_sink
+    parameter real shape      = 1       from (-20:20);
+    parameter real c_gs       = 0;
+    parameter real g_s        = 0;
+    parameter real c_s        = 0;
 
     // noise current densities, A^2/Hz
     parameter real s_n    = 0       from [0:inf);
     parameter real s_p    = 0       from [0:inf);
     parameter real s_b    = 0       from [0:inf);
 
-    real u, i_n, i_p, k, x, arg, soft, i_f;
+    real u, i_n, i_p, v_f, i_push, g_push, g_pull, push, pull;
 
     analog function real softplus;
         input z;
         real z;
         softplus = max(z, 0) + ln(1 + exp(-abs(z)));
+    endfunction
+
+    // device current over its quiescent value, with unit value and unit
+    // slope at x = 0, falling to zero as x runs negative
+    analog function real knee;
+        input x, s;
+        real x, s;
+        knee = softplus(softplus(s) * (1 + exp(-s)) * x + s) / softplus(s);
     endfunction
 
     analog begin
@@ -130,14 +140,15 @@ module himra_va(rfin, rfout, outc, vss);
         // ==============================================================
         // Follower
         // ==============================================================
-        // The sink always carries i_sink and the follower device never
-        // carries less than zero, so the output slews down at i_sink.
-        k    = softplus(shape) * (1 + exp(-shape));
-        x    = g_f * V(outc, rfout) / i_sink;
-        arg  = k * x + shape;
-        soft = softplus(arg) / softplus(shape);
-        i_f  = i_sink * soft;
-        I(rfout, vss) <+ i_sink - i_f;
+        // Neither device carries less than zero. At rest the push carries
+        // the sink and the pull, so RFOUT draws no current.
+        v_f    = V(outc, rfout);
+        i_push = i_sink + i_pull;
+        g_push = (1 - pull_share) * g_f;
+        g_pull = pull_share * g_f;
+        push   = i_push * knee( g_push * v_f / i_push, shape);
+        pull   = i_pull * knee(-g_pull * v_f / i_pull, shape);
+        I(rfout, vss) <+ i_sink + pull - push;
         I(outc, rfout) <+ ddt(c_gs * V(outc, rfout));
         I(rfout, vss) <+ g_s * V(rfout) + ddt(c_s * V(rfout));
         I(rfout, vss) <+ white_noise(s_b, "follower");

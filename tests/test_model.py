@@ -9,7 +9,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT, write_table
+from conftest import ROOT, write_table, write_values
 from meas import intercept, model, p1db
 from meas.spicedata import MeasurementError
 
@@ -36,6 +36,7 @@ def stepped_tone(folder, levels_dbm, transfer, points=32):
     source = emf * np.sin(2 * np.pi * FREQUENCY * time)
     write_table(os.path.join(folder, "tran.txt"),
                 [("time", time), ("v(src)", source), ("v(rfout)", transfer(source / 2))])
+    write_values(os.path.join(folder, "ac.txt"), {"ac_gain": transfer(1e-6) / 1e-6})
 
 
 def two_tones(levels_dbm, transfer, low=2.19e9, high=2.21e9, slot=200e-9, points=32):
@@ -174,3 +175,90 @@ def test_stack_run_short_of_the_second_harmonic_fails(tmp_path):
                     [("frequency", [2.2e9])] + [(f"v({node})", [1 + 1j]) for node in model.NODES])
     with pytest.raises(MeasurementError, match="row 3 is needed"):
         model.stack_matrix(str(tmp_path), 2)
+
+
+# ======================================================================
+# Push-pull follower
+# ======================================================================
+PUSH_GM = 5e-3
+PULL_GM = 0.7e-3
+COUPLING = 0.95
+
+
+def follower_block(folder, push_a=307e-6, pull_a=55e-6, sink_a=252e-6):
+    """Block run of a follower whose two-port, PGATE coupling and operating
+    point are known."""
+    omega = 2 * math.pi * FREQUENCY
+    g_f = PUSH_GM + COUPLING * PULL_GM
+    admittance = np.array([[1e-4 + 1j * omega * 100e-15, -1j * omega * 50e-15],
+                           [-g_f - 1j * omega * 50e-15, g_f + 1e-3 + 1j * omega * 70e-15]])
+    impedance = np.linalg.inv(admittance)
+    # PGATE follows OUTC through XC4 and RFOUT through XM7's gate
+    pgate = COUPLING * impedance[0] + 0.01 * impedance[1]
+    for name, column in (("inject_outc", 0), ("inject_out", 1)):
+        write_table(folder / f"{name}.txt",
+                    [("frequency", [FREQUENCY]), ("v(outc)", [impedance[0, column]]),
+                     ("v(rfout)", [impedance[1, column]]), ("v(xbuffer.pgate)", [pgate[column]])])
+    write_table(folder / "zout.txt", [("frequency", [FREQUENCY]), ("v(rfout)", [1 + 0.5j]),
+                                      ("i(vload)", [0j])])
+    write_values(folder / "noise_out.txt", {"onoise_spectrum": 1e-9})
+    write_values(folder / "op.txt", {"buffer_a": push_a + 30e-6, "push_a": push_a,
+                                     "push_gm": PUSH_GM, "pull_a": pull_a, "pull_gm": PULL_GM,
+                                     "sink_a": sink_a})
+
+
+def test_follower_splits_g_f_between_push_and_pull(tmp_path):
+    follower_block(tmp_path)
+    parameters, bias = model.buffer_linear(str(tmp_path))
+    assert parameters["g_f"] == pytest.approx(PUSH_GM + COUPLING * PULL_GM)
+    assert bias["coupling"] == pytest.approx(COUPLING)
+    assert parameters["pull_share"] == pytest.approx(COUPLING * PULL_GM
+                                                     / (PUSH_GM + COUPLING * PULL_GM))
+    assert bias["i_sink"] == pytest.approx(252e-6)
+    assert bias["i_pull"] == pytest.approx(55e-6)
+
+
+def test_unbalanced_follower_fails(tmp_path):
+    follower_block(tmp_path, push_a=400e-6)
+    with pytest.raises(MeasurementError, match="does not balance"):
+        model.buffer_linear(str(tmp_path))
+
+
+def test_follower_without_pull_fails(tmp_path):
+    follower_block(tmp_path, pull_a=0.0, push_a=252e-6)
+    with pytest.raises(MeasurementError, match="draws push"):
+        model.buffer_linear(str(tmp_path))
+
+
+def stand_in_follower(monkeypatch, offset_db):
+    """A follower whose compression grows with the drive over the sink and
+    the pull, and whose small-signal gain sits offset_db off the target."""
+    amplitude = 0.02 * 10 ** (np.arange(model.SWEEP_LEVELS) * 2 / 20)
+    trials = []
+
+    def gain(trial):
+        scale = 0.5 * (trial["i_sink"] / 250e-6) * (1 + 0.3 * trial["shape"]) \
+            * (trial["i_pull"] / 55e-6) ** 0.2
+        return 10 ** ((offset_db - (amplitude / scale) ** 2) / 20)
+
+    monkeypatch.setattr(model, "follower_response", lambda folder: gain(trials[-1]))
+    return gain, lambda folder, trial: trials.append(trial)
+
+
+def test_follower_fit_ignores_the_small_signal_offset(monkeypatch):
+    gain, run_model = stand_in_follower(monkeypatch, 0.3)
+    truth = {"i_sink": 200e-6, "i_pull": 55e-6, "shape": 0.0}
+    target = gain(truth) / 10 ** (0.3 / 20)
+    knee, worst_db, runs = model.fit_follower("", target, {}, {"i_sink": 252e-6, "i_pull": 55e-6},
+                                              run_model)
+    assert worst_db < 0.01
+    assert runs <= model.FOLLOWER_FIT_RUNS
+    assert 55e-6 / model.FOLLOWER_BIAS_RANGE <= knee["i_pull"] <= 55e-6 * model.FOLLOWER_BIAS_RANGE
+
+
+def test_follower_fit_stops_at_its_run_count(monkeypatch):
+    gain, run_model = stand_in_follower(monkeypatch, 0.0)
+    target = gain({"i_sink": 200e-6, "i_pull": 55e-6, "shape": 0.0})
+    monkeypatch.setattr(model, "FOLLOWER_FIT_RUNS", 3)
+    with pytest.raises(MeasurementError, match="more than 3 model runs"):
+        model.fit_follower("", target, {}, {"i_sink": 252e-6, "i_pull": 55e-6}, run_model)

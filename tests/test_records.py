@@ -40,3 +40,12 @@ def test_failed_corners_are_kept_and_fail(tmp_path):
 def test_garbled_figure_fails(tmp_path):
     corner(tmp_path, "tt", "model tt: ip1db_dbm=abc")
     assert records.read_log(str(tmp_path / "tt.log"), "tt")[0] is None
+
+
+def test_figures_of_the_class_a_follower_fail(tmp_path):
+    old = FIGURES.replace("follower_sink_ua", "i_sink_ua")
+    old = ", ".join(item for item in old.split(", ") if not item.startswith("follower_pull_ua"))
+    corner(tmp_path, "tt", f"model tt: {old}")
+    figures, reason = records.read_log(str(tmp_path / "tt.log"), "tt")
+    assert figures is None
+    assert reason == "no follower_sink_ua, follower_pull_ua"

@@ -48,7 +48,12 @@ option noacct
 
 op
 let buffer_a = -i(vdd)
-print buffer_a > op.txt
+let push_a   = @n.xbuffer.xm1.nsg13_lv_nmos[ids]
+let push_gm  = @n.xbuffer.xm1.nsg13_lv_nmos[gm]
+let pull_a   = @n.xbuffer.xm7.nsg13_lv_pmos[ids]
+let pull_gm  = @n.xbuffer.xm7.nsg13_lv_pmos[gm]
+let sink_a   = @n.xbuffer.xm2.nsg13_lv_nmos[ids]
+print buffer_a push_a push_gm pull_a pull_gm sink_a > op.txt
 
 * output noise with OUTC at AC ground
 noise v(rfout) vdrv lin 1 2.2e9 2.2e9 1
@@ -62,10 +67,10 @@ wrdata zout.txt v(rfout) i(vload)
 * two-port of the follower with OUTC let go
 alter cdrv=1e-18
 ac lin 1 2.2e9 2.2e9
-wrdata inject_out.txt v(outc) v(rfout)
+wrdata inject_out.txt v(outc) v(rfout) v(xbuffer.pgate)
 alter iout acmag=0
 alter ioutc acmag=1
 ac lin 1 2.2e9 2.2e9
-wrdata inject_outc.txt v(outc) v(rfout)
+wrdata inject_outc.txt v(outc) v(rfout) v(xbuffer.pgate)
 .endc
 .end
