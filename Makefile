@@ -24,7 +24,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MODEL    := build/model/himra.osdi
 
 .SECONDARY:
-.PHONY: all netlists layout gds model plots datasheet crossings records bypass-load venv table test pytest signoff clean
+.PHONY: ablation all netlists layout gds model plots datasheet crossings records bypass-load venv table test pytest signoff clean
 
 all: table
 
@@ -160,6 +160,24 @@ bypass-load: netlists layout venv
 	done; done
 	@grep -h -E '^[a-z]+ [a-z_]+: [a-z]' build/bypass_load/*.log | sort | tee build/bypass_load/figures.txt
 	@if [ -s build/bypass_load/failed.txt ]; then cat build/bypass_load/failed.txt; exit 1; fi
+
+# the ac bench at tt without the wire estimates, and the noise bench at tt
+# and ss_hot without the RF mode, each against its own sign-off run,
+# outside CI
+ablation: netlists layout venv
+	@rm -rf build/ablation; mkdir -p build/ablation
+	@printf '%s\n' "ac tt" "noise tt" "noise ss_hot" | \
+	    xargs -P 3 -L 1 sh -c 'signoff sim signoff/himra.toml $$0 --corner $$1 --samples 0 \
+	        --out build/ablation/$$0.$$1 > build/ablation/$$0.$$1.log 2>&1; true'
+	$(PYTHON) -m meas.ablate build/ablation/ac.tt/spec/ac/tt build/ablation/ac.tt.estimates estimates meas.ac \
+	    > build/ablation/ac.tt.estimates.log
+	$(PYTHON) -m meas.ablate build/ablation/noise.tt/spec/noise/tt build/ablation/noise.tt.rfmode rfmode meas.noise \
+	    > build/ablation/noise.tt.rfmode.log
+	$(PYTHON) -m meas.ablate build/ablation/noise.ss_hot/spec/noise/ss_hot build/ablation/noise.ss_hot.rfmode \
+	    rfmode meas.noise > build/ablation/noise.ss_hot.rfmode.log
+	@for run in ac.tt noise.tt noise.ss_hot; do grep -h -E "^[a-z]+ [a-z_]+: [a-z]" build/ablation/$$run.log \
+	    || { echo "$$run: no figures"; exit 1; }; done
+	@head -n 50 build/ablation/*.estimates.log build/ablation/*.rfmode.log
 
 clean:
 	rm -rf build

@@ -201,9 +201,12 @@ def stack_noise(folder, impedance):
                         - values["onoise_rtp"] ** 2)
         if device[node] <= 0:
             raise MeasurementError(f"no device noise at {node}")
+    # Both devices share XS, so each drain also hears the other's noise.
+    # Where the two drains read nearly alike the plain solve can turn one
+    # density negative; the least squares bounded at zero keeps both real.
     gains = np.abs(impedance[1:4, 1:3]) ** 2
-    densities = np.linalg.solve(gains[:2], [device["dn"], device["dp"]])
-    if np.any(densities <= 0):
+    densities, _ = optimize.nnls(gains[:2], np.array([device["dn"], device["dp"]]))
+    if not np.any(densities > 0):
         raise MeasurementError(f"drain noise densities read {densities}")
     scale = device["outc"] / (gains[2] @ densities)
     return {"s_n": densities[0] * scale, "s_p": densities[1] * scale}, scale

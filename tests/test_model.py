@@ -262,3 +262,43 @@ def test_follower_fit_stops_at_its_run_count(monkeypatch):
     monkeypatch.setattr(model, "FOLLOWER_FIT_RUNS", 3)
     with pytest.raises(MeasurementError, match="more than 3 model runs"):
         model.fit_follower("", target, {}, {"i_sink": 252e-6, "i_pull": 55e-6}, run_model)
+
+
+# ======================================================================
+# Drain noise of the stack
+# ======================================================================
+def drain_noise(folder, totals):
+    for node, total in totals.items():
+        write_values(folder / f"noise_{node}.txt",
+                     {"onoise_spectrum": total, "onoise_rtn": 0.0, "onoise_rtp": 0.0})
+
+
+def test_drain_noise_from_known_densities(tmp_path):
+    impedance = np.zeros((4, 3), dtype=complex)
+    impedance[1:4, 1:3] = [[100, 20], [30, 90], [50, 40]]
+    s_n, s_p = 2e-24, 1e-24
+    power = np.abs(impedance[1:4, 1:3]) ** 2 @ [s_n, s_p]
+    drain_noise(tmp_path, dict(zip(("dn", "dp", "outc"), np.sqrt(power))))
+    densities, scale = model.stack_noise(str(tmp_path), impedance)
+    assert densities["s_n"] == pytest.approx(s_n)
+    assert densities["s_p"] == pytest.approx(s_p)
+    assert scale == pytest.approx(1.0)
+
+
+def test_drain_noise_stays_positive_where_drains_read_alike(tmp_path):
+    """A plain solve of these readings turns s_p negative."""
+    impedance = np.zeros((4, 3), dtype=complex)
+    impedance[1:4, 1:3] = [[100, 95], [90, 88], [50, 40]]
+    drain_noise(tmp_path, {"dn": 1e-9, "dp": 0.95e-9, "outc": 0.5e-9})
+    plain = np.linalg.solve(np.abs(impedance[1:3, 1:3]) ** 2, [1e-18, 0.9025e-18])
+    assert plain.min() < 0
+    densities, _ = model.stack_noise(str(tmp_path), impedance)
+    assert densities["s_n"] >= 0 and densities["s_p"] >= 0
+    assert densities["s_n"] + densities["s_p"] > 0
+
+
+def test_drain_noise_missing_fails(tmp_path):
+    impedance = np.ones((4, 3), dtype=complex)
+    drain_noise(tmp_path, {"dn": 1e-9, "dp": 0.0, "outc": 1e-9})
+    with pytest.raises(MeasurementError):
+        model.stack_noise(str(tmp_path), impedance)
