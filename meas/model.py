@@ -15,7 +15,7 @@ from scipy import optimize
 from meas import intercept, noise, p1db
 from meas.fourier import fundamental
 from meas.spicedata import (FREQUENCY_HZ, SOURCE_OHM, MeasurementError, column, read_table,
-                            read_values, read_vectors, report, within)
+                            read_values, read_vectors, report)
 
 DECKS = os.path.join("benches", "model")
 LNA = os.path.join("spice", "himra.spice")
@@ -31,7 +31,6 @@ FOLLOWER_BIAS_RANGE    = 4.0   # fitted sink and pull stay within this factor of
 FOLLOWER_FIT_STEPS     = 20    # least-squares steps
 FOLLOWER_FIT_RUNS      = 100   # model runs, the Jacobian's included
 FOLLOWER_FIT_TOLERANCE = 1e-3
-BALANCE_SHARE          = 0.02  # push against sink plus pull at the op
 
 # stack sweep, as in stack_sweep.sp
 STACK_PERIODS = 48
@@ -290,28 +289,27 @@ def buffer_linear(folder):
     output = read_values(os.path.join(folder, "noise_out.txt"), ["onoise_spectrum"])
     parameters["s_b"] = (output["onoise_spectrum"] / abs(load_row[0])) ** 2
 
-    # operating point of XM1, XM7 and XM2
-    op = read_values(os.path.join(folder, "op.txt"),
-                     ["buffer_a", "push_a", "push_gm", "pull_a", "pull_gm", "sink_a"])
-    push, pull, sink = abs(op["push_a"]), abs(op["pull_a"]), abs(op["sink_a"])
-    if op["buffer_a"] <= 0 or min(push, pull, sink) <= 0:
-        raise MeasurementError(f"the follower draws push {push * 1e6:.4g}, pull {pull * 1e6:.4g} "
-                               f"and sink {sink * 1e6:.4g} uA")
-    if not within(push, sink + pull, BALANCE_SHARE):
-        raise MeasurementError(f"push {push * 1e6:.4g} uA does not balance sink "
-                               f"{sink * 1e6:.4g} and pull {pull * 1e6:.4g} uA")
-
     # split of g_f
-    # XC4 hands XM7 only part of OUTC, so the pull's share of g_f is its gm
-    # times PGATE over OUTC with RFOUT held, as in y21, solved from both
-    # test currents.
+    # XC4 hands XM7 only part of OUTC, so the pull's share is read from the
+    # two-port again with PGATE held at AC ground, where only the push
+    # transconducts. No device inside the block is read.
+    held_outc, _ = complex_row(os.path.join(folder, "held_outc.txt"), names[:2])
+    held_out, _ = complex_row(os.path.join(folder, "held_out.txt"), names[:2])
+    push_g = -np.linalg.inv(np.array([held_outc, held_out]).T)[1, 0].real
+    share = 1 - push_g / g_f
+    if not 0 < share < 1:
+        raise MeasurementError(f"the push carries {push_g:.3g} S of the follower's {g_f:.3g} S")
+    parameters["pull_share"] = share
     coupling = np.linalg.solve(ports, [at_outc[2], at_out[2]])[0].real
-    pull_gm = abs(op["pull_gm"]) * coupling
-    if pull_gm <= 0 or op["push_gm"] <= 0:
-        raise MeasurementError(f"push gm {op['push_gm']:.3g} S, pull gm {op['pull_gm']:.3g} S, "
-                               f"PGATE follows OUTC by {coupling:.3g}")
-    parameters["pull_share"] = pull_gm / (abs(op["push_gm"]) + pull_gm)
-    return parameters, {"i_sink": sink, "i_pull": pull, "coupling": coupling}
+
+    # quiescent start of the fit
+    # The supply current is the push and the two unit feeds, and the push
+    # carries the sink and the pull; the pull starts at its share.
+    supply = read_values(os.path.join(folder, "op.txt"), ["buffer_a"])["buffer_a"]
+    if supply <= 0:
+        raise MeasurementError("the follower draws no current")
+    return parameters, {"i_sink": (1 - share) * supply, "i_pull": share * supply,
+                        "supply": supply, "coupling": coupling}
 
 
 def follower_response(folder):
@@ -411,8 +409,9 @@ class Bench:
         parameters.update(knee)
         with open(self.where("fit.log"), "w") as handle:
             handle.write(f"follower fit: {evaluations} model runs, worst level {knee_error:.3g} dB\n")
-            handle.write(f"follower op: sink {bias['i_sink'] * 1e6:.4g} uA, pull "
-                         f"{bias['i_pull'] * 1e6:.4g} uA, PGATE follows OUTC by {bias['coupling']:.4g}\n")
+            handle.write(f"follower op: supply {bias['supply'] * 1e6:.4g} uA, start sink "
+                         f"{bias['i_sink'] * 1e6:.4g} uA and pull {bias['i_pull'] * 1e6:.4g} uA, "
+                         f"PGATE follows OUTC by {bias['coupling']:.4g}\n")
             handle.write(f"stack noise scaled by {noise_scale:.4g} to meet OUTC\n")
             for name, value in parameters.items():
                 handle.write(f"{name:10s} {value:.6g}\n")

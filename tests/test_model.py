@@ -185,48 +185,53 @@ PULL_GM = 0.7e-3
 COUPLING = 0.95
 
 
-def follower_block(folder, push_a=307e-6, pull_a=55e-6, sink_a=252e-6):
-    """Block run of a follower whose two-port, PGATE coupling and operating
-    point are known."""
+def follower_block(folder, supply_a=330e-6, push_gm=PUSH_GM):
+    """Block run of a follower whose two-ports, free and with PGATE held,
+    and whose PGATE coupling are known."""
     omega = 2 * math.pi * FREQUENCY
-    g_f = PUSH_GM + COUPLING * PULL_GM
-    admittance = np.array([[1e-4 + 1j * omega * 100e-15, -1j * omega * 50e-15],
-                           [-g_f - 1j * omega * 50e-15, g_f + 1e-3 + 1j * omega * 70e-15]])
-    impedance = np.linalg.inv(admittance)
+
+    def two_port(g_f):
+        admittance = np.array([[1e-4 + 1j * omega * 100e-15, -1j * omega * 50e-15],
+                               [-g_f - 1j * omega * 50e-15, g_f + 1e-3 + 1j * omega * 70e-15]])
+        return np.linalg.inv(admittance)
+
+    impedance = two_port(PUSH_GM + COUPLING * PULL_GM)
+    held = two_port(push_gm)
     # PGATE follows OUTC through XC4 and RFOUT through XM7's gate
     pgate = COUPLING * impedance[0] + 0.01 * impedance[1]
-    for name, column in (("inject_outc", 0), ("inject_out", 1)):
-        write_table(folder / f"{name}.txt",
+    for name, column in (("outc", 0), ("out", 1)):
+        write_table(folder / f"inject_{name}.txt",
                     [("frequency", [FREQUENCY]), ("v(outc)", [impedance[0, column]]),
                      ("v(rfout)", [impedance[1, column]]), ("v(xbuffer.pgate)", [pgate[column]])])
+        write_table(folder / f"held_{name}.txt",
+                    [("frequency", [FREQUENCY]), ("v(outc)", [held[0, column]]),
+                     ("v(rfout)", [held[1, column]])])
     write_table(folder / "zout.txt", [("frequency", [FREQUENCY]), ("v(rfout)", [1 + 0.5j]),
                                       ("i(vload)", [0j])])
     write_values(folder / "noise_out.txt", {"onoise_spectrum": 1e-9})
-    write_values(folder / "op.txt", {"buffer_a": push_a + 30e-6, "push_a": push_a,
-                                     "push_gm": PUSH_GM, "pull_a": pull_a, "pull_gm": PULL_GM,
-                                     "sink_a": sink_a})
+    write_values(folder / "op.txt", {"buffer_a": supply_a})
 
 
 def test_follower_splits_g_f_between_push_and_pull(tmp_path):
     follower_block(tmp_path)
     parameters, bias = model.buffer_linear(str(tmp_path))
+    share = COUPLING * PULL_GM / (PUSH_GM + COUPLING * PULL_GM)
     assert parameters["g_f"] == pytest.approx(PUSH_GM + COUPLING * PULL_GM)
     assert bias["coupling"] == pytest.approx(COUPLING)
-    assert parameters["pull_share"] == pytest.approx(COUPLING * PULL_GM
-                                                     / (PUSH_GM + COUPLING * PULL_GM))
-    assert bias["i_sink"] == pytest.approx(252e-6)
-    assert bias["i_pull"] == pytest.approx(55e-6)
+    assert parameters["pull_share"] == pytest.approx(share)
+    assert bias["i_pull"] == pytest.approx(share * 330e-6)
+    assert bias["i_sink"] + bias["i_pull"] == pytest.approx(330e-6)
 
 
-def test_unbalanced_follower_fails(tmp_path):
-    follower_block(tmp_path, push_a=400e-6)
-    with pytest.raises(MeasurementError, match="does not balance"):
+def test_push_above_the_whole_follower_fails(tmp_path):
+    follower_block(tmp_path, push_gm=2 * PUSH_GM)
+    with pytest.raises(MeasurementError, match="push carries"):
         model.buffer_linear(str(tmp_path))
 
 
-def test_follower_without_pull_fails(tmp_path):
-    follower_block(tmp_path, pull_a=0.0, push_a=252e-6)
-    with pytest.raises(MeasurementError, match="draws push"):
+def test_follower_without_current_fails(tmp_path):
+    follower_block(tmp_path, supply_a=0.0)
+    with pytest.raises(MeasurementError, match="no current"):
         model.buffer_linear(str(tmp_path))
 
 

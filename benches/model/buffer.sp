@@ -5,11 +5,12 @@ HIMRA model: follower block, small signal and noise
 
 * supply and enable
 VDD   vdd   0    {vdd}
+VDDB  vddb  0    {vdd}
 VEN   enin  0    {vdd}
 REN   enin  en   1k
 
 * follower and the blocks that bias it
-Xbuffer outc rfout pbias nbias vdd 0    himra_buffer
+Xbuffer outc rfout pbias nbias vddb 0   himra_buffer
 Xref    pbias nbias enb vdd 0           himra_ref
 Xpd     en enb gn pbias nbias vdd 0     himra_pd
 RGN     gn    0  1g noisy=0
@@ -34,6 +35,9 @@ XCL2  load  0    cap_cmim w=10u l=10u m=1
 VDRV  drive 0    dc 0 ac 0
 CDRV  drive outc 100p
 
+* PGATE held at AC ground for the push alone, open unless altered
+CPG   xbuffer.pgate 0 1e-18
+
 * test currents
 IOUTC 0     outc  dc 0 ac 0
 IOUT  0     rfout dc 0 ac 0
@@ -47,13 +51,8 @@ set wr_vecnames
 option noacct
 
 op
-let buffer_a = -i(vdd)
-let push_a   = @n.xbuffer.xm1.nsg13_lv_nmos[ids]
-let push_gm  = @n.xbuffer.xm1.nsg13_lv_nmos[gm]
-let pull_a   = @n.xbuffer.xm7.nsg13_lv_pmos[ids]
-let pull_gm  = @n.xbuffer.xm7.nsg13_lv_pmos[gm]
-let sink_a   = @n.xbuffer.xm2.nsg13_lv_nmos[ids]
-print buffer_a push_a push_gm pull_a pull_gm sink_a > op.txt
+let buffer_a = -i(vddb)
+print buffer_a > op.txt
 
 * output noise with OUTC at AC ground
 noise v(rfout) vdrv lin 1 2.2e9 2.2e9 1
@@ -72,5 +71,14 @@ alter iout acmag=0
 alter ioutc acmag=1
 ac lin 1 2.2e9 2.2e9
 wrdata inject_outc.txt v(outc) v(rfout) v(xbuffer.pgate)
+
+* the same two-port with PGATE held, so that only the push transconducts
+alter cpg=1n
+ac lin 1 2.2e9 2.2e9
+wrdata held_outc.txt v(outc) v(rfout)
+alter ioutc acmag=0
+alter iout acmag=1
+ac lin 1 2.2e9 2.2e9
+wrdata held_out.txt v(outc) v(rfout)
 .endc
 .end
