@@ -7,31 +7,23 @@
 # ======================================================================
 set follower_w      2.4    ;# XM1 finger, 30 of them give 72 um of gm
 set follower_nf     30
-set sink_w          0.5    ;# XM2 finger, equal to the reference XM4
-set sink_nf         28     ;# 28 times XM4 for 250 uA
 set pull_w          1.5    ;# XM7 finger, equal to the replica XM8
-set pull_nf         6
-set source_w        8      ;# XM3 and XM5, 10 uA units
-set source_l        1      ;# long for output resistance and matching
-set unit_w          1      ;# XR1 and XR2 unit width, their ratio sets the sink
-set degen_units     7      ;# XR1, seven in parallel give 700 ohm
-set degen_l         19
-set diode_units     4      ;# XR2, 76 um in series
-set diode_l         19
+set pull_nf         30     ;# 30 times XM8, as XM1 is 30 times XM6
+set source_w        8      ;# XM5, the 10 uA replica feed
+set source_l        1      ;# long for output resistance
 set feed_w          0.5    ;# XR4 and XR5 rhigh, 78 kohm each
 set feed_l          24
-set bias_side       18     ;# XC2 and XC3, 0.5 pF each
-set couple_side     14     ;# XC4, 0.3 pF
+set bias_side       18     ;# XC3, 0.5 pF
+set couple_side     20     ;# XC4, 0.6 pF
 
 set lmin            0.13
 
 # ======================================================================
 # Spacings (um)
 # ======================================================================
-set cell_gap        0.3    ;# XM4 to XM2
-set pair_gap        0.5    ;# between NMOS cells of one row
+set pair_gap        0.5    ;# XM6 to XM1
+set pull_gap        1.0    ;# XM1 to the XM7 well
 set well_gap        2.0    ;# NWell of another net, or NMOS to NWell
-set res_pitch       2.4    ;# rppd units, keeps EXTBlock gaps legal
 set plate_gap       1.0    ;# MIM cells, TopMetal1 plates 1.8 apart
 set band_bottom     1.8    ;# lower edge of the capacitor band
 
@@ -150,13 +142,9 @@ proc tab {bbox x y from inside} {
 set mos {topc 0 botc 1 viagate 0 guard 0}
 set follower  [magic::gencell_makecell sg13g2::sg13_lv_nmos w $follower_w l $lmin nf $follower_nf conn_gates 1 {*}$mos]
 set replica   [magic::gencell_makecell sg13g2::sg13_lv_nmos w $follower_w l $lmin nf 1 {*}$mos]
-set sink      [magic::gencell_makecell sg13g2::sg13_lv_nmos w $sink_w l $lmin nf $sink_nf conn_gates 1 {*}$mos]
-set reference [magic::gencell_makecell sg13g2::sg13_lv_nmos w $sink_w l $lmin nf 1 {*}$mos]
 set pull      [magic::gencell_makecell sg13g2::sg13_lv_pmos w $pull_w l $lmin nf $pull_nf conn_gates 1 {*}$mos]
 set pull_copy [magic::gencell_makecell sg13g2::sg13_lv_pmos w $pull_w l $lmin nf 1 {*}$mos]
 set unit      [magic::gencell_makecell sg13g2::sg13_lv_pmos w $source_w l $source_l nf 1 {*}$mos]
-set degen     [magic::gencell_makecell sg13g2::rppd w $unit_w l $degen_l guard 0 bar 0]
-set diode     [magic::gencell_makecell sg13g2::rppd w $unit_w l $diode_l guard 0 bar 0]
 set feed      [magic::gencell_makecell sg13g2::rhigh w $feed_w l $feed_l guard 0 bar 0]
 set bias_cap  [magic::gencell_makecell sg13g2::cap_cmim w $bias_side l $bias_side]
 set couple    [magic::gencell_makecell sg13g2::cap_cmim w $couple_side l $couple_side]
@@ -164,8 +152,6 @@ set couple    [magic::gencell_makecell sg13g2::cap_cmim w $couple_side l $couple
 load himra_buffer
 
 set unit_width      [lindex [size $unit] 0]
-set reference_width [lindex [size $reference] 0]
-set sink_width      [lindex [size $sink] 0]
 set follower_width  [lindex [size $follower] 0]
 set replica_width   [lindex [size $replica] 0]
 set copy_width      [lindex [size $pull_copy] 0]
@@ -178,17 +164,13 @@ lassign [size $feed] feed_width feed_height
 # ======================================================================
 # The capacitor band sits under the device row, so the gates face their
 # plates; XR4 stands under the last follower strip to keep OUTC short.
-set x_mirror_cap  1.0
-set x_pbias_cap   [expr {$x_mirror_cap + $bias_width + $plate_gap}]
-set x_feed        [expr {$x_pbias_cap + $bias_width + 0.18 + $plate_gap}]
-set x_follower    [expr {$x_feed + $feed_width / 2.0 - 0.15 - $follower_nf * 0.51}]
-set x_sink        [expr {$x_follower - $pair_gap - $sink_width}]
-set x_reference   [expr {$x_sink - $cell_gap - $reference_width}]
-set x_pbias_unit  [expr {$x_reference - $well_gap - $unit_width}]
-set x_mirror_unit [expr {$x_pbias_unit - 0.4 - $unit_width}]
-set x_replica     [expr {$x_follower + $follower_width + $pair_gap}]
-set x_copy        [expr {$x_replica + $replica_width + 1.0 + 1.2}]
-set x_pull        [expr {$x_copy + $copy_width + $well_gap}]
+set x_unit        1.0
+set x_copy        [expr {$x_unit + $unit_width + $well_gap + 1.5}]
+set x_replica     [expr {$x_copy + $copy_width + $well_gap}]
+set x_follower    [expr {$x_replica + $replica_width + $pair_gap}]
+set x_pull        [expr {$x_follower + $follower_width + $pull_gap}]
+set x_feed        [expr {$x_follower + 0.15 + $follower_nf * 0.51 - $feed_width / 2.0}]
+set x_bias_cap    [expr {$x_feed - $plate_gap - 0.18 - $bias_width}]
 set x_couple      [expr {$x_feed + $feed_width + 0.18 + $plate_gap}]
 set x_hold        [expr {$x_couple + $couple_width + $plate_gap + 0.18}]
 
@@ -196,17 +178,14 @@ set y_top_band [expr {$band_bottom + $feed_height}]
 set y_line     [expr {$y_top_band + 1.4}]
 set y_bias     [expr {$y_top_band + 2.3}]
 set y_row      [expr {$y_top_band + 3.3}]
-set y_res      [expr {$y_row + 6.5}]
 
 # ======================================================================
-# Capacitor band: XC2, XC3, XR4, XC4, XR5
+# Capacitor band: XC3, XR4, XC4, XR5
 # ======================================================================
-set y_cap [expr {$y_top_band - $bias_width}]
-set mirror_cap_box [place $bias_cap $x_mirror_cap $y_cap]
-set pbias_cap_box  [place $bias_cap $x_pbias_cap $y_cap]
-set feed_box       [place $feed $x_feed $band_bottom]
-set couple_box     [place $couple $x_couple [expr {$y_top_band - $couple_width}]]
-set hold_box       [place $feed $x_hold $band_bottom]
+set bias_cap_box [place $bias_cap $x_bias_cap [expr {$y_top_band - $bias_width}]]
+set feed_box     [place $feed $x_feed $band_bottom]
+set couple_box   [place $couple $x_couple [expr {$y_top_band - $couple_width}]]
+set hold_box     [place $feed $x_hold $band_bottom]
 
 # rhigh heads carry too little Metal2 for M2.d on their own
 foreach bbox [list $feed_box $hold_box] {
@@ -217,104 +196,67 @@ foreach bbox [list $feed_box $hold_box] {
 }
 
 # ======================================================================
-# Device row: XM3, XM5 | XM4, XM2 | XM1 | XM6 | XM8 | XM7
+# Device row: XM5 | XM8 | XM6 | XM1 | XM7
 # ======================================================================
-set mirror_unit_box [place $unit $x_mirror_unit $y_row]
-set pbias_unit_box  [place $unit $x_pbias_unit $y_row]
-set reference_box   [place $reference $x_reference $y_row]
-set sink_box        [place $sink $x_sink $y_row]
-set follower_box    [place $follower $x_follower $y_row]
-set replica_box     [place $replica $x_replica $y_row]
-set copy_box        [place $pull_copy $x_copy $y_row]
-set pull_box        [place $pull $x_pull $y_row]
+set unit_box     [place $unit $x_unit $y_row]
+set copy_box     [place $pull_copy $x_copy $y_row]
+set replica_box  [place $replica $x_replica $y_row]
+set follower_box [place $follower $x_follower $y_row]
+set pull_box     [place $pull $x_pull $y_row]
 
 set follower_strips [strips $follower_box $follower_nf]
-set sink_strips     [strips $sink_box $sink_nf]
 set pull_strips     [strips $pull_box $pull_nf 0.31]
-lassign [strips $reference_box 1] mirror_x diode_x
-lassign [strips $replica_box 1] replica_bias_x replica_x
+lassign [strips $unit_box 1 0.31] vdd_x bias_drain_x
 lassign [strips $copy_box 1 0.31] copy_replica_x copy_vss_x
-lassign [strips $mirror_unit_box 1 0.31] mirror_drain_x vdd_left
-lassign [strips $pbias_unit_box 1 0.31] vdd_right bias_drain_x
+lassign [strips $replica_box 1] replica_x replica_bias_x
 
 set x_edge [expr {[lindex $hold_box 2] + 1.5}]
 set gate   [gate_y $follower_box]
 
 # ======================================================================
-# Resistor row: XR2 then XR1, above the sink
+# VSS: two substrate ties joined at the right edge
 # ======================================================================
-set diode_res {}
-set degen_res {}
-for {set k 0} {$k < $diode_units + $degen_units} {incr k} {
-    set x [expr {$diode_x - $unit_w / 2.0 + $k * $res_pitch}]
-    if {$k < $diode_units} {
-        lappend diode_res [place $diode $x $y_res]
-    } else {
-        lappend degen_res [place $degen $x $y_res]
-    }
-}
-
-# Series chain, joined at the bottom, the top, then the bottom again
-for {set k 0} {$k < $diode_units - 1} {incr k} {
-    set end [expr {$k % 2 == 0 ? "bottom" : "top"}]
-    lassign [head [lindex $diode_res $k] $end] x1 y
-    lassign [head [lindex $diode_res [expr {$k + 1}]] $end] x2
-    rect m1 $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
-    rect m2 $x1 [expr {$y - 0.185}] $x2 [expr {$y + 0.185}]
-}
-
-# ======================================================================
-# VSS: three substrate ties joined at the right edge
-# ======================================================================
-set y_tie_top [expr {[lindex [lindex $degen_res 0] 3] + 0.8}]
 set y_tie_mid [expr {$y_row + 5.0}]
-set x_tie_mid [expr {[lindex $reference_box 0] + 0.2}]
+set x_tie_mid [expr {$copy_vss_x - 0.2}]
 
-ptap 1.0 0.25 $x_edge 0.55
-rect m1 1.0 0.2 [expr {$x_edge + 0.2}] 0.6
+ptap $x_unit 0.25 $x_edge 0.55
+rect m1 $x_unit 0.2 [expr {$x_edge + 0.2}] 0.6
 ptap $x_tie_mid $y_tie_mid $x_edge [expr {$y_tie_mid + 0.3}]
 rect m1 $x_tie_mid [expr {$y_tie_mid - 0.05}] [expr {$x_edge + 0.2}] [expr {$y_tie_mid + 0.35}]
-set x_tie_top [expr {[lindex [lindex $diode_res 0] 0]}]
-ptap $x_tie_top $y_tie_top $x_edge [expr {$y_tie_top + 0.3}]
-rect m1 $x_tie_top [expr {$y_tie_top - 0.05}] [expr {$x_edge + 0.2}] [expr {$y_tie_top + 0.35}]
-rect m1 [expr {$x_edge - 0.2}] 0.2 [expr {$x_edge + 0.2}] [expr {$y_tie_top + 0.35}]
+rect m1 [expr {$x_edge - 0.2}] 0.2 [expr {$x_edge + 0.2}] [expr {$y_tie_mid + 0.35}]
 
-# resistor tops and XR5 bottom
-foreach bbox [concat [list [lindex $diode_res end]] $degen_res] {
-    lassign [head $bbox top] x y
-    rect m1 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y_tie_top + 0.1}]
-}
+# XR5 bottom
 lassign [head $hold_box bottom] x y
 rect m1 [expr {$x - 0.2}] 0.5 [expr {$x + 0.2}] $y
 
-# XC2 and XC3 bottom plates
-set x_vss_stack [expr {[lindex $mirror_cap_box 0] + 2.0}]
-rect m5 [lindex $mirror_cap_box 2] [lindex $mirror_cap_box 1] [lindex $pbias_cap_box 0] [lindex $mirror_cap_box 3]
-rect m5 [expr {$x_vss_stack - 0.5}] 5.1 [expr {$x_vss_stack + 0.5}] [expr {[lindex $mirror_cap_box 1] + 0.5}]
+# XC3 bottom plate
+set x_vss_stack [expr {[lindex $bias_cap_box 0] + 2.0}]
+rect m5 [expr {$x_vss_stack - 0.5}] 5.1 [expr {$x_vss_stack + 0.5}] [expr {[lindex $bias_cap_box 1] + 0.5}]
 stack $x_vss_stack 5.3 1 5
 rect m1 [expr {$x_vss_stack - 0.2}] 0.5 [expr {$x_vss_stack + 0.2}] 5.3
 
-# XM8 gate and drain, XM7 drains, on a bar up to the middle tie
-set y_vss_bar [expr {$y_row + 4.2}]
+# XM8 gate and drain straight up on Metal1, under the REPLICA bar
 tie_gate $copy_vss_x $copy_box
-foreach x [concat [list $copy_vss_x] [every_other $pull_strips 1]] {
+set y [expr {([lindex $copy_box 1] + [lindex $copy_box 3]) / 2.0}]
+rect m1 [expr {$copy_vss_x - 0.15}] $y [expr {$copy_vss_x + 0.15}] [expr {$y_tie_mid + 0.1}]
+
+# XM7 drains on a bar up to the middle tie
+set y_vss_bar [expr {$y_row + 4.2}]
+foreach x [every_other $pull_strips 1] {
     strap $x $pull_box [expr {$y_vss_bar + 0.5}]
 }
-rect m2 [expr {$copy_vss_x - 0.1}] $y_vss_bar [expr {[lindex $pull_strips 5] + 0.1}] [expr {$y_vss_bar + 0.5}]
-set x [lindex $pull_strips 1]
-stack $x [expr {$y_vss_bar + 0.25}] 1 2
-rect m1 [expr {$x - 0.2}] [expr {$y_vss_bar + 0.25}] [expr {$x + 0.2}] $y_tie_mid
+rect m2 [expr {[lindex $pull_strips 1] - 0.1}] $y_vss_bar [expr {[lindex $pull_strips end-1] + 0.1}] [expr {$y_vss_bar + 0.5}]
+foreach k {1 15 29} {
+    set x [lindex $pull_strips $k]
+    stack $x [expr {$y_vss_bar + 0.25}] 1 2
+    rect m1 [expr {$x - 0.2}] [expr {$y_vss_bar + 0.25}] [expr {$x + 0.2}] $y_tie_mid
+}
 
 # ======================================================================
-# RFOUT: one wide Metal3 bar over the sink, follower and pull-down
+# RFOUT: one wide Metal3 bar over the follower and the pull
 # ======================================================================
 set x_rfout_end [expr {[lindex $pull_box 2] + 2.0}]
-rect m3 [expr {[lindex $sink_box 0] + 0.4}] [expr {$y_row + 0.4}] $x_rfout_end [expr {$y_row + 2.5}]
-# Short sink strips are stretched to clear the Metal2 area rule.
-foreach x [every_other $sink_strips 1] {
-    strap $x $sink_box [expr {$y_row + 2.5}]
-    drop $x [expr {$y_row + 0.6}] [expr {$y_row + 2.3}]
-}
+rect m3 [expr {[lindex $follower_box 0] + 0.4}] [expr {$y_row + 0.4}] $x_rfout_end [expr {$y_row + 2.5}]
 foreach x [every_other $follower_strips 1] {
     drop $x [expr {$y_row + 0.6}] [expr {$y_row + 2.5}]
 }
@@ -333,7 +275,6 @@ stack [expr {$x_pull_tie + 0.15}] [expr {$y_row + 1.25}] 1 3
 # ======================================================================
 set y_replica [expr {$y_row + 3.3}]
 foreach x [list $replica_x $copy_replica_x] { strap $x $replica_box [expr {$y_replica + 0.5}] }
-rect m2 [expr {$replica_x - 0.1}] $y_replica [expr {$copy_replica_x + 0.1}] [expr {$y_replica + 0.5}]
 
 set x_copy_tie [expr {[lindex $copy_box 0] - 0.9}]
 rect nwell [expr {$x_copy_tie - 0.6}] [expr {$y_row + 0.06}] [lindex $copy_box 2] [expr {$y_row + 2.4}]
@@ -341,22 +282,19 @@ ntap $x_copy_tie [expr {$y_row + 0.8}] [expr {$x_copy_tie + 0.3}] [expr {$y_row 
 set x [expr {$x_copy_tie + 0.15}]
 rect m1 [expr {$x - 0.2}] [expr {$y_row + 0.8}] [expr {$x + 0.2}] [expr {$y_replica + 0.25}]
 stack $x [expr {$y_replica + 0.25}] 1 2
+rect m2 [expr {$x - 0.2}] $y_replica [expr {$replica_x + 0.1}] [expr {$y_replica + 0.5}]
 
 # ======================================================================
-# VDD: XM3 and XM5 sources, their well, the follower drains
+# VDD: XM5 source, its well, the follower drains
 # ======================================================================
-set y_vdd [expr {[lindex $pbias_unit_box 3] + 0.25}]
-set x_well_left  [lindex $mirror_unit_box 0]
-set x_well_right [lindex $pbias_unit_box 2]
+set y_vdd [expr {[lindex $unit_box 3] + 0.25}]
+set x_well_left  [lindex $unit_box 0]
+set x_well_right [lindex $unit_box 2]
 rect nwell $x_well_left [expr {$y_row + 0.06}] $x_well_right [expr {$y_vdd + 1.2}]
 ntap [expr {$x_well_left + 0.5}] [expr {$y_vdd + 0.35}] [expr {$x_well_right - 0.5}] [expr {$y_vdd + 0.65}]
-foreach x [list $vdd_left $vdd_right] { strap $x $pbias_unit_box [expr {$y_vdd + 0.5}] }
+strap $vdd_x $unit_box [expr {$y_vdd + 0.5}]
 rect m2 $x_well_left $y_vdd $x_well_right [expr {$y_vdd + 1.0}]
-set x [expr {$x_well_left + 0.8}]
-while {$x < $x_well_right - 0.6} {
-    stack $x [expr {$y_vdd + 0.5}] 1 2
-    set x [expr {$x + 1.5}]
-}
+stack [expr {$x_well_left + 0.8}] [expr {$y_vdd + 0.5}] 1 2
 
 set y_drain [expr {$y_row + 3.3}]
 foreach x [every_other $follower_strips 0] {
@@ -364,78 +302,40 @@ foreach x [every_other $follower_strips 0] {
 }
 rect m2 [expr {[lindex $follower_strips 0] - 0.1}] $y_drain [expr {[lindex $follower_strips end] + 0.1}] [expr {$y_drain + 1.0}]
 
-# Metal4 over the sink joins the follower drains to the source units
+# Metal4 over the replica joins the follower drains to XM5
 set y_vdd_link [expr {$y_drain + 0.5}]
 set x_link [expr {[lindex $follower_strips 0] + 0.4}]
 stack $x_link $y_vdd_link 2 4
-stack $vdd_right $y_vdd_link 2 4
-rect m4 $vdd_right [expr {$y_vdd_link - 0.25}] $x_link [expr {$y_vdd_link + 0.25}]
+stack $vdd_x $y_vdd_link 2 4
+rect m4 $vdd_x [expr {$y_vdd_link - 0.25}] $x_link [expr {$y_vdd_link + 0.25}]
 
 # ======================================================================
-# PBIAS: gates of the source units
+# PBIAS: XM5 gate
 # ======================================================================
-set y_pbias [gate_y $pbias_unit_box]
-rect m1 [expr {$x_well_left + 1.0}] [expr {$y_pbias - 0.08}] [expr {$x_well_right - 1.0}] [expr {$y_pbias + 0.08}]
-
-# ======================================================================
-# MIRROR: XM3 drain, XM4 diode, XM2 gates, XC2 on Metal3
-# ======================================================================
-tie_gate $mirror_x $reference_box
-rect m1 [expr {$mirror_x + 0.25}] [expr {$gate - 0.08}] [expr {[lindex $sink_strips 0] + 0.25}] [expr {$gate + 0.08}]
-rect m1 [expr {$mirror_x - 0.15}] $y_line [expr {$mirror_x + 0.15}] [expr {$gate + 0.08}]
-strap $mirror_x $reference_box $y_line
-stack $mirror_x $y_line 1 3
-
-strap $mirror_drain_x $mirror_unit_box $y_line
-stack $mirror_drain_x $y_line 2 3
-
-set x_mirror_tab [expr {[lindex $mirror_cap_box 0] + 2.0}]
-tab $mirror_cap_box $x_mirror_tab $y_line 3 top
-rect m3 $x_mirror_tab [expr {$y_line - 0.25}] $mirror_x [expr {$y_line + 0.25}]
+set y_pbias [gate_y $unit_box]
+set x_pbias [centre_x $unit_box]
+rect m1 [expr {$x_pbias - 0.3}] [expr {$y_pbias - 0.08}] [expr {$x_pbias + 0.3}] [expr {$y_pbias + 0.08}]
 
 # ======================================================================
 # BIAS: XM5 drain, XM6 diode, XC3 and XR4 on Metal4
 # ======================================================================
-strap $bias_drain_x $pbias_unit_box $y_bias
+strap $bias_drain_x $unit_box $y_bias
 stack $bias_drain_x $y_bias 2 4
 tie_gate $replica_bias_x $replica_box
 strap $replica_bias_x $replica_box $y_bias
 stack $replica_bias_x $y_bias 2 4
 
-set x_bias_tab [expr {[lindex $pbias_cap_box 0] + 2.0}]
-tab $pbias_cap_box $x_bias_tab $y_bias 4 top
+set x_bias_tab [expr {[lindex $bias_cap_box 0] + 2.0}]
+tab $bias_cap_box $x_bias_tab $y_bias 4 top
 rect m4 $bias_drain_x [expr {$y_bias - 0.25}] $replica_bias_x [expr {$y_bias + 0.25}]
 
 # XR4 reaches the same plate from below
-set x_feed_tab [expr {[lindex $pbias_cap_box 2] - 2.0}]
+set x_feed_tab [expr {[lindex $bias_cap_box 2] - 2.0}]
 set y_feed_tab 5.3
-tab $pbias_cap_box $x_feed_tab $y_feed_tab 2 bottom
+tab $bias_cap_box $x_feed_tab $y_feed_tab 2 bottom
 lassign [head $feed_box bottom] x y
 rect m2 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y_feed_tab + 0.2}]
 rect m2 $x_feed_tab [expr {$y_feed_tab - 0.2}] [expr {$x + 0.2}] [expr {$y_feed_tab + 0.2}]
-
-# ======================================================================
-# DIODE: XM4 source up to the first XR2 unit on Metal3
-# ======================================================================
-set y_diode [expr {$y_row + 1.6}]
-strap $diode_x $reference_box $y_diode
-stack $diode_x $y_diode 2 3
-lassign [head [lindex $diode_res 0] top] x y
-stack $x $y 2 3
-rect m3 [expr {$x - 0.2}] $y_diode [expr {$x + 0.2}] $y
-
-# ======================================================================
-# DEGEN: sink sources to the XR1 heads
-# ======================================================================
-set y_degen [expr {$y_row + 3.3}]
-foreach x [every_other $sink_strips 0] {
-    strap $x $sink_box [expr {$y_degen + 0.4}]
-}
-rect m2 [expr {[lindex $sink_strips 0] - 0.1}] $y_degen [expr {[lindex $sink_strips end] + 0.1}] [expr {$y_degen + 0.8}]
-lassign [head [lindex $degen_res 0] bottom] x1 y
-lassign [head [lindex $degen_res end] bottom] x2
-rect m2 [expr {$x1 - 0.43}] [expr {$y - 0.185}] [expr {$x2 + 0.43}] [expr {$y + 0.185}]
-rect m2 [expr {$x1 - 0.43}] $y_degen [expr {[lindex $sink_strips end] + 0.1}] [expr {$y + 0.185}]
 
 # ======================================================================
 # OUTC: follower gates, XR4 top, XC4 top plate
@@ -471,8 +371,7 @@ proc port_label {name layer x1 y1 x2 y2} {
 set y [expr {$y_top_band + 0.8}]
 port_label OUTC  metal1 [expr {$x_outc - 0.15}] [expr {$y - 0.1}] [expr {$x_outc + 0.15}] [expr {$y + 0.1}]
 port_label RFOUT metal3 [expr {$x_rfout_end - 0.6}] [expr {$y_row + 0.4}] $x_rfout_end [expr {$y_row + 2.5}]
-set x [expr {([lindex $mirror_unit_box 2] + [lindex $pbias_unit_box 0]) / 2.0}]
-port_label PBIAS metal1 [expr {$x - 0.1}] [expr {$y_pbias - 0.08}] [expr {$x + 0.1}] [expr {$y_pbias + 0.08}]
+port_label PBIAS metal1 [expr {$x_pbias - 0.1}] [expr {$y_pbias - 0.08}] [expr {$x_pbias + 0.1}] [expr {$y_pbias + 0.08}]
 rect m2 $x_well_left [expr {$y_vdd + 1.5}] [expr {$x_well_left + 1.0}] [expr {$y_vdd + 1.9}]
 port_label NBIAS metal2 $x_well_left [expr {$y_vdd + 1.5}] [expr {$x_well_left + 1.0}] [expr {$y_vdd + 1.9}]
 port_label VDD   metal2 [expr {$x_well_left + 1.0}] $y_vdd [expr {$x_well_left + 2.0}] [expr {$y_vdd + 1.0}]
