@@ -246,7 +246,7 @@ foreach x [every_other $pull_strips 1] {
     strap $x $pull_box [expr {$y_vss_bar + 0.5}]
 }
 rect m2 [expr {[lindex $pull_strips 1] - 0.1}] $y_vss_bar [expr {[lindex $pull_strips end-1] + 0.1}] [expr {$y_vss_bar + 0.5}]
-foreach k {1 15 29} {
+foreach k [list 1 [expr {$pull_nf / 2 | 1}] [expr {$pull_nf - 1}]] {
     set x [lindex $pull_strips $k]
     stack $x [expr {$y_vss_bar + 0.25}] 1 2
     rect m1 [expr {$x - 0.2}] [expr {$y_vss_bar + 0.25}] [expr {$x + 0.2}] $y_tie_mid
@@ -353,8 +353,9 @@ rect m1 [expr {$x_outc - 0.15}] [expr {$y_line - 0.15}] $x_couple_tab [expr {$y_
 set x_pgate [lindex $pull_strips end]
 set y_pgate [expr {$y_top_band + 0.5}]
 rect m1 [expr {$x_pgate - 0.15}] [expr {$y_pgate - 0.15}] [expr {$x_pgate + 0.15}] [expr {$gate + 0.08}]
-stack $x_pgate $y_line 1 5
-rect m5 [expr {$x_pgate - 0.5}] [expr {$y_top_band - 0.5}] [expr {$x_pgate + 0.5}] [expr {$y_line + 0.2}]
+# Drop under the OUTC line, clear of the XC4 tab for any XM7 finger count
+stack $x_pgate $y_pgate 1 5
+rect m5 [expr {$x_pgate - 0.5}] [expr {$y_top_band - 0.5}] [expr {$x_pgate + 0.5}] [expr {$y_pgate + 0.2}]
 lassign [head $hold_box top] x y
 rect m1 $x_pgate [expr {$y_pgate - 0.15}] [expr {$x + 0.2}] [expr {$y_pgate + 0.15}]
 rect m1 [expr {$x - 0.2}] [expr {$y - 0.145}] [expr {$x + 0.2}] [expr {$y_pgate + 0.15}]
