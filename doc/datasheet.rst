@@ -18,8 +18,8 @@ them in parallel, so their summed transconductance matches the 50 ohm
 antenna port without a choke or a matching network.
 
 Each drain has its own off-core 7 nH tank inductor. Two capacitors combine
-the drains into a source follower, which drives the 150 fF gate of the
-mixer. A replica loop sets the stack current from a beta-multiplier
+the drains into a push-pull source follower, which drives the 150 fF gate
+of the mixer. A replica loop sets the stack current from a beta-multiplier
 reference, and the EN pin powers the whole amplifier down. The block
 diagram is shown below.
 
@@ -35,8 +35,8 @@ diagram is shown below.
                     VSS   LTP (off core)--VSS
           MN gate on GN, held by Cdec; MP gate on VSS; MP n-well on XS
 
-   [ref: beta multiplier, start-up] --PBIAS, NBIAS--> [bias: replica at 1/12, 5T OTA] --GN--> MN
-                                                  \--> buffer sink and gate bias
+   [ref: beta multiplier, start-up] --PBIAS, NBIAS--> [bias: replica at 1/24, 5T OTA] --GN--> MN
+                                                  \--> buffer replica feed
    EN --> [pd: inverter, clamps on GN, PBIAS, NBIAS] --ENB--> ref start-up, OTA header
 
 2 Pins

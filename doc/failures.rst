@@ -414,3 +414,78 @@ stack current would give back the noise margin. Neither target can
 therefore be met at the crossings without giving up the noise figure's
 margin at ss_hot, and both stay listed as out of reach with their
 figures.
+
+19 Noise figure at the low-power point
+======================================
+
+The first cut of the low-power point (stack at 562 uA, buffer at 326 uA
+with an NMOS follower, a 60 uA PMOS follower and a 240 uA DC sink, trims
+of 19.7 um) drew 1.16 mW at tt but read 6.06 dB of noise figure at ss_cold
+and 6.80 dB at ss_hot on the schematic (``signoff sim`` of the noise bench
+with ``--schematic``). Three causes were found in check decks built from
+the run folders of the ac and noise benches with the named cells swapped.
+
+The tanks were centred at tt, and the slow corners' capacitors moved the
+gain peak from 2.19 to 2.11 GHz, which cost 1.25 dB of gain at 2.2 GHz at
+ss_hot and 1.4 dB at ss_cold. The buffer lost 2.5 to 3 dB at the slow
+corners and held 22 to 36% of the output noise. Third, the schematic stack
+itself reads about 0.8 dB more noise figure than the extracted one
+(5.05 against 4.26 dB at tt with the stack at 868 uA), because the kit's
+cards add their pre-layout estimates to a schematic device and the RF card
+of one device of 24 fingers carries more gate resistance than 24 extracted
+fingers. The choices below were therefore made on the extracted stack.
+
+Three attempts were made before the extracted stack was measured.
+Attempt 1, a true push-pull follower (30 fingers each, no sink), gave
+6.81 dB at ss_hot and 6.19 dB at ss_cold on the schematic stack at
+1.13 mW, because at 1.14 V and -20 C the replica leaves XM5 33 mV and the
+pair runs near 90 uA. Attempt 2 retuned the trims to 18.5 um and gave
+6.39 dB at ss_hot. Attempt 3 raised the set current of the bias cell to
+11.25 uA, which put the stack at 868 uA and the power at 1.54 mW, and gave
+5.75 dB at ss_hot on the schematic. On the extracted stack the first cut's
+own current holds the noise figure, and the trim was chosen between the
+noise figure at ss_hot and the match at the slow corners (check decks,
+extracted stack, schematic buffer):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Trims
+     - NF at ss_hot
+     - NF at tt
+     - Worst S11
+     - At corner
+   * - 18.5 um
+     - 5.54 dB
+     - 4.85 dB
+     - -8.32 dB
+     - ss_cold
+   * - 19.1 um (kept)
+     - 5.66 dB
+     - 4.70 dB
+     - -8.54 dB
+     - ss_cold
+   * - 19.7 um
+     - 5.99 dB
+     - 4.70 dB
+     - -8.76 dB
+     - ss_cold
+
+20 Follower compression at ss_cold
+==================================
+
+With the extracted stack and buffer at the point of section 19 and the
+buffer of the first cut (a 240 uA DC sink and a 60 uA PMOS follower), the
+transistor P1dB at ss_cold was -23.27 dBm and the model's -23.70 dBm,
+against the locked -22 dBm of p1db_model (``signoff sim`` of the p1db and
+model benches at ss_cold). At ss_cold the reference runs 34% low, the sink
+falls to 160 uA and the PMOS to 10 uA, and the output slews into its load
+on the falling edge. The model with a linear stack read -23.3 dBm and with
+ten times the follower's currents -12.9 dBm, so the follower sets the
+compression. A sweep of the follower alone at ss_cold (the model bench's
+follower deck, cells swapped) showed 1.08 dB of compression at 200 mV of
+OUTC with the sink, and none up to 630 mV with a true push-pull of 30
+fingers each, whose PMOS gate follows OUTC through XC4 and pulls harder as
+OUTC falls. The buffer is now that push-pull with XC4 at 0.6 pF, which
+also saves about 30 uA at tt.

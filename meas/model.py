@@ -27,7 +27,7 @@ SWEEP_PERIODS          = 32
 SWEEP_WINDOW           = 12
 SWEEP_LEVELS           = 16
 FOLLOWER_FIT_DB        = 2.0   # levels compressed by at most this fit the knee
-FOLLOWER_BIAS_RANGE    = 4.0   # fitted sink and pull stay within this factor of the op
+FOLLOWER_BIAS_RANGE    = 4.0   # fitted rest current stays within this factor of the op
 FOLLOWER_FIT_STEPS     = 20    # least-squares steps
 FOLLOWER_FIT_RUNS      = 100   # model runs, the Jacobian's included
 FOLLOWER_FIT_TOLERANCE = 1e-3
@@ -267,7 +267,7 @@ def stack_polynomial(sweep, stack, linear):
 # ======================================================================
 def buffer_linear(folder):
     """Two-port of the follower without its load, its output noise, and the
-    quiescent currents and transconductance of the push and the pull."""
+    rest current and the pull's share of the transconductance."""
     names = ["v(outc)", "v(rfout)", "v(xbuffer.pgate)"]
     at_outc, _ = complex_row(os.path.join(folder, "inject_outc.txt"), names)
     at_out, _ = complex_row(os.path.join(folder, "inject_out.txt"), names)
@@ -302,14 +302,12 @@ def buffer_linear(folder):
     parameters["pull_share"] = share
     coupling = np.linalg.solve(ports, [at_outc[2], at_out[2]])[0].real
 
-    # quiescent start of the fit
-    # The supply current is the push and the two unit feeds, and the push
-    # carries the sink and the pull; the pull starts at its share.
+    # rest current, the start of the fit
+    # The block's supply is the pair's current and the replica's feed.
     supply = read_values(os.path.join(folder, "op.txt"), ["buffer_a"])["buffer_a"]
     if supply <= 0:
         raise MeasurementError("the follower draws no current")
-    return parameters, {"i_sink": (1 - share) * supply, "i_pull": share * supply,
-                        "supply": supply, "coupling": coupling}
+    return parameters, {"i_rest": supply, "supply": supply, "coupling": coupling}
 
 
 def follower_response(folder):
@@ -328,7 +326,7 @@ def follower_response(folder):
 
 
 def fit_follower(folder, transistor_gain, parameters, bias, run_model):
-    """Sink, quiescent pull and knee of the follower from the OUTC sweep on
+    """Rest current and knee of the follower from the OUTC sweep on
     transistors, by running the model follower through the same sweep,
     starting from the operating point."""
     # The linear terms set the small-signal gain, so the fit compares the
@@ -337,10 +335,10 @@ def fit_follower(folder, transistor_gain, parameters, bias, run_model):
     target_db -= target_db[0]
     fitted = -target_db <= FOLLOWER_FIT_DB
     fitted[0] = False
-    names = ("i_sink", "i_pull", "shape")
-    start = np.array([bias["i_sink"], bias["i_pull"], 1.0])
-    lower = [start[0] / FOLLOWER_BIAS_RANGE, start[1] / FOLLOWER_BIAS_RANGE, -8.0]
-    upper = [start[0] * FOLLOWER_BIAS_RANGE, start[1] * FOLLOWER_BIAS_RANGE, 8.0]
+    names = ("i_rest", "shape")
+    start = np.array([bias["i_rest"], 1.0])
+    lower = [start[0] / FOLLOWER_BIAS_RANGE, -8.0]
+    upper = [start[0] * FOLLOWER_BIAS_RANGE, 8.0]
     evaluations = []
 
     def residual(x):
@@ -356,8 +354,7 @@ def fit_follower(folder, transistor_gain, parameters, bias, run_model):
     # trf leaves the runs of its difference Jacobian out of max_nfev, so
     # residual counts every model run and stops at FOLLOWER_FIT_RUNS.
     result = optimize.least_squares(residual, x0=start, bounds=(lower, upper),
-                                    x_scale=[start[0], start[1], 1.0],
-                                    diff_step=[0.01, 0.01, 0.05], ftol=FOLLOWER_FIT_TOLERANCE,
+                                    x_scale=[start[0], 1.0], diff_step=[0.01, 0.05], ftol=FOLLOWER_FIT_TOLERANCE,
                                     xtol=FOLLOWER_FIT_TOLERANCE, max_nfev=FOLLOWER_FIT_STEPS)
     if not result.success:
         raise MeasurementError(f"follower fit failed: {result.message}")
@@ -409,8 +406,7 @@ class Bench:
         parameters.update(knee)
         with open(self.where("fit.log"), "w") as handle:
             handle.write(f"follower fit: {evaluations} model runs, worst level {knee_error:.3g} dB\n")
-            handle.write(f"follower op: supply {bias['supply'] * 1e6:.4g} uA, start sink "
-                         f"{bias['i_sink'] * 1e6:.4g} uA and pull {bias['i_pull'] * 1e6:.4g} uA, "
+            handle.write(f"follower op: supply {bias['supply'] * 1e6:.4g} uA, "
                          f"PGATE follows OUTC by {bias['coupling']:.4g}\n")
             handle.write(f"stack noise scaled by {noise_scale:.4g} to meet OUTC\n")
             for name, value in parameters.items():
@@ -475,8 +471,7 @@ def main():
         "transistor_nf_db": transistor["nf_db"],
         "nf_error_db": abs(figures["model_nf_db"] - transistor["nf_db"]),
         "follower_fit_db": knee_error,
-        "follower_sink_ua": parameters["i_sink"] * 1e6,
-        "follower_pull_ua": parameters["i_pull"] * 1e6,
+        "follower_rest_ua": parameters["i_rest"] * 1e6,
     })
     if transistor_p1db is not None:
         figures["transistor_ip1db_dbm"] = transistor_p1db["ip1db_dbm"]

@@ -14,8 +14,7 @@ FIGURES = [("ip1db_dbm", "Model P1dB", "dBm"),
            ("gain_error_db", "Gain error", "dB"),
            ("model_nf_db", "Model NF", "dB"),
            ("transistor_nf_db", "Transistor NF", "dB"),
-           ("follower_sink_ua", "Fitted follower sink", "uA"),
-           ("follower_pull_ua", "Fitted follower pull", "uA")]
+           ("follower_rest_ua", "Fitted follower rest current", "uA")]
 CURVES = ("model_p1db.txt", "model_two_tone.txt")
 
 

@@ -56,11 +56,10 @@ module himra_va(rfin, rfout, outc, vss);
     parameter real g_bi   = 0;            // OUTC, follower input
     parameter real c_bi   = 0;
 
-    // follower: NMOS push, fixed sink, PMOS pull
+    // follower: NMOS push, PMOS pull
     parameter real g_f        = 10e-3   from (0:inf);
-    parameter real pull_share = 0.1     from [0:1);   // part of g_f that the pull carries
-    parameter real i_sink     = 250e-6  from (0:inf);
-    parameter real i_pull     = 60e-6   from (0:inf); // at rest, as i_sink
+    parameter real pull_share = 0.5     from (0:1);   // part of g_f that the pull carries
+    parameter real i_rest     = 300e-6  from (0:inf); // each device at rest
     parameter real shape      = 1       from (-20:20);
     parameter real c_gs       = 0;
     parameter real g_s        = 0;
@@ -71,7 +70,7 @@ module himra_va(rfin, rfout, outc, vss);
     parameter real s_p    = 0       from [0:inf);
     parameter real s_b    = 0       from [0:inf);
 
-    real u, i_n, i_p, v_f, i_push, g_push, g_pull, push, pull;
+    real u, i_n, i_p, v_f, g_push, g_pull, push, pull;
 
     analog function real softplus;
         input z;
@@ -140,15 +139,14 @@ module himra_va(rfin, rfout, outc, vss);
         // ==============================================================
         // Follower
         // ==============================================================
-        // Neither device carries less than zero. At rest the push carries
-        // the sink and the pull, so RFOUT draws no current.
+        // Neither device carries less than zero. At rest both carry
+        // i_rest, so RFOUT draws no current.
         v_f    = V(outc, rfout);
-        i_push = i_sink + i_pull;
         g_push = (1 - pull_share) * g_f;
         g_pull = pull_share * g_f;
-        push   = i_push * knee( g_push * v_f / i_push, shape);
-        pull   = i_pull * knee(-g_pull * v_f / i_pull, shape);
-        I(rfout, vss) <+ i_sink + pull - push;
+        push   = i_rest * knee( g_push * v_f / i_rest, shape);
+        pull   = i_rest * knee(-g_pull * v_f / i_rest, shape);
+        I(rfout, vss) <+ pull - push;
         I(outc, rfout) <+ ddt(c_gs * V(outc, rfout));
         I(rfout, vss) <+ g_s * V(rfout) + ddt(c_s * V(rfout));
         I(rfout, vss) <+ white_noise(s_b, "follower");

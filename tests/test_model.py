@@ -219,8 +219,7 @@ def test_follower_splits_g_f_between_push_and_pull(tmp_path):
     assert parameters["g_f"] == pytest.approx(PUSH_GM + COUPLING * PULL_GM)
     assert bias["coupling"] == pytest.approx(COUPLING)
     assert parameters["pull_share"] == pytest.approx(share)
-    assert bias["i_pull"] == pytest.approx(share * 330e-6)
-    assert bias["i_sink"] + bias["i_pull"] == pytest.approx(330e-6)
+    assert bias["i_rest"] == pytest.approx(330e-6)
 
 
 def test_push_above_the_whole_follower_fails(tmp_path):
@@ -236,14 +235,13 @@ def test_follower_without_current_fails(tmp_path):
 
 
 def stand_in_follower(monkeypatch, offset_db):
-    """A follower whose compression grows with the drive over the sink and
-    the pull, and whose small-signal gain sits offset_db off the target."""
+    """A follower whose compression grows with the drive over its rest
+    current, and whose small-signal gain sits offset_db off the target."""
     amplitude = 0.02 * 10 ** (np.arange(model.SWEEP_LEVELS) * 2 / 20)
     trials = []
 
     def gain(trial):
-        scale = 0.5 * (trial["i_sink"] / 250e-6) * (1 + 0.3 * trial["shape"]) \
-            * (trial["i_pull"] / 55e-6) ** 0.2
+        scale = 0.5 * (trial["i_rest"] / 250e-6) * (1 + 0.3 * trial["shape"])
         return 10 ** ((offset_db - (amplitude / scale) ** 2) / 20)
 
     monkeypatch.setattr(model, "follower_response", lambda folder: gain(trials[-1]))
@@ -252,21 +250,20 @@ def stand_in_follower(monkeypatch, offset_db):
 
 def test_follower_fit_ignores_the_small_signal_offset(monkeypatch):
     gain, run_model = stand_in_follower(monkeypatch, 0.3)
-    truth = {"i_sink": 200e-6, "i_pull": 55e-6, "shape": 0.0}
+    truth = {"i_rest": 200e-6, "shape": 0.0}
     target = gain(truth) / 10 ** (0.3 / 20)
-    knee, worst_db, runs = model.fit_follower("", target, {}, {"i_sink": 252e-6, "i_pull": 55e-6},
-                                              run_model)
+    knee, worst_db, runs = model.fit_follower("", target, {}, {"i_rest": 252e-6}, run_model)
     assert worst_db < 0.01
     assert runs <= model.FOLLOWER_FIT_RUNS
-    assert 55e-6 / model.FOLLOWER_BIAS_RANGE <= knee["i_pull"] <= 55e-6 * model.FOLLOWER_BIAS_RANGE
+    assert 252e-6 / model.FOLLOWER_BIAS_RANGE <= knee["i_rest"] <= 252e-6 * model.FOLLOWER_BIAS_RANGE
 
 
 def test_follower_fit_stops_at_its_run_count(monkeypatch):
     gain, run_model = stand_in_follower(monkeypatch, 0.0)
-    target = gain({"i_sink": 200e-6, "i_pull": 55e-6, "shape": 0.0})
+    target = gain({"i_rest": 200e-6, "shape": 0.0})
     monkeypatch.setattr(model, "FOLLOWER_FIT_RUNS", 3)
     with pytest.raises(MeasurementError, match="more than 3 model runs"):
-        model.fit_follower("", target, {}, {"i_sink": 252e-6, "i_pull": 55e-6}, run_model)
+        model.fit_follower("", target, {}, {"i_rest": 252e-6}, run_model)
 
 
 # ======================================================================

@@ -43,9 +43,8 @@ def test_garbled_figure_fails(tmp_path):
 
 
 def test_figures_of_the_class_a_follower_fail(tmp_path):
-    old = FIGURES.replace("follower_sink_ua", "i_sink_ua")
-    old = ", ".join(item for item in old.split(", ") if not item.startswith("follower_pull_ua"))
+    old = FIGURES.replace("follower_rest_ua", "i_sink_ua")
     corner(tmp_path, "tt", f"model tt: {old}")
     figures, reason = records.read_log(str(tmp_path / "tt.log"), "tt")
     assert figures is None
-    assert reason == "no follower_sink_ua, follower_pull_ua"
+    assert reason == "no follower_rest_ua"
