@@ -5,6 +5,14 @@ HIMRA startup bench
 .include ../spice/himra_core.spice
 .include ../spice/himra.spice
 
+* charge tolerance
+* The RF cards solve each finger's channel charge in five sections. At
+* ss_cold, with the default tolerance of 10 fC on those charges, the run
+* went past half an hour between 2 and 3.4 us, while the ramped copy sits
+* in deep subthreshold. At 1 pC it takes about two minutes, and at tt the
+* three settle times move by 2 to 11 ns against the default.
+.option chgtol=1e-12
+
 * three enables
 * EN rises at 0.2 us, again after 1 us off and again after 100 ns off.
 VDD   vdd   0    {vdd}
