@@ -295,12 +295,123 @@ listed below.
        (324 uA at tt). It fails ``p1db_model`` at tt (-22.70 dBm, where
        the transistors read -21.96 dBm) and at ss_cold (-23.30 dBm), and
        meets it at ss_hot (-20.09 dBm) and ff_cold (-21.26 dBm), in runs
-       of the model bench on a patched copy at each corner.
+       of the model bench on a patched copy at each corner. The
+       push-pull buffer of section 5 has no sink, so the follower now
+       carries a rest current and the slip moved to the pull device
+       (NR-1).
    * - LR-5
      - Magic writes no EXTBlock over rppd and rhigh and no nSD over rhigh,
        so LVS finds none of the buffer's resistors.
      - low
      - ``layout/resistor_layers.py`` adds both layers to the buffer's GDS
-       and fails unless it finds the 33 resistor bodies drawn (32 rppd
-       units and one rhigh).
+       and fails unless it finds the resistor bodies drawn (33 in the
+       class-A buffer, the two rhigh of the push-pull buffer now).
      - ``make layout``, and lvs of ``signoff/himra_buffer.toml``.
+
+5 Findings of the review of the drawn release
+=============================================
+
+The drawn release was reviewed against the specification and the plan for
+the low-power point. The findings, and the test or run that covers each,
+are listed below. RR-4, NR-2 and NR-5 concern the bypass mode and are
+fixed with it, so they stay open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RR-1
+     - The bias amplifier held NMOS cascodes on its input pair, where the
+       specification asks for a five-transistor OTA.
+     - high
+     - The amplifier is the pair MI1 and MI2, the mirror MLD and MLO and
+       the tail MT. The input level shifts and the ENB header stay
+       outside it, with their reasons beside them, and the loop-error row
+       is met by sizing (pair 8/8 um, mirror 320/4 um, tail 25 uA).
+     - ``tests/test_bias_amplifier.py`` counts five transistors on the
+       amplifier's own nets in ``build/netlist/himra_bias.spice``. The
+       loop and startup benches at every corner: {FILL_RR1}.
+   * - RR-2
+     - No wire estimates on the schematic blocks or between blocks.
+     - low
+     - The kit's cparasitic estimates sit on the nets of himra_ref,
+       himra_bias and himra_pd and on OUTC, GN, RFOUT, PBIAS, NBIAS and
+       ENB in himra_core, each with the wire it assumes beside it.
+     - ``tests/test_benches.py`` holds that every net between blocks in
+       himra_core carries one. ``make ablation`` reruns the ac bench at tt
+       without them. On the extracted stack and buffer at tt the estimates
+       cost 0.055 dB of gain (15.706 against 15.761 dB) and move the
+       worst S11 from -8.924 to -8.950 dB (``make ablation`` on commit
+       540a491).
+   * - RR-3
+     - MN, MP and the follower were simulated without the kit's RF mode.
+     - low
+     - rfmode=1 on MN, MP, XM1 and XM7 in their schematics, which the
+       extraction carries onto every finger, the stack's netlist with its
+       n-well included.
+     - ``tests/run_folder_checks.py`` reads the netlists of the sign-off
+       run folder and requires rfmode=1 on every stack finger and every
+       transistor on RFOUT. ``make ablation`` reruns the noise bench
+       without it. The RF card is a fit of its own, not the low-frequency
+       card with added noise, so without it the noise figure reads
+       higher: 4.660 against 4.470 dB at tt and 5.824 against 5.564 dB at
+       ss_hot, where the gain falls from 13.83 to 12.83 dB as the tanks
+       detune (``make ablation`` on commit 540a491).
+   * - RR-4
+     - The model's gain row tests little, because it is fitted and
+       compared at exactly 2.2 GHz.
+     - low
+     - Open. Band-edge fits and rows come with the bypass mode.
+     - None yet. Listed in ``signoff/pending`` with the bypass cell.
+   * - RR-5
+     - The p1db bench's 11.4 ps step damped its tone, so its small-signal
+       gain read 0.34 dB under the ac gain.
+     - low
+     - The step is at most 2.3 ps, and the bench compares its
+       small-signal level with an ac point at 2.2 GHz in the same run.
+     - Row ``p1db_small_signal`` (at most 0.05 dB at tt): {FILL_RR5}.
+   * - NR-1
+     - A class-A buffer on the 330 uA budget fails both P1dB rows, and a
+       capacitively coupled NMOS sink has the wrong phase.
+     - high
+     - A push-pull follower: XM1 from VDD and XM7 to VSS share RFOUT, in
+       30 fingers each, biased by a replica of one finger of each. XM7's
+       gate follows OUTC through XC4 (0.6 pF) and is held at VSS by XR5.
+       The model's follower is a push and a pull with one fitted rest
+       current, and the planted slip draws XM7 in 6 fingers.
+     - The p1db bench at tt and the model bench at every corner:
+       {FILL_NR1}. The fault ``buffer_pull_fingers`` at every corner:
+       {FILL_FAULT}.
+   * - NR-2
+     - The bypass's T-switch would load OUTC in the amplifier mode.
+     - high
+     - Open. The second series switch comes with the bypass cell.
+     - ``make bypass-load`` runs the ac and noise benches at every corner
+       with 50 fF more at RFIN and 20 fF more at OUTC: {FILL_NR2}.
+   * - NR-3
+     - The stack_mismatch window, fixed around 836 uA, blocked the
+       low-power point.
+     - high
+     - The window is 20% either side of the new tt current (450 to
+       674 uA around 562 uA), with the reason beside the row.
+     - Row ``stack_mismatch`` over the 20 samples at tt: {FILL_NR3}.
+   * - NR-4
+     - The startup bench read the replica current from a device inside
+       himra_bias and held the replica ratio as a constant.
+     - medium
+     - The bench takes the replica current from the labelled return
+       RRET, and ``meas/startup.py`` reads the ratio from the netlist.
+       The bypass guards come with the bypass mode.
+     - ``tests/test_startup.py`` (replicas of another scale or length, no
+       replica, extracted fingers). The startup bench at every corner:
+       {FILL_NR4}.
+   * - NR-5
+     - The planted bypass slip improves the row it aims at.
+     - medium
+     - Open. The slip is aimed at the nf row with the bypass mode.
+     - None yet.

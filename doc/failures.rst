@@ -472,6 +472,17 @@ extracted stack, schematic buffer):
      - -8.76 dB
      - ss_cold
 
+The worst S11 then misses the design target of -9 dB at the slow corners.
+It peaks near 2.3 GHz, where the input resistance of the stack (73 to
+74 ohm at 2.2 GHz at ss_cold and ss_hot, against 64 ohm at tt) rises with
+the tank's impedance, and the extracted stack puts 370 to 410 fF on XS.
+Besides the trims above, more stack current was tried (check decks,
+extracted stack and buffer of the first cut). At 5% more current the
+worst S11 was -8.69 dB at ss_cold, and at 10% more -8.84 dB, with the
+power at 1.20 and 1.24 mW. Neither reaches -9 dB, and the trims that help
+the match cost the noise figure at ss_hot, so the target stays listed
+with its figure and the locked -8 dB row holds at every corner.
+
 20 Follower compression at ss_cold
 ==================================
 

@@ -81,3 +81,32 @@ def test_characteristics_table(tmp_path):
     mismatch = text.split("* - power_mismatch\n")[1].split("* - ")[0]
     assert "3 mismatch samples at tt" in mismatch and "- 1.81\n" in mismatch
     assert text.rstrip().endswith("- model")
+
+
+def power_run(root, figures):
+    folder = root / "spec" / "power" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+    return root
+
+
+SPLIT = {"power_mw": 1.2, "stack_ua": 560, "stack_supply_ua": 560, "buffer_supply_ua": 300,
+         "bias_supply_ua": 80, "ref_supply_ua": 60, "pd_supply_ua": 0.0}
+
+
+def test_supply_split_table(tmp_path):
+    power_run(tmp_path, SPLIT)
+    result = run_script(tmp_path, tmp_path, "split")
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "datasheet_split.rst").read_text()
+    assert "test run" in text
+    assert "     - 560.0\n     - 56.0" in text
+    assert "   * - Total\n     - 1000.0" in text
+    assert "1200 uW" in text
+
+
+def test_supply_split_without_a_block_fails(tmp_path):
+    power_run(tmp_path, {name: value for name, value in SPLIT.items() if name != "bias_supply_ua"})
+    result = run_script(tmp_path, tmp_path, "split")
+    assert result.returncode != 0
+    assert not (tmp_path / "datasheet_split.rst").exists()
