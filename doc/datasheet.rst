@@ -172,6 +172,13 @@ from their schematics. Rows marked "model" come from the Verilog-A model.
 
 .. include:: datasheet_characteristics.rst
 
+The supply current of each block at tt is given in the table below. It
+is measured by the power bench on a copy of the core whose blocks each
+draw from their own source, and the copy must draw within 15% of the
+LNA itself.
+
+.. include:: datasheet_split.rst
+
 5 Typical curves
 ================
 
@@ -237,11 +244,11 @@ in the table below.
      - Size
      - Area
    * - himra_stack
-     - 166.4 x 125.4 um
-     - 20,867 um2
+     - 164.6 x 125.4 um
+     - 20,641 um2
    * - himra_buffer
-     - 63.8 x 53.6 um
-     - 3,417 um2
+     - 52.1 x 40.6 um
+     - 2,117 um2
 
 .. figure:: layout_himra_stack.png
    :width: 80%
@@ -269,9 +276,10 @@ writes ``build/model/himra.osdi``) and holds these parts:
 - the admittance of each drain node, the drain-to-drain terms through XS,
   and the off-core tank (7 nH with the series loss of Q = 10),
 - the two coupling capacitors into OUTC and the admittance at OUTC,
-- the follower, whose device current follows a smooth knee so that the
-  sink carries a fixed current and the output slews down into the load at
-  that current, with its gate-source capacitance and output conductance,
+- the push-pull follower, an NMOS push and a PMOS pull that share one rest
+  current and each follow a smooth knee that never goes below zero, so
+  that the pull grows as OUTC falls, with the pull's share of the
+  transconductance, the gate-source capacitance and the output conductance,
 - white noise at each drain and at the follower output, and the thermal
   noise of the tank losses and of the OUTC bias feed.
 
@@ -279,8 +287,9 @@ The model card ``himra_fit`` is fitted at each corner by the model bench
 (``meas/model.py``), which simulates the stack with its bias and tanks and
 the follower into its 150 fF load, each alone. The admittances come from
 ac runs at 2.2 GHz, the noise densities from .noise runs, the stack's a2
-and a3 from a stepped tone on the stack, and the follower's sink current
-and knee from a stepped 2.2 GHz tone at OUTC. The card of each corner is
+and a3 from a stepped tone on the stack, the pull's share from the
+follower's two-port with and without PGATE held at AC ground, and the
+follower's rest current and knee from a stepped 2.2 GHz tone at OUTC. The card of each corner is
 written to ``himra_fit.spice`` in that corner's run folder. A deck loads
 the OSDI file (``osdi build/model/himra.osdi`` in its ``.spiceinit``),
 includes ``model/himra_model.spice`` and the card, and places

@@ -392,7 +392,12 @@ fixed with it, so they stay open here.
      - high
      - Open. The second series switch comes with the bypass cell.
      - ``make bypass-load`` runs the ac and noise benches at every corner
-       with 50 fF more at RFIN and 20 fF more at OUTC: {FILL_NR2}.
+       with 50 fF more at RFIN and 20 fF more at OUTC (on commit 540a491).
+       The worst S11 is -8.64, -8.24, -8.30 and -8.89 dB at tt, ss_cold,
+       ss_hot and ff_cold, the gain 15.58, 11.65, 13.18 and 14.19 dB and
+       the noise figure 4.54, 5.11, 5.71 and 3.82 dB. The load takes the
+       noise figure at ss_hot over the 5.6 dB target and leaves 0.24 dB of
+       S11 margin at ss_cold, which the bypass cell must budget.
    * - NR-3
      - The stack_mismatch window, fixed around 836 uA, blocked the
        low-power point.
