@@ -132,6 +132,7 @@ crossings: netlists layout venv
 	@grep -h -E '^[a-z_0-9]+ [a-z_0-9]+: [a-z]' build/crossings/*.log | sort > build/crossings/figures.txt
 	@grep -h -E '^row .*(missed|not measured)' build/crossings/*.log | sort > build/crossings/missed.txt || true
 	@cat build/crossings/figures.txt build/crossings/missed.txt
+	$(PYTHON) -m meas.crossings build/crossings/figures.txt doc/crossings_table.rst $(CROSSINGS)
 	@if [ -s build/crossings/failed.txt ]; then cat build/crossings/failed.txt; exit 1; fi
 
 # the model's compression and two-tone records at every corner and crossing,

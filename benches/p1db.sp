@@ -36,6 +36,9 @@ let ac_gain = abs(v(rfout))
 print ac_gain > ac.txt
 
 * 200 points a period: coarser steps of gear damp the tone
+* Only the two written nodes are kept. With every node of the extracted
+* RF fingers kept, one run held about 8 GB.
+save v(src) v(rfout)
 tran 2.2727p 465.455n 0 2.2727p
 wrdata tran.txt v(src) v(rfout)
 .endc

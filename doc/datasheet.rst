@@ -319,7 +319,9 @@ The figures above hold under the following assumptions.
 - The pad at RFIN is a 100 fF estimate, not an extracted pad. The input
   match depends on it directly.
 - There is no ESD device at any pin.
-- Outside the four sign-off corners the worst S11 reaches -8.72 dB and
-  -8.57 dB and the headroom 76 mV at two crossings, inside the limits of
-  section 4 but under the design targets of -9 dB and 100 mV (HIMRA
-  crossings, section 2).
+- The worst S11 is -8.95 dB at tt and -8.51 dB at ss_cold, inside the
+  limit of section 4 but over the design target of -9 dB, which only
+  ff_cold meets. HIMRA crossings, section 2, gives the crossings.
+- The bypass mode is not built yet. Its cell is estimated to add about
+  50 fF at RFIN and 20 fF at OUTC, and with that load the worst S11 is
+  -8.24 dB at ss_cold and the noise figure 5.71 dB at ss_hot.

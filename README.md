@@ -34,7 +34,7 @@ over the corners, the layouts and the use of the model.
 
 The table below gives every row of the specification as the last whole
 sign-off run measured it (`signoff run --release signoff/himra.toml` at
-commit 1dd8c9b, SIGNOFF PASS). In that run the
+commit {COMMIT}, {VERDICT}). In that run the
 stack and the buffer are simulated from their extracted layouts (the stack
 from Magic's netlist with MP's n-well junction added) and the reference, the
 bias loop and the power-down cell from their schematics. Sign-off prints
@@ -46,59 +46,51 @@ of the 20 mismatch samples at tt. The three model rows are measured on the
 Verilog-A model, whose parameters the model bench fits at each corner from
 simulations of the stack and the follower alone.
 
-| Row           | Limit            | Typical      | Worst                    |
-|---------------|------------------|--------------|--------------------------|
-| s11           | at most -8 dB    | -9.09 dB     | -9.01 dB at ff_cold      |
-| gain          | at least 9 dB    | 16.34 dB     | 13.10 dB at ss_cold      |
-| gain_mismatch | at least 9 dB    |              | 16.08 dB, sample 6 of 20 |
-| nf            | at most 6 dB     | 4.07 dB      | 5.20 dB at ss_hot        |
-| nf_stretch    | at most 4.5 dB   | 4.07 dB      | met (stretch row)        |
-| p1db          | at least -22 dBm | -17.79 dBm   |                          |
-| p1db_model    | at least -22 dBm | -18.58 dBm   | -19.10 dBm at ss_cold    |
-| model_gain    | at most 0.5 dB   | 0.024 dB     | 0.024 dB at tt           |
-| iip3_stretch  | at least -10 dBm | -8.41 dBm    | -9.24 dBm at ss_cold (stretch row) |
-| power         | at most 2.2 mW   | 1.91 mW      |                          |
-| power_mismatch| at most 2.2 mW   |              | 2.04 mW, sample 11 of 20 |
-| headroom      | at least 60 mV   |              | 103 mV at ss_cold        |
-| startup       | at most 2 us     | 0.23 us      | 0.73 us at ss_cold       |
-| loop_pm       | at least 50 deg  | 74.7 deg     | 70.5 deg at ff_cold      |
-| function_tt   | at least 9 dB    | 16.33 dB     |                          |
-| function      | at least 9 dB    | 16.33 dB     | 13.06 dB at ss_cold      |
+{TABLE}
+
+The supply current splits at tt as below, from the power bench's copy of
+the core with each block on its own supply (same run).
+
+| Block     | Supply current | Share  |
+|-----------|----------------|--------|
+{SPLIT}
 
 The drawn blocks have configurations of their own, which pass DRC, LVS and
 extraction and hold their locked row at every corner with the other blocks
-as schematics (`signoff run signoff/himra_stack.toml` and
-`signoff run signoff/himra_buffer.toml`, both SIGNOFF PASS, where sign-off
-marks the figures as taken on the layout). Their sizes and rows are given
-below.
+as schematics (`signoff run --release signoff/himra_stack.toml` and
+`signoff run --release signoff/himra_buffer.toml` at commit {COMMIT}, both
+SIGNOFF PASS, where sign-off marks the figures as taken on the layout).
+Their sizes and rows are given below.
 
 | Block        | Size               | Area         | Row on its extracted netlist |
 |--------------|--------------------|--------------|------------------------------|
-| himra_stack  | 166.4 x 125.4 um   | 20,867 um2   | s11, worst -9.02 dB at ff_cold |
-| himra_buffer | 63.8 x 53.6 um     | 3,417 um2    | gain, worst 14.65 dB at ss_cold |
+| himra_stack  | 164.6 x 125.4 um   | 20,641 um2   | s11, worst -8.54 dB at ss_cold |
+| himra_buffer | 52.1 x 40.6 um     | 2,117 um2    | gain, worst 11.11 dB at ss_cold |
 
-The project's own rows hold the standby current (0.036 uA at ss_hot, at
-most 1 uA), the least real part of the input impedance up to 10 GHz
-(10.4 ohm at ss_cold, at least 0), the start-up after a supply ramp with EN
-held high, the regulation of the bias loop (X within 10 mV of its set
-point, 2.7 mV at ss_cold), the spread of the stack current over the mismatch
-run (sigma over mean 3.6%, every sample from 761 to 893 uA), and the
-consistency of the function bench against its own small-signal gain. Two
-more hold the model to the transistors: its P1dB within 1 dB of a
-transistor sweep at tt (0.79 dB) and its noise figure within 0.5 dB at
-every corner (worst 0.041 dB at ss_hot). A planted slip in the follower's
-sink (`tests/faults/buffer_sink_resistor.patch`) fails the model's P1dB
-row. The
-crossings of supply, temperature and passives are run outside CI
-(`make crossings`) and recorded in HIMRA crossings (`doc/crossings.rst`),
-and the model's records at every corner and crossing (`make records`) in
-HIMRA model records (`doc/model_records.rst`). Every specification row is
-built and met at the four corners. Three figures outside them are not met
-and are listed in `signoff/pending`, which `make test` prints: the stretch
-row iip3_stretch at one crossing (-10.29 dBm), and the design targets of
--9 dB worst S11 and 100 mV headroom at two crossings, which analysis and
-the recorded attempts show out of reach without giving up the noise
-figure's margin.
+The project's own rows hold the power of the low-power point
+(power_target, at most 1.2 mW at tt), the standby current, the least real
+part of the input impedance up to 10 GHz, the start-up after a supply ramp
+with EN held high, the regulation of the bias loop (X within 10 mV of its
+set point), the spread of the stack current over the mismatch run (sigma
+over mean at most 8%, every sample within 20% of the 562 uA of tt), the
+consistency of the function bench against its own small-signal gain, and
+the p1db bench's small-signal gain against an ac point in the same run.
+Two more hold the model to the transistors: its P1dB within 1 dB of a
+transistor sweep at tt and its noise figure within 0.5 dB at every
+corner. Their figures are in the datasheet, section 4. A planted slip that
+draws the pull device XM7 in 6 of its 30 fingers
+(`tests/faults/buffer_pull_fingers.patch`) fails the model's P1dB row, and
+one that wires the reference's start-up kick to the wrong nodes
+(`startup_kick_node`) fails the
+startup row. The crossings of supply, temperature and passives are run
+outside CI (`make crossings`) and recorded in HIMRA crossings
+(`doc/crossings.rst`), and the model's records at every corner and crossing
+(`make records`) in HIMRA model records (`doc/model_records.rst`). The
+records with and without the wire estimates and the RF mode (`make
+ablation`) and with a bypass cell's estimated load (`make bypass-load`) are
+in the design review table (`doc/design_review.rst`, section 5). Every
+specification row is built and met at the four corners. The figures not
+met are listed in `signoff/pending`, which `make test` prints.
 
 The specification asks for a script of the project's own that measures two
 of the kit's rules (LU.b and the wide-metal spacing rules). That script is
@@ -122,6 +114,8 @@ make layout     # GDS of the stack and the buffer, and the stack's own extracted
 make model      # the Verilog-A model, compiled by OpenVAF into build/model/
 make crossings  # the block benches at the six crossings, outside CI
 make records    # the model's compression and two-tone records at every corner and crossing
+make ablation   # the ac and noise benches without the wire estimates and the RF mode
+make bypass-load  # ac and noise with a bypass cell's estimated load at every corner
 make plots      # the layout pictures in doc/
 make datasheet RUN="..."  # the datasheet's curves and tables from build/signoff/himra
 ```
