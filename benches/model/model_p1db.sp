@@ -21,7 +21,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noacct
-tran 5p 814.545n 0 5p
+tran 5p 814.546n 0 5p
 wrdata tran.txt v(src) v(rfout)
 .endc
 .end
