@@ -303,9 +303,8 @@ figure of the whole LNA on transistors are simulated in the same bench.
 .. include:: datasheet_model.rst
 
 Every admittance is fitted at exactly 2.2 GHz, so the model is exact only
-there and approximate across the band. Its P1dB at tt reads 0.79 dB under
-the transistor sweep, because the stack's cubic term is fitted over levels
-where the compression already grows faster than the cube law predicts.
+there and approximate across the band. Its P1dB at tt reads 0.39 dB above
+the transistor sweep (-13.08 against -13.47 dBm).
 
 8 Limitations
 =============

@@ -335,7 +335,7 @@ fixed with it, so they stay open here.
        is met by sizing (pair 8/8 um, mirror 320/4 um, tail 25 uA).
      - ``tests/test_bias_amplifier.py`` counts five transistors on the
        amplifier's own nets in ``build/netlist/himra_bias.spice``. The
-       loop and startup benches at every corner: {FILL_RR1}.
+       loop and startup benches at every corner: loop_pm worst 63.1 deg at ff_cold, loop_error worst 7.84 mV at ss_cold (``signoff run --release signoff/himra.toml`` on commit 008f85c).
    * - RR-2
      - No wire estimates on the schematic blocks or between blocks.
      - low
@@ -374,7 +374,7 @@ fixed with it, so they stay open here.
      - low
      - The step is at most 2.3 ps, and the bench compares its
        small-signal level with an ac point at 2.2 GHz in the same run.
-     - Row ``p1db_small_signal`` (at most 0.05 dB at tt): {FILL_RR5}.
+     - Row ``p1db_small_signal`` (at most 0.05 dB at tt): 0.011 dB (``signoff run --release signoff/himra.toml`` on commit 008f85c).
    * - NR-1
      - A class-A buffer on the 330 uA budget fails both P1dB rows, and a
        capacitively coupled NMOS sink has the wrong phase.
@@ -385,8 +385,8 @@ fixed with it, so they stay open here.
        The model's follower is a push and a pull with one fitted rest
        current, and the planted slip draws XM7 in 6 fingers.
      - The p1db bench at tt and the model bench at every corner:
-       {FILL_NR1}. The fault ``buffer_pull_fingers`` at every corner:
-       {FILL_FAULT}.
+       transistor P1dB -13.47 dBm at tt, model P1dB from -13.08 dBm (tt) to -8.84 dBm (ss_cold), 0.39 dB from the transistors at tt (``signoff run --release signoff/himra.toml`` on commit 008f85c). The fault ``buffer_pull_fingers`` at every corner:
+       a miss. With XM7 in 6 fingers the model's P1dB still meets the -22 dBm row at every corner, so sign-off reports that the slip catches nothing, and the fault stands in ``signoff/pending`` until a slip that the row catches replaces it.
    * - NR-2
      - The bypass's T-switch would load OUTC in the amplifier mode.
      - high
@@ -404,7 +404,7 @@ fixed with it, so they stay open here.
      - high
      - The window is 20% either side of the new tt current (450 to
        674 uA around 562 uA), with the reason beside the row.
-     - Row ``stack_mismatch`` over the 20 samples at tt: {FILL_NR3}.
+     - Row ``stack_mismatch`` over the 20 samples at tt: 495 to 617 uA, sigma over mean 7.1% (``signoff run --release signoff/himra.toml`` on commit 008f85c).
    * - NR-4
      - The startup bench read the replica current from a device inside
        himra_bias and held the replica ratio as a constant.
@@ -414,7 +414,7 @@ fixed with it, so they stay open here.
        The bypass guards come with the bypass mode.
      - ``tests/test_startup.py`` (replicas of another scale or length, no
        replica, extracted fingers). The startup bench at every corner:
-       {FILL_NR4}.
+       settle time worst 1.28 us at ss_cold, replica ratio 1.08 to 1.12 of the drawn 1/24 (``signoff run --release signoff/himra.toml`` on commit 008f85c).
    * - NR-5
      - The planted bypass slip improves the row it aims at.
      - medium

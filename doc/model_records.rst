@@ -20,19 +20,13 @@ the whole LNA in the same bench.
 =========
 
 The table below is written by ``meas/records.py`` from ``make records`` on
-commit 1dd8c9b. A corner whose bench gave no figures is listed as failed
+commit 008f85c. A corner whose bench gave no figures is listed as failed
 with its reason.
 
 .. include:: model_records_table.rst
 
 The model meets p1db_model and model_gain at every corner and crossing of
-this record, and its noise figure lies within 0.05 dB of the transistors'
-everywhere. The stretch row iip3_stretch is missed at tt_cold_low
-(-10.29 dBm against -10 dBm), where a gain of 16.0 dB ahead of the
-follower meets a sink fitted at 465 uA, so the follower's slew limit is
-reached at a lower input than at any other corner. It stands in
-``signoff/pending``. The transistor P1dB at each crossing
-comes from the ``make crossings`` run of HIMRA crossings, section 2, on
-the same commit. Against it the model reads from 0.04 dB higher
-(ss_cold_bcs and ff_hot_low) to 1.03 dB lower (-15.14 against -14.11 dBm
-at ss_hot_high), so the model is mostly the pessimistic one.
+this record, and the stretch row iip3_stretch is met everywhere. With the
+push-pull follower the model's P1dB lies between -14.98 dBm (ff_hot_high)
+and -3.46 dBm (ss_cold_bcs). At ss_cold_bcs the transistor sweep of HIMRA
+crossings does not compress by 1 dB up to its top level of -10 dBm.

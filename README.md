@@ -34,7 +34,7 @@ over the corners, the layouts and the use of the model.
 
 The table below gives every row of the specification as the last whole
 sign-off run measured it (`signoff run --release signoff/himra.toml` at
-commit {COMMIT}, {VERDICT}). In that run the
+commit 008f85c, SIGNOFF FAIL, because the planted slip buffer_pull_fingers is not caught; every row passed). In that run the
 stack and the buffer are simulated from their extracted layouts (the stack
 from Magic's netlist with MP's n-well junction added) and the reference, the
 bias loop and the power-down cell from their schematics. Sign-off prints
@@ -46,19 +46,38 @@ of the 20 mismatch samples at tt. The three model rows are measured on the
 Verilog-A model, whose parameters the model bench fits at each corner from
 simulations of the stack and the follower alone.
 
-{TABLE}
+| Row           | Limit            | Typical      | Worst                    |
+|---------------|------------------|--------------|--------------------------|
+| s11           | at most -8 dB    | -8.95 dB     | -8.51 dB at ss_cold      |
+| gain          | at least 9 dB    | 15.71 dB     | 12.33 dB at ss_cold      |
+| gain_mismatch | at least 9 dB    |              | 15.34 dB, sample 8 of 20 |
+| nf            | at most 6 dB     | 4.47 dB      | 5.56 dB at ss_hot        |
+| nf_stretch    | at most 4.5 dB   | 4.47 dB      | met (stretch row)        |
+| p1db          | at least -22 dBm | -13.47 dBm   |                          |
+| p1db_model    | at least -22 dBm | -13.08 dBm   | -13.08 dBm at tt         |
+| model_gain    | at most 0.5 dB   | 0.051 dB     | 0.051 dB at tt           |
+| iip3_stretch  | at least -10 dBm |              | -5.60 dBm at ss_cold (stretch row) |
+| power         | at most 2.2 mW   | 1.126 mW     |                          |
+| power_mismatch| at most 2.2 mW   |              | 1.24 mW, sample 11 of 20 |
+| headroom      | at least 60 mV   |              | 122 mV at ss_cold        |
+| startup       | at most 2 us     | 0.80 us      | 1.28 us at ss_cold       |
+| loop_pm       | at least 50 deg  | 67.5 deg     | 63.1 deg at ff_cold      |
 
 The supply current splits at tt as below, from the power bench's copy of
 the core with each block on its own supply (same run).
 
 | Block     | Supply current | Share  |
 |-----------|----------------|--------|
-{SPLIT}
+| Stack     | 562.5 uA       | 60.0%  |
+| Buffer    | 297.1 uA       | 31.7%  |
+| Bias loop | 59.6 uA        | 6.4%   |
+| Reference | 18.9 uA        | 2.0%   |
+| Power-down| 0.0001 uA      | 0.0%   |
 
 The drawn blocks have configurations of their own, which pass DRC, LVS and
 extraction and hold their locked row at every corner with the other blocks
 as schematics (`signoff run --release signoff/himra_stack.toml` and
-`signoff run --release signoff/himra_buffer.toml` at commit {COMMIT}, both
+`signoff run --release signoff/himra_buffer.toml` at commit 008f85c, both
 SIGNOFF PASS, where sign-off marks the figures as taken on the layout).
 Their sizes and rows are given below.
 
