@@ -136,15 +136,19 @@ crossings: netlists layout venv
 	@if [ -s build/crossings/failed.txt ]; then cat build/crossings/failed.txt; exit 1; fi
 
 # the model's compression and two-tone records at every corner and crossing,
-# outside CI; the table is kept in doc/, failed corners too
+# and the transistor power sweep against the model at ss_cold, outside CI;
+# the tables are kept in doc/, failed corners too
 RECORD_CORNERS := tt ss_cold ss_hot ff_cold $(CROSSINGS)
+SWEEP_CORNERS  := ss_cold
 
 records: netlists layout model venv
 	@rm -rf build/records; mkdir -p build/records
+	@for corner in $(SWEEP_CORNERS); do signoff sim signoff/crossings/crossings.toml p1db --corner $$corner \
+	    --samples 0 --out build/records/p1db.$$corner > build/records/p1db.$$corner.log 2>&1; done; true
 	@for corner in $(RECORD_CORNERS); do echo $$corner; done | \
 	    xargs -P 3 -n 1 sh -c 'signoff sim signoff/crossings/crossings.toml model --corner $$0 --samples 0 \
 	        --out build/records/$$0 > build/records/$$0.log 2>&1; true'
-	$(PYTHON) -m meas.records build/records doc/model_records_table.rst $(RECORD_CORNERS)
+	$(PYTHON) -m meas.records build/records doc/model_records_table.rst $(RECORD_CORNERS) --sweep $(SWEEP_CORNERS)
 
 # ac and noise with a bypass cell's estimated load at the four corners,
 # outside CI; a run with no figures fails

@@ -1,7 +1,9 @@
-HIMRA p1db bench
+HIMRA p1db bench: one level of the power sweep
 * ----------------------------------------------------------------------
-* p1db.sp    single-tone power sweep at 2.2 GHz
+* p1db.sp    single-tone level at 2.2 GHz, settled
 * ----------------------------------------------------------------------
+* meas/sweep.py runs this deck once for each level, each in its own
+* folder, and puts .param level_dbm in front of it.
 .include ../spice/himra_core.spice
 .include ../spice/himra.spice
 
@@ -10,12 +12,11 @@ VDD   vdd   0    {vdd}
 VEN   enin  0    {vdd}
 REN   enin  en   1k
 
-* stepped tone
-* Each level lasts 64 whole periods, so the steps fall on zero crossings of
-* the tone; meas/p1db.py reads the last 20 periods of every level.
-.param freq=2.2e9 level_periods=64 first_dbm=-40 step_db=2 levels=16
-.param slot={level_periods/freq}
-BSRC  src   0    V = sqrt(0.4*pow(10, (first_dbm + step_db*min(floor(time/slot), levels-1))/10)) * sin(6.283185307179586*freq*time)
+* tone at one level from the start
+* The level settles in its first 110 periods (50 ns); meas/sweep.py reads
+* the last 20 of the 130 periods.
+.param freq=2.2e9
+BSRC  src   0    V = sqrt(0.4*pow(10, level_dbm/10)) * sin(6.283185307179586*freq*time)
 VAC   src   emf  dc 0 ac 2
 RSRC  emf   rfin 50
 
@@ -36,10 +37,10 @@ let ac_gain = abs(v(rfout))
 print ac_gain > ac.txt
 
 * 200 points a period: coarser steps of gear damp the tone
-* Only the two written nodes are kept. With every node of the extracted
-* RF fingers kept, one run held about 8 GB.
+* Only the two written nodes are kept, since the RF fingers' nodes fill
+* gigabytes.
 save v(src) v(rfout)
-tran 2.2727p 465.455n 0 2.2727p
+tran 2.2727p 59.1n 0 2.2727p
 wrdata tran.txt v(src) v(rfout)
 .endc
 .end

@@ -136,10 +136,12 @@ def loop_curve(run, corner):
 
 
 def p1db_curve(run, corner):
-    """Gain against available input power, level by level, as the p1db
-    script measures it."""
-    power, gain = p1db.curve(bench_folder(run, "p1db", corner))
-    ip1db, small_signal = p1db.compression_point(power, gain)
+    """Gain against available input power, one run a level, as the p1db
+    bench measures it."""
+    folder = bench_folder(run, "p1db", corner)
+    levels = sorted(name for name in os.listdir(folder) if name.startswith("level_"))
+    figures, (power, gain) = p1db.measure([os.path.join(folder, name) for name in levels])
+    ip1db, small_signal = figures["ip1db_dbm"], figures["gain_db"]
     return np.array(power), np.array(gain), ip1db, small_signal
 
 

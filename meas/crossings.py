@@ -5,6 +5,8 @@
 import re
 import sys
 
+from meas.spicedata import MeasurementError, printed_figures
+
 ROWS = [("worst S11 (dB)",             "ac",      "s11_max_db",    "{:.2f}"),
         ("gain at 2.2 GHz (dB)",       "ac",      "gain_db",       "{:.2f}"),
         ("noise figure (dB)",          "noise",   "nf_db",         "{:.2f}"),
@@ -28,12 +30,11 @@ def read_figures(text):
         if not match:
             continue
         bench, corner, items = match.groups()
-        for item in items.split(", "):
-            name, _, value = item.partition("=")
-            try:
-                figures[(bench, corner, name)] = float(value)
-            except ValueError:
-                raise ValueError(f"unparsed figure {item!r} of {bench} at {corner}")
+        try:
+            printed = printed_figures(items, f"{bench} at {corner}")
+        except MeasurementError as error:
+            raise ValueError(str(error))
+        figures.update({(bench, corner, name): value for name, value in printed.items()})
     return figures
 
 

@@ -21,13 +21,15 @@ DECKS = os.path.join("benches", "model")
 LNA = os.path.join("spice", "himra.spice")
 OMEGA = 2 * math.pi * FREQUENCY_HZ
 NODES = ["rfin", "dn", "dp", "outc"]
+STACK_FINGER = re.compile(r"\.(xstack\.x[^.]+)\.")    # one finger of the stack in a noise name
 
 # follower sweep, as in buffer_sweep.sp and follower.sp
 SWEEP_PERIODS          = 32
 SWEEP_WINDOW           = 12
 SWEEP_LEVELS           = 16
 FOLLOWER_FIT_DB        = 2.0   # levels compressed by at most this fit the knee
-FOLLOWER_BIAS_RANGE    = 4.0   # fitted rest current stays within this factor of the op
+FOLLOWER_ALPHA_START   = 2.0   # square law
+FOLLOWER_ALPHA_RANGE   = (1.0, 50.0)
 FOLLOWER_FIT_STEPS     = 20    # least-squares steps
 FOLLOWER_FIT_RUNS      = 100   # model runs, the Jacobian's included
 FOLLOWER_FIT_TOLERANCE = 1e-3
@@ -44,9 +46,6 @@ TONES_HZ = (2.19e9, 2.21e9)
 TONE_SLOT = 200e-9
 TONE_WINDOW = 100e-9
 TONE_LEVELS = 11
-
-# the transistor P1dB sweep runs at the corners of its project row
-P1DB_CORNERS = ("tt",)
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -190,25 +189,31 @@ def stack_linear(folder, passives):
 
 
 def stack_noise(folder, impedance):
-    """Drain noise densities: their ratio from DN and DP, their size from
-    OUTC, since only OUTC reaches the output."""
-    device = {}
-    for node in ("dn", "dp", "outc"):
-        values = read_values(os.path.join(folder, f"noise_{node}.txt"),
-                             ["onoise_spectrum", "onoise_rtn", "onoise_rtp"])
-        device[node] = (values["onoise_spectrum"] ** 2 - values["onoise_rtn"] ** 2
-                        - values["onoise_rtp"] ** 2)
-        if device[node] <= 0:
-            raise MeasurementError(f"no device noise at {node}")
-    # Both devices share XS, so each drain also hears the other's noise.
-    # Where the two drains read nearly alike the plain solve can turn one
-    # density negative; the least squares bounded at zero keeps both real.
-    gains = np.abs(impedance[1:4, 1:3]) ** 2
-    densities, _ = optimize.nnls(gains[:2], np.array([device["dn"], device["dp"]]))
-    if not np.any(densities > 0):
-        raise MeasurementError(f"drain noise densities read {densities}")
-    scale = device["outc"] / (gains[2] @ densities)
-    return {"s_n": densities[0] * scale, "s_p": densities[1] * scale}, scale
+    """Drain noise densities of MN and MP from the stack's own .noise at
+    OUTC, device by device, since only OUTC reaches the output."""
+    path = os.path.join(folder, "noise_outc.txt")
+    values = read_values(path, [noise.TOTAL, "onoise_rtn", "onoise_rtp"])
+    power = {"nmos": 0.0, "pmos": 0.0}
+    fingers = {}
+    for name, density in noise.device_totals(values).items():
+        finger = STACK_FINGER.search(name)
+        if finger:
+            fingers.setdefault(finger.group(1), []).append((name, density ** 2))
+    for finger, parts in fingers.items():
+        kinds = {kind for kind in power for name, _ in parts if f"lv_{kind}" in name}
+        if len(kinds) != 1:
+            raise MeasurementError(f"{path}: {finger} holds no single MOS device")
+        power[kinds.pop()] += sum(part for _, part in parts)
+    if power["nmos"] <= 0 or power["pmos"] <= 0:
+        raise MeasurementError(f"{path}: no noise from the stack's NMOS and PMOS devices")
+    # The bias loop and the reference reach OUTC through GN, as MN's own
+    # channel noise does, so their share is booked to MN.
+    rest = (values[noise.TOTAL] ** 2 - values["onoise_rtn"] ** 2 - values["onoise_rtp"] ** 2
+            - power["nmos"] - power["pmos"])
+    if rest < -1e-6 * values[noise.TOTAL] ** 2:
+        raise MeasurementError(f"{path}: the device noise exceeds the total")
+    return {"s_n": (power["nmos"] + max(rest, 0.0)) / abs(impedance[3, 1]) ** 2,
+            "s_p": power["pmos"] / abs(impedance[3, 2]) ** 2}, max(rest, 0.0) / values[noise.TOTAL] ** 2
 
 
 def stack_polynomial(sweep, stack, linear):
@@ -303,7 +308,8 @@ def buffer_linear(folder):
     coupling = np.linalg.solve(ports, [at_outc[2], at_out[2]])[0].real
 
     # rest current, the start of the fit
-    # The block's supply is the pair's current and the replica's feed.
+    # The rest current is the block's supply, which also carries the
+    # replica's own branch, since no device inside the block is read.
     supply = read_values(os.path.join(folder, "op.txt"), ["buffer_a"])["buffer_a"]
     if supply <= 0:
         raise MeasurementError("the follower draws no current")
@@ -326,25 +332,21 @@ def follower_response(folder):
 
 
 def fit_follower(folder, transistor_gain, parameters, bias, run_model):
-    """Rest current and knee of the follower from the OUTC sweep on
-    transistors, by running the model follower through the same sweep,
-    starting from the operating point."""
+    """Knee of the follower's devices from the OUTC sweep on transistors, by
+    running the model follower through the same sweep at the drawn rest
+    current."""
     # The linear terms set the small-signal gain, so the fit compares the
     # compression from the lowest level only; an offset would bend the knee.
     target_db = 20 * np.log10(np.abs(transistor_gain))
     target_db -= target_db[0]
     fitted = -target_db <= FOLLOWER_FIT_DB
     fitted[0] = False
-    names = ("i_rest", "shape")
-    start = np.array([bias["i_rest"], 1.0])
-    lower = [start[0] / FOLLOWER_BIAS_RANGE, -8.0]
-    upper = [start[0] * FOLLOWER_BIAS_RANGE, 8.0]
     evaluations = []
 
     def residual(x):
         if len(evaluations) >= FOLLOWER_FIT_RUNS:
             raise MeasurementError(f"follower fit took more than {FOLLOWER_FIT_RUNS} model runs")
-        trial = dict(parameters, **dict(zip(names, map(float, x))))
+        trial = dict(parameters, i_rest=bias["i_rest"], alpha=float(x[0]))
         run_model(folder, trial)
         gain = follower_response(folder)
         evaluations.append(x)
@@ -353,13 +355,13 @@ def fit_follower(folder, transistor_gain, parameters, bias, run_model):
 
     # trf leaves the runs of its difference Jacobian out of max_nfev, so
     # residual counts every model run and stops at FOLLOWER_FIT_RUNS.
-    result = optimize.least_squares(residual, x0=start, bounds=(lower, upper),
-                                    x_scale=[start[0], 1.0], diff_step=[0.01, 0.05], ftol=FOLLOWER_FIT_TOLERANCE,
+    result = optimize.least_squares(residual, x0=[FOLLOWER_ALPHA_START], bounds=FOLLOWER_ALPHA_RANGE,
+                                    diff_step=[0.02], ftol=FOLLOWER_FIT_TOLERANCE,
                                     xtol=FOLLOWER_FIT_TOLERANCE, max_nfev=FOLLOWER_FIT_STEPS)
     if not result.success:
         raise MeasurementError(f"follower fit failed: {result.message}")
-    return dict(zip(names, map(float, result.x))), float(np.max(np.abs(result.fun))), \
-        len(evaluations)
+    return {"i_rest": bias["i_rest"], "alpha": float(result.x[0])}, \
+        float(np.max(np.abs(result.fun))), len(evaluations)
 
 
 # ======================================================================
@@ -391,7 +393,7 @@ class Bench:
     def fit(self):
         """Model parameters from the stack and follower block runs."""
         stack, impedance = stack_linear(self.where("stack"), self.passives)
-        densities, noise_scale = stack_noise(self.where("stack"), impedance)
+        densities, bias_share = stack_noise(self.where("stack"), impedance)
         polynomial = stack_polynomial(self.where("stack_sweep"), self.where("stack"), stack)
         follower, bias = buffer_linear(self.where("buffer"))
         parameters = {**self.passives, **stack, **polynomial, **densities, **follower}
@@ -408,10 +410,22 @@ class Bench:
             handle.write(f"follower fit: {evaluations} model runs, worst level {knee_error:.3g} dB\n")
             handle.write(f"follower op: supply {bias['supply'] * 1e6:.4g} uA, "
                          f"PGATE follows OUTC by {bias['coupling']:.4g}\n")
-            handle.write(f"stack noise scaled by {noise_scale:.4g} to meet OUTC\n")
+            handle.write(f"bias noise through GN is {bias_share:.4g} of the stack's output noise\n")
             for name, value in parameters.items():
                 handle.write(f"{name:10s} {value:.6g}\n")
         return parameters, knee_error
+
+    def block_runs(self):
+        """Names and extra lines of the block runs that the fit reads."""
+        return [("stack", self.tank), ("stack_sweep", self.tank), ("buffer", ()), ("buffer_sweep", ())]
+
+    def fit_card(self, corner):
+        """Fit, and keep the model card in the run folder."""
+        parameters, knee_error = self.fit()
+        card = model_card(parameters)
+        with open(self.where("himra_fit.spice"), "w") as handle:
+            handle.write(f"* fitted at {corner} by meas/model.py\n{card}\n")
+        return parameters, knee_error, card
 
     def model_figures(self):
         """Gain, noise, compression and intercept of the model runs."""
@@ -441,27 +455,15 @@ def main():
         raise MeasurementError("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_CORNER must be set")
     bench = Bench(folder, header, netlist)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        # transistor runs
-        sweep = None
-        if corner in P1DB_CORNERS:
-            sweep = pool.submit(bench.run, "lna_p1db", deck=os.path.join("benches", "p1db.sp"))
-        blocks = [pool.submit(bench.run, name, lines) for name, lines in
-                  (("stack", bench.tank), ("stack_sweep", bench.tank), ("buffer", ()),
-                   ("buffer_sweep", ()), ("lna", ()))]
-        for job in blocks:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        runs = [pool.submit(bench.run, name, lines) for name, lines in bench.block_runs() + [("lna", ())]]
+        for job in runs:
             job.result()
-
-        # fit, then the model runs
-        parameters, knee_error = bench.fit()
-        card = model_card(parameters)
-        with open(bench.where("himra_fit.spice"), "w") as handle:
-            handle.write(f"* fitted at {corner} by meas/model.py\n{card}\n")
+        parameters, knee_error, card = bench.fit_card(corner)
         runs = [pool.submit(bench.run, name, [card])
                 for name in ("model_lna", "model_p1db", "model_two_tone")]
         for job in runs:
             job.result()
-        transistor_p1db = p1db.measure(sweep.result()) if sweep else None
 
     figures = bench.model_figures()
     transistor = noise.spot(bench.where("lna"), share_prefix=None)
@@ -473,9 +475,6 @@ def main():
         "follower_fit_db": knee_error,
         "follower_rest_ua": parameters["i_rest"] * 1e6,
     })
-    if transistor_p1db is not None:
-        figures["transistor_ip1db_dbm"] = transistor_p1db["ip1db_dbm"]
-        figures["p1db_error_db"] = abs(figures["ip1db_dbm"] - transistor_p1db["ip1db_dbm"])
     report(figures)
 
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------
-# p1db.py    input 1 dB compression from the stepped tone
+# p1db.py    input 1 dB compression of a power sweep
 # ----------------------------------------------------------------------
 import math
 import os
@@ -8,10 +8,11 @@ import os
 import numpy as np
 
 from meas.fourier import fundamental
-from meas.spicedata import (FREQUENCY_HZ, SOURCE_OHM, MeasurementError, main, read_values,
+from meas.spicedata import (FREQUENCY_HZ, SOURCE_OHM, MeasurementError, read_values,
                             read_vectors)
 
-LEVEL_PERIODS = 64
+LEVEL_PERIODS = 64     # stepped record of the model
+SETTLE_PERIODS = 110   # one level alone, as in benches/p1db.sp
 WINDOW_PERIODS = 20
 REFERENCE_LEVELS = 3
 
@@ -59,16 +60,38 @@ def curve(folder):
     return power, gain
 
 
-def measure(folder):
-    power, gain = curve(folder)
-    ip1db, small_signal = compression_point(power, gain)
+def level_point(folder, settle_periods=SETTLE_PERIODS):
+    """Available input power and gain of one level run alone, read over the
+    window after it settles, and the gain step between the window's halves."""
+    time, source, output = read_vectors(folder, "tran.txt", ["time", "v(src)", "v(rfout)"])
+    start = settle_periods / FREQUENCY_HZ
+    half = WINDOW_PERIODS // 2
+    emf = abs(fundamental(time, source, FREQUENCY_HZ, start, WINDOW_PERIODS))
+    if emf <= 0:
+        raise MeasurementError(f"{folder}: no tone")
+    gains = []
+    for begin, periods in ((start, WINDOW_PERIODS), (start, half), (start + half / FREQUENCY_HZ, half)):
+        out = abs(fundamental(time, output, FREQUENCY_HZ, begin, periods))
+        gains.append(20 * math.log10(out / (emf / 2)))
+    return available_dbm(emf), gains[0], abs(gains[1] - gains[2])
+
+
+def ac_gain_db(folder):
     ac_gain = read_values(os.path.join(folder, "ac.txt"), ["ac_gain"])["ac_gain"]
     if ac_gain <= 0:
-        raise MeasurementError("no small-signal gain at 2.2 GHz")
-    ac_gain_db = 20 * math.log10(ac_gain)
-    return {"ip1db_dbm": ip1db, "gain_db": small_signal, "ac_gain_db": ac_gain_db,
-            "ac_delta_db": abs(small_signal - ac_gain_db)}
+        raise MeasurementError(f"{folder}: no small-signal gain at 2.2 GHz")
+    return 20 * math.log10(ac_gain)
 
 
-if __name__ == "__main__":
-    main(measure)
+def measure(folders):
+    """Compression point of the levels, one run folder each in rising order,
+    with the small-signal gain against the ac point of the first level."""
+    if len(folders) < REFERENCE_LEVELS + 2:
+        raise MeasurementError(f"the sweep holds only {len(folders)} levels")
+    power, gain, halves = zip(*(level_point(folder) for folder in folders))
+    ip1db, small_signal = compression_point(power, gain)
+    reference = ac_gain_db(folders[0])
+    # settling is judged up to the first level past the compression point
+    judged = [step for level, step in zip(power, halves) if level <= ip1db + 2.0]
+    return {"ip1db_dbm": ip1db, "gain_db": small_signal, "ac_gain_db": reference,
+            "ac_delta_db": abs(small_signal - reference), "halves_db": max(judged)}, (power, gain)

@@ -139,6 +139,18 @@ def interpolate(x, y, at):
     return float(np.interp(at, x, y))
 
 
+def printed_figures(items, where="figures"):
+    """The 'name=value, ...' part of a line that signoff sim prints for a
+    bench at one corner."""
+    figures = {}
+    for item in items.split(", "):
+        name, _, value = item.partition("=")
+        if not name or not NUMBER.match(value.strip()):
+            raise MeasurementError(f"{where}: unparsed figure {item!r}")
+        figures[name] = float(value)
+    return figures
+
+
 def report(figures):
     for name, value in figures.items():
         if not math.isfinite(value):

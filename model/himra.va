@@ -60,7 +60,7 @@ module himra_va(rfin, rfout, outc, vss);
     parameter real g_f        = 10e-3   from (0:inf);
     parameter real pull_share = 0.5     from (0:1);   // part of g_f that the pull carries
     parameter real i_rest     = 300e-6  from (0:inf); // each device at rest
-    parameter real shape      = 1       from (-20:20);
+    parameter real alpha      = 2       from [1:50];   // 1 velocity-saturated, 2 square law, large weak inversion
     parameter real c_gs       = 0;
     parameter real g_s        = 0;
     parameter real c_s        = 0;
@@ -72,18 +72,25 @@ module himra_va(rfin, rfout, outc, vss);
 
     real u, i_n, i_p, v_f, g_push, g_pull, push, pull;
 
-    analog function real softplus;
+    // smoothed max(z, 0), 1/KNEE wide
+    `define KNEE 10.0
+    analog function real ramp;
         input z;
         real z;
-        softplus = max(z, 0) + ln(1 + exp(-abs(z)));
+        ramp = (max(`KNEE * z, 0) + ln(1 + exp(-abs(`KNEE * z)))) / `KNEE;
     endfunction
 
-    // device current over its quiescent value, with unit value and unit
-    // slope at x = 0, falling to zero as x runs negative
+    // Alpha-power law of a device current over its quiescent value, with
+    // unit value and unit slope at x = 0; it cuts off as x runs negative
+    // and tends to exp(x) as a grows.
     analog function real knee;
-        input x, s;
-        real x, s;
-        knee = softplus(softplus(s) * (1 + exp(-s)) * x + s) / softplus(s);
+        input x, a;
+        real x, a, rest, slope;
+        begin
+            rest  = ramp(1);
+            slope = 1 / (1 + exp(-`KNEE));
+            knee  = pow(ramp(1 + rest / slope * x / a) / rest, a);
+        end
     endfunction
 
     analog begin
@@ -144,8 +151,8 @@ module himra_va(rfin, rfout, outc, vss);
         v_f    = V(outc, rfout);
         g_push = (1 - pull_share) * g_f;
         g_pull = pull_share * g_f;
-        push   = i_rest * knee( g_push * v_f / i_rest, shape);
-        pull   = i_rest * knee(-g_pull * v_f / i_rest, shape);
+        push   = i_rest * knee( g_push * v_f / i_rest, alpha);
+        pull   = i_rest * knee(-g_pull * v_f / i_rest, alpha);
         I(rfout, vss) <+ pull - push;
         I(outc, rfout) <+ ddt(c_gs * V(outc, rfout));
         I(rfout, vss) <+ g_s * V(rfout) + ddt(c_s * V(rfout));

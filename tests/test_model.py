@@ -53,18 +53,18 @@ def two_tones(levels_dbm, transfer, low=2.19e9, high=2.21e9, slot=200e-9, points
 def test_cubic_compression_point(tmp_path):
     levels = np.arange(-30.0, 0.0, 0.5)
     stepped_tone(tmp_path, levels, polynomial(A1, -A3))
-    figures = p1db.measure(str(tmp_path))
+    ip1db, small_signal = p1db.compression_point(*p1db.curve(str(tmp_path)))
     # a1 + 3/4 a3 A^2 is 1 dB under a1
     amplitude = math.sqrt((1 - 10 ** (-1 / 20)) * A1 / (0.75 * A3))
-    assert figures["ip1db_dbm"] == pytest.approx(available_dbm(amplitude), abs=0.05)
-    assert figures["gain_db"] == pytest.approx(20 * math.log10(A1), abs=0.01)
+    assert ip1db == pytest.approx(available_dbm(amplitude), abs=0.05)
+    assert small_signal == pytest.approx(20 * math.log10(A1), abs=0.01)
 
 
 def test_expanding_cubic_has_no_compression_point(tmp_path):
     levels = np.arange(-30.0, 0.0, 0.5)
     stepped_tone(tmp_path, levels, polynomial(A1, A3))
     with pytest.raises(MeasurementError, match="never falls 1 dB"):
-        p1db.measure(str(tmp_path))
+        p1db.compression_point(*p1db.curve(str(tmp_path)))
 
 
 @pytest.mark.parametrize("sign", [-1, 1])
@@ -241,7 +241,7 @@ def stand_in_follower(monkeypatch, offset_db):
     trials = []
 
     def gain(trial):
-        scale = 0.5 * (trial["i_rest"] / 250e-6) * (1 + 0.3 * trial["shape"])
+        scale = 0.5 * (trial["i_rest"] / 250e-6) * trial["alpha"]
         return 10 ** ((offset_db - (amplitude / scale) ** 2) / 20)
 
     monkeypatch.setattr(model, "follower_response", lambda folder: gain(trials[-1]))
@@ -250,17 +250,25 @@ def stand_in_follower(monkeypatch, offset_db):
 
 def test_follower_fit_ignores_the_small_signal_offset(monkeypatch):
     gain, run_model = stand_in_follower(monkeypatch, 0.3)
-    truth = {"i_rest": 200e-6, "shape": 0.0}
+    truth = {"i_rest": 252e-6, "alpha": 3.0}
     target = gain(truth) / 10 ** (0.3 / 20)
     knee, worst_db, runs = model.fit_follower("", target, {}, {"i_rest": 252e-6}, run_model)
     assert worst_db < 0.01
     assert runs <= model.FOLLOWER_FIT_RUNS
-    assert 252e-6 / model.FOLLOWER_BIAS_RANGE <= knee["i_rest"] <= 252e-6 * model.FOLLOWER_BIAS_RANGE
+    assert knee["alpha"] == pytest.approx(3.0, rel=0.01)
+
+
+def test_follower_fit_keeps_the_drawn_rest_current(monkeypatch):
+    gain, run_model = stand_in_follower(monkeypatch, 0.0)
+    target = gain({"i_rest": 252e-6, "alpha": 1.5})
+    knee, _, _ = model.fit_follower("", target, {}, {"i_rest": 252e-6}, run_model)
+    assert knee["i_rest"] == 252e-6
+    assert knee["alpha"] == pytest.approx(1.5, rel=0.01)
 
 
 def test_follower_fit_stops_at_its_run_count(monkeypatch):
     gain, run_model = stand_in_follower(monkeypatch, 0.0)
-    target = gain({"i_rest": 200e-6, "shape": 0.0})
+    target = gain({"i_rest": 252e-6, "alpha": 4.0})
     monkeypatch.setattr(model, "FOLLOWER_FIT_RUNS", 3)
     with pytest.raises(MeasurementError, match="more than 3 model runs"):
         model.fit_follower("", target, {}, {"i_rest": 252e-6}, run_model)
@@ -269,38 +277,71 @@ def test_follower_fit_stops_at_its_run_count(monkeypatch):
 # ======================================================================
 # Drain noise of the stack
 # ======================================================================
-def drain_noise(folder, totals):
-    for node, total in totals.items():
-        write_values(folder / f"noise_{node}.txt",
-                     {"onoise_spectrum": total, "onoise_rtn": 0.0, "onoise_rtp": 0.0})
+STACK_NAMES = {"nmos": ["onoise_n.xstack.x{}.nsg13_lv_nmos", "onoise_r.xstack.x{}.rgate"],
+               "pmos": ["onoise_n.xstack.x{}.nsg13_lv_pmos"]}
 
 
-def test_drain_noise_from_known_densities(tmp_path):
+def stack_noise_run(folder, nmos, pmos, bias=0.0, tanks=1e-18):
+    """The stack's noise at OUTC from two NMOS and two PMOS fingers, an
+    NMOS finger's gate resistor, the bias cell and the tanks, in V^2/Hz."""
+    values, finger = {}, 0
+    for kind, power in (("nmos", nmos), ("pmos", pmos)):
+        for _ in range(2):
+            names = [name.format(finger) for name in STACK_NAMES[kind]]
+            for name in names:
+                values[name] = math.sqrt(power / 2 / len(names))
+                values[name + "_id"] = values[name]
+            finger += 1
+    values["onoise_n.xbias.xm1.nsg13_lv_nmos"] = math.sqrt(bias)
+    values["onoise_rtn"] = values["onoise_rtp"] = math.sqrt(tanks / 2)
+    values["onoise_spectrum"] = math.sqrt(nmos + pmos + bias + tanks)
+    write_values(folder / "noise_outc.txt", values)
+
+
+def outc_impedance():
     impedance = np.zeros((4, 3), dtype=complex)
-    impedance[1:4, 1:3] = [[100, 20], [30, 90], [50, 40]]
-    s_n, s_p = 2e-24, 1e-24
-    power = np.abs(impedance[1:4, 1:3]) ** 2 @ [s_n, s_p]
-    drain_noise(tmp_path, dict(zip(("dn", "dp", "outc"), np.sqrt(power))))
-    densities, scale = model.stack_noise(str(tmp_path), impedance)
-    assert densities["s_n"] == pytest.approx(s_n)
-    assert densities["s_p"] == pytest.approx(s_p)
-    assert scale == pytest.approx(1.0)
+    impedance[3, 1:3] = [50 + 20j, 40 - 10j]
+    return impedance
 
 
-def test_drain_noise_stays_positive_where_drains_read_alike(tmp_path):
-    """A plain solve of these readings turns s_p negative."""
-    impedance = np.zeros((4, 3), dtype=complex)
-    impedance[1:4, 1:3] = [[100, 95], [90, 88], [50, 40]]
-    drain_noise(tmp_path, {"dn": 1e-9, "dp": 0.95e-9, "outc": 0.5e-9})
-    plain = np.linalg.solve(np.abs(impedance[1:3, 1:3]) ** 2, [1e-18, 0.9025e-18])
-    assert plain.min() < 0
-    densities, _ = model.stack_noise(str(tmp_path), impedance)
-    assert densities["s_n"] >= 0 and densities["s_p"] >= 0
-    assert densities["s_n"] + densities["s_p"] > 0
+def test_drain_noise_from_known_devices(tmp_path):
+    stack_noise_run(tmp_path, nmos=4e-18, pmos=1e-18)
+    densities, bias_share = model.stack_noise(str(tmp_path), outc_impedance())
+    assert densities["s_n"] == pytest.approx(4e-18 / abs(50 + 20j) ** 2)
+    assert densities["s_p"] == pytest.approx(1e-18 / abs(40 - 10j) ** 2)
+    assert bias_share == pytest.approx(0.0, abs=1e-9)
+
+
+def test_bias_noise_is_booked_to_mn(tmp_path):
+    stack_noise_run(tmp_path, nmos=1e-18, pmos=4e-18, bias=1e-18)
+    densities, bias_share = model.stack_noise(str(tmp_path), outc_impedance())
+    assert densities["s_n"] == pytest.approx(2e-18 / abs(50 + 20j) ** 2)
+    assert densities["s_p"] == pytest.approx(4e-18 / abs(40 - 10j) ** 2)
+    assert bias_share == pytest.approx(1 / 7)
+
+
+def test_drain_noise_without_pmos_fails(tmp_path):
+    stack_noise_run(tmp_path, nmos=4e-18, pmos=0.0)
+    with pytest.raises(MeasurementError, match="no noise"):
+        model.stack_noise(str(tmp_path), outc_impedance())
+
+
+def test_drain_noise_over_the_total_fails(tmp_path):
+    stack_noise_run(tmp_path, nmos=4e-18, pmos=1e-18)
+    text = (tmp_path / "noise_outc.txt").read_text().splitlines()
+    text = [line for line in text if not line.startswith("onoise_spectrum")]
+    text.append("onoise_spectrum = 1e-9")
+    (tmp_path / "noise_outc.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(MeasurementError, match="exceeds the total"):
+        model.stack_noise(str(tmp_path), outc_impedance())
+
+
+def test_garbled_stack_noise_fails(tmp_path):
+    (tmp_path / "noise_outc.txt").write_text("onoise_spectrum = 3e-9 V\n")
+    with pytest.raises(MeasurementError):
+        model.stack_noise(str(tmp_path), outc_impedance())
 
 
 def test_drain_noise_missing_fails(tmp_path):
-    impedance = np.ones((4, 3), dtype=complex)
-    drain_noise(tmp_path, {"dn": 1e-9, "dp": 0.0, "outc": 1e-9})
-    with pytest.raises(MeasurementError):
-        model.stack_noise(str(tmp_path), impedance)
+    with pytest.raises(MeasurementError, match="missing"):
+        model.stack_noise(str(tmp_path), outc_impedance())

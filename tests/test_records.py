@@ -48,3 +48,28 @@ def test_figures_of_the_class_a_follower_fail(tmp_path):
     figures, reason = records.read_log(str(tmp_path / "tt.log"), "tt")
     assert figures is None
     assert reason == "no follower_rest_ua"
+
+
+def sweep_log(folder, name, line):
+    (folder / f"p1db.{name}.log").write_text(f"{line}\nNot a sign-off.\n")
+
+
+def test_sweep_against_the_model(tmp_path):
+    corner(tmp_path, "ss_cold", f"model ss_cold: {FIGURES}")
+    sweep_log(tmp_path, "ss_cold", "p1db ss_cold: ip1db_dbm=-9.5, gain_db=12.3, model_ip1db_dbm=-8.75, "
+                                    "model_error_db=0.75")
+    output = tmp_path / "table.rst"
+    assert records.main(str(tmp_path), ["ss_cold"], str(output), ["ss_cold"]) == 0
+    text = output.read_text()
+    assert "Transistor power sweep against the model" in text
+    assert "     - -9.50\n     - -8.75\n     - 0.75" in text
+
+
+def test_missing_sweep_fails(tmp_path):
+    corner(tmp_path, "ss_cold", f"model ss_cold: {FIGURES}")
+    sweep_log(tmp_path, "ss_cold", "p1db ss_cold: ip1db_dbm=-9.5, gain_db=12.3")
+    output = tmp_path / "table.rst"
+    assert records.main(str(tmp_path), ["ss_cold"], str(output), ["ss_cold", "tt"]) == 1
+    text = output.read_text()
+    assert "failed: no model_ip1db_dbm, model_error_db" in text
+    assert "failed: no log" in text

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, write_table
+from meas import spicedata
 from meas.spicedata import MeasurementError, read_table, read_values
 
 
@@ -64,3 +65,14 @@ def test_script_exit_code(tmp_path):
     assert result.returncode == 2
     assert "measurement error" in result.stderr
     assert result.stdout == ""
+
+
+def test_printed_figures():
+    figures = spicedata.printed_figures("gain_db=15.71, nf_db=4.47, stack_ua=562.5")
+    assert figures == {"gain_db": 15.71, "nf_db": 4.47, "stack_ua": 562.5}
+
+
+@pytest.mark.parametrize("items", ["gain_db=abc", "gain_db=", "=4.2", "gain_db 15.7"])
+def test_garbled_printed_figures(items):
+    with pytest.raises(MeasurementError, match="unparsed figure"):
+        spicedata.printed_figures(items)

@@ -70,12 +70,9 @@ wrdata inject_outc.txt v(dn) v(dp) v(outc) v(rfin)
 alter ioutc acmag=0
 alter vsrc acmag=1
 
-* output noise at each node, the tanks' share apart
-noise v(dn) vsrc lin 1 2.2e9 2.2e9 1
-print onoise_spectrum onoise_rtn onoise_rtp > noise_dn.txt
-noise v(dp) vsrc lin 1 2.2e9 2.2e9 1
-print onoise_spectrum onoise_rtn onoise_rtp > noise_dp.txt
+* every noise source at OUTC, for the drain noise device by device
 noise v(outc) vsrc lin 1 2.2e9 2.2e9 1
-print onoise_spectrum onoise_rtn onoise_rtp > noise_outc.txt
+setplot noise1
+print all > noise_outc.txt
 .endc
 .end
