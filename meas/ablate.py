@@ -12,11 +12,12 @@ import sys
 from meas.spicedata import MeasurementError
 
 KIT = "ihp-sg13g2"
-KEEP = ("XCPAD", "XBRFIN", "XBOUTC")     # pad and bypass load are not wires
+KEEP = ("XCPAD", "XCTN", "XCTP", "XBRFIN", "XBOUTC")   # pad, inductors and bypass load are not wires
 
 
 def without_estimates(text):
-    """Every cparasitic instance goes, except the pad and the bypass load."""
+    """Every cparasitic instance goes, except the pad, the inductors and the
+    bypass load."""
     kept, dropped = [], 0
     for line in text.splitlines(keepends=True):
         words = line.split()

@@ -16,4 +16,7 @@ XWRFOUT RFOUT VSS cparasitic C=10f    $ 60 um of Metal3, 3 um wide, follower to 
 XWPBIAS PBIAS VSS cparasitic C=15f    $ 150 um of Metal2, reference to bias, buffer and pd cells
 XWNBIAS NBIAS VSS cparasitic C=15f    $ 150 um of Metal2, reference to bias, buffer and pd cells
 XWENB   ENB   VSS cparasitic C=10f    $ 100 um of Metal2, pd cell to reference and bias header
+XWDN    DN    VSS cparasitic C=30f    $ 280 um of TopMetal1, 6 um wide, stack to LTN beside the core
+XWDP    DP    VSS cparasitic C=30f    $ 280 um of TopMetal1, 6 um wide, stack to LTP beside the core
+XWRFIN  RFIN  VSS cparasitic C=15f    $ 120 um of TopMetal1, 10 um wide, pad to Cin
 .ends himra_core

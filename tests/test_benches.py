@@ -7,7 +7,7 @@ import re
 from conftest import ROOT
 
 BLOCKS = {"xstack", "xref", "xbias", "xbuffer", "xpd"}
-ESTIMATES = {"xwoutc", "xwgn", "xwrfout", "xwpbias", "xwnbias", "xwenb"}
+ESTIMATES = {"xwoutc", "xwgn", "xwrfout", "xwpbias", "xwnbias", "xwenb", "xwdn", "xwdp", "xwrfin"}
 TANKS = {"ltn", "rtn", "ltp", "rtp"}
 
 
@@ -63,8 +63,8 @@ def test_loop_bench_wires_the_core():
 
 
 def test_loop_bench_tanks_match_the_top():
-    top = instance_lines("spice/himra.spice", TANKS | {"xcpad"})
-    bench = instance_lines("benches/loop.sp", TANKS | {"xcpad"})
+    top = instance_lines("spice/himra.spice", TANKS | {"xctn", "xctp", "xcpad"})
+    bench = instance_lines("benches/loop.sp", TANKS | {"xctn", "xctp", "xcpad"})
     for name in top:
         assert bench[name].split()[2:] == top[name].split()[2:], name
 
