@@ -13,7 +13,8 @@ set mp_fingers   24     ;# 192 um, shares the MN bias current
 set mp_length    0.13   ;# minimum
 set cin_side     58     ;# two halves, 10 pF keeps Cin under 8 ohm
 set cdec_side    58     ;# two halves, 10 pF gate decoupling
-set trim_side    19.1   ;# tank trim on each drain
+set trim_n_side  16.7   ;# DN trim, sets the noise figure at ss_hot
+set trim_p_side  18.2   ;# DP trim, larger for S11 at the slow corners
 set couple_side  16     ;# Ccn equal to Ccp
 
 # ----------------------------------------------------------------------
@@ -143,7 +144,8 @@ set mp [magic::gencell_makecell sg13g2::sg13_lv_pmos w $mp_finger l $mp_length \
     diffcov $strip_contact viadrn -$strip_via viasrc +$strip_via]
 set cin    [mim $cin_side]
 set cdec   [mim $cdec_side]
-set trim   [mim $trim_side]
+set trim_n [mim $trim_n_side]
+set trim_p [mim $trim_p_side]
 set couple [mim $couple_side]
 
 lassign [bounds $mn]     mn_x1 mn_y1 mn_x2 mn_y2
@@ -153,7 +155,8 @@ lassign [strips $mp $mp_fingers] mp_drains mp_sources mp_gate
 
 set cin_size    [width $cin]
 set cdec_size   [width $cdec]
-set trim_size   [width $trim]
+set trim_n_size [width $trim_n]
+set trim_p_size [width $trim_p]
 set couple_size [width $couple]
 
 load himra_stack
@@ -189,12 +192,17 @@ set drain_y2    [expr {$drain_y1 + $bar}]
 set tie_y1      [expr {$drain_y2 + 0.4}]
 set tie_y2      [expr {$tie_y1 + 0.6}]
 
-set dn_column   [expr {$stack_x2 + $plate_clear + max($trim_size, $couple_size) / 2}]
-set dp_column   [expr {$dn_column + $trim_size + $plate_gap}]
+set dn_half     [expr {max($trim_n_size, $couple_size) / 2}]
+set dp_half     [expr {max($trim_p_size, $couple_size) / 2}]
+set dn_column   [expr {$stack_x2 + $plate_clear + $dn_half}]
+set dp_column   [expr {$dn_column + $dn_half + $plate_gap + $dp_half}]
 set couple_y    [expr {$drain_y1 + $pad + 0.6 + $couple_size / 2}]
-set trim_y      [expr {$couple_y + $couple_size / 2 + 1.2 + $trim_size / 2}]
+set trim_base   [expr {$couple_y + $couple_size / 2 + 1.2}]
+set trim_n_y    [expr {$trim_base + $trim_n_size / 2}]
+set trim_p_y    [expr {$trim_base + $trim_p_size / 2}]
+set strap_y     $trim_n_y
 set cell_top    [expr {$cdec_y + $cdec_size}]
-set cell_east   [expr {$dp_column + $trim_size / 2}]
+set cell_east   [expr {$dp_column + $dp_half}]
 
 place $cin    [expr {$cin_size / 2}]  [expr {$cin_size / 2}]
 place $cin    $cin_east               [expr {$cin_size / 2}]
@@ -204,8 +212,8 @@ place $mn     $mn_x                   $mn_y
 place $mp     $mp_x                   $mp_y
 place $couple $dn_column              $couple_y
 place $couple $dp_column              $couple_y
-place $trim   $dn_column              $trim_y
-place $trim   $dp_column              $trim_y
+place $trim_n $dn_column              $trim_n_y
+place $trim_p $dp_column              $trim_p_y
 
 # ----------------------------------------------------------------------
 # XS bus, sources and MP well tie
@@ -244,13 +252,13 @@ foreach {dx dy half drains} [list $mn_x $mn_y [expr {$mn_finger / 2.0}] $mn_drai
 # Risers to TopMetal1, then into the coupling and trim plates
 set dn_x [expr {$mn_x + ([lindex $mn_drains 0] + [lindex $mn_drains end]) / 2}]
 set dp_x [expr {$mp_last - $pad / 2 + 0.1}]
-foreach {rx cx} [list $dn_x $dn_column $dp_x $dp_column] {
+foreach {rx cx ty} [list $dn_x $dn_column $trim_n_y $dp_x $dp_column $trim_p_y] {
     stack [expr {$rx - $pad / 2}] $drain_y1 [expr {$rx + $pad / 2}] [expr {$drain_y1 + $pad}] 2 6
     rect m6 [expr {$rx - $pad / 2}] $drain_y1 [expr {$rx + $pad / 2}] $couple_y
     rect m6 [expr {min($rx, $cx) - $pad / 2}] [expr {$couple_y - $pad / 2}] \
         [expr {max($rx, $cx) + $pad / 2}] [expr {$couple_y + $pad / 2}]
-    rect m6 [expr {$cx - $pad / 2}] $couple_y [expr {$cx + $pad / 2}] $trim_y
-    rect m6 [expr {$cx - $exit_width / 2}] $trim_y [expr {$cx + $exit_width / 2}] $cell_top
+    rect m6 [expr {$cx - $pad / 2}] $couple_y [expr {$cx + $pad / 2}] $ty
+    rect m6 [expr {$cx - $exit_width / 2}] $ty [expr {$cx + $exit_width / 2}] $cell_top
 }
 
 # ----------------------------------------------------------------------
@@ -288,8 +296,8 @@ rect m5 [expr {$cin_size - 0.5}] [expr {$xs_y - 1}] [expr {$cin_size + $plate_ga
 # GN and VSS across the Cdec halves, VSS on to the trims
 rect m6 [expr {$cdec_size / 2}] [expr {$cdec_mid - 2}] $cdec_east [expr {$cdec_mid + 2}]
 rect m5 [expr {$cdec_size - 0.5}] [expr {$cdec_mid - 2}] [expr {$cdec_size + $plate_gap + 0.5}] [expr {$cdec_mid + 2}]
-rect m5 [expr {$core_x - 1.0}] [expr {$trim_y - 4}] [expr {$dn_column - $trim_size / 2 + 1.0}] [expr {$trim_y + 4}]
-rect m5 [expr {$dn_column + $trim_size / 2 - 1.0}] [expr {$trim_y - 4}] [expr {$dp_column - $trim_size / 2 + 1.0}] [expr {$trim_y + 4}]
+rect m5 [expr {$core_x - 1.0}] [expr {$strap_y - 4}] [expr {$dn_column - $trim_n_size / 2 + 1.0}] [expr {$strap_y + 4}]
+rect m5 [expr {$dn_column + $trim_n_size / 2 - 1.0}] [expr {$strap_y - 4}] [expr {$dp_column - $trim_p_size / 2 + 1.0}] [expr {$strap_y + 4}]
 
 set outc_x1 [expr {$dn_column + $couple_size / 2 - 0.5}]
 rect m5 $outc_x1 [expr {$couple_y - 2}] $cell_east [expr {$couple_y + 2}]
@@ -302,7 +310,7 @@ port_label DN   m6 [expr {$dn_column - 1}] [expr {$cell_top - 2}] [expr {$dn_col
 port_label DP   m6 [expr {$dp_column - 1}] [expr {$cell_top - 2}] [expr {$dp_column + 1}] $cell_top
 port_label GN   m6 [expr {$cdec_size - 1}] [expr {$cdec_mid - 1}] [expr {$cdec_size + 1}] [expr {$cdec_mid + 1}]
 port_label OUTC m5 [expr {$cell_east - 2}] [expr {$couple_y - 1}] $cell_east [expr {$couple_y + 1}]
-port_label VSS  m5 [expr {$core_x - 0.5}] [expr {$trim_y - 1}] [expr {$core_x + 0.5}] [expr {$trim_y + 1}]
+port_label VSS  m5 [expr {$core_x - 0.5}] [expr {$strap_y - 1}] [expr {$core_x + 0.5}] [expr {$strap_y + 1}]
 
 box values [expr {$mn_x - 0.5}]um [expr {$xs_y - 0.2}]um [expr {$mn_x + 0.5}]um [expr {$xs_y + 0.2}]um
 label XS c m2

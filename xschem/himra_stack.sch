@@ -63,15 +63,17 @@ N 480 80 460 80 {lab=VSS}
 N 460 80 460 420 {lab=VSS}
 N 520 110 520 260 {lab=DP}
 
-C {sg13g2_pr/cap_cmim.sym} 700 -230 0 0 {name=CTN w=19.1u l=19.1u m=1 model=cap_cmim spiceprefix=X}
-T {resonates LTN at 2.2 GHz with the drain and Ccn} 680 -300 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 700 -230 0 0 {name=CTN w=16.7u l=16.7u m=1 model=cap_cmim spiceprefix=X}
+T {resonates LTN near 2.2 GHz at ss with the drain, Ccn, route and spiral;
+the DN tank sets the noise figure at ss_hot} 680 -310 0 0 0.15 0.15 {}
 N 520 -260 700 -260 {lab=DN}
 N 700 -260 900 -260 {lab=DN}
 N 900 -260 1080 -260 {lab=DN}
 N 700 -200 700 -180 {lab=VSS}
 C {lab_pin.sym} 700 -180 0 1 {name=l5 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 700 290 0 0 {name=CTP w=19.1u l=19.1u m=1 model=cap_cmim spiceprefix=X}
-T {resonates LTP at 2.2 GHz with the drain and Ccp} 715 335 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 700 290 0 0 {name=CTP w=18.2u l=18.2u m=1 model=cap_cmim spiceprefix=X}
+T {resonates LTP below the DN tank; more trim here buys S11
+at the slow corners for little noise} 715 335 0 0 0.15 0.15 {}
 N 520 260 700 260 {lab=DP}
 N 700 260 900 260 {lab=DP}
 N 900 260 1080 260 {lab=DP}
