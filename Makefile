@@ -24,7 +24,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MODEL    := build/model/himra.osdi
 
 .SECONDARY:
-.PHONY: ablation all netlists layout gds model plots datasheet crossings records bypass-load venv table test pytest signoff clean
+.PHONY: ablation all netlists layout gds model plots datasheet crossings records bypass-load drain-load venv table test pytest signoff clean
 
 all: table
 
@@ -161,6 +161,22 @@ bypass-load: netlists layout venv
 	done; done
 	@grep -h -E '^[a-z]+ [a-z_]+: [a-z]' build/bypass_load/*.log | sort | tee build/bypass_load/figures.txt
 	@if [ -s build/bypass_load/failed.txt ]; then cat build/bypass_load/failed.txt; exit 1; fi
+
+# ac and noise with 40 fF more and 20 fF less on each drain at the four
+# corners, the datasheet's drain load, outside CI; a run with no figures fails
+DRAIN_CORNERS := $(foreach corner,tt ss_cold ss_hot ff_cold,$(corner)_drain_more $(corner)_drain_less)
+
+drain-load: netlists layout venv
+	@rm -rf build/drain_load; mkdir -p build/drain_load
+	@for corner in $(DRAIN_CORNERS); do for bench in ac noise; do echo $$bench $$corner; done; done | \
+	    xargs -P 2 -n 2 sh -c 'signoff sim signoff/records/drain_load.toml $$0 --corner $$1 --samples 0 \
+	        --out build/drain_load/$$0.$$1 > build/drain_load/$$0.$$1.log 2>&1; true'
+	@for corner in $(DRAIN_CORNERS); do for bench in ac noise; do \
+	    grep -q -E "^$$bench $$corner: [a-z]" build/drain_load/$$bench.$$corner.log || \
+	        echo "$$bench $$corner: no figures" >> build/drain_load/failed.txt; \
+	done; done
+	@grep -h -E '^[a-z]+ [a-z_]+: [a-z]' build/drain_load/*.log | sort | tee build/drain_load/figures.txt
+	@if [ -s build/drain_load/failed.txt ]; then cat build/drain_load/failed.txt; exit 1; fi
 
 # the ac bench at tt without the wire estimates, and the noise bench at tt
 # and ss_hot without the RF mode, each against its own sign-off run,

@@ -32,6 +32,13 @@ XCL   rfout 0    cap_cmim w=10u l=10u m=1
 XBRFIN rfin  0   cparasitic C={bypass_load*50f}
 XBOUTC xdut.xcore.outc 0 cparasitic C={bypass_load*20f}
 
+* capacitance added on each drain in fF, none unless a record sets drain_load
+* The datasheet's drain load is 40 fF more and 20 fF less than the estimates,
+* so a negative value takes capacitance off.
+.param drain_load=0
+XDDN  xdut.dn vdd cparasitic C={drain_load*1f}
+XDDP  xdut.dp 0   cparasitic C={drain_load*1f}
+
 * operating point guess
 * The first operating point starts near the live state, the second from the
 * zero-current state, so a start-up that fails in DC shows as two answers.

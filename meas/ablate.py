@@ -12,12 +12,12 @@ import sys
 from meas.spicedata import MeasurementError
 
 KIT = "ihp-sg13g2"
-KEEP = ("XCPAD", "XCTN", "XCTP", "XBRFIN", "XBOUTC")   # pad, inductors and bypass load are not wires
+KEEP = ("XCPAD", "XCTN", "XCTP", "XBRFIN", "XBOUTC", "XDDN", "XDDP")   # pad, inductors and bench loads
 
 
 def without_estimates(text):
     """Every cparasitic instance goes, except the pad, the inductors and the
-    bypass load."""
+    bench loads."""
     kept, dropped = [], 0
     for line in text.splitlines(keepends=True):
         words = line.split()

@@ -135,6 +135,7 @@ make crossings  # the block benches at the six crossings, outside CI
 make records    # the model's compression and two-tone records at every corner and crossing
 make ablation   # the ac and noise benches without the wire estimates and the RF mode
 make bypass-load  # ac and noise with a bypass cell's estimated load at every corner
+make drain-load   # ac and noise with 40 fF more and 20 fF less on each drain at every corner
 make plots      # the layout pictures in doc/
 make datasheet RUN="..."  # the datasheet's curves and tables from build/signoff/himra
 ```
