@@ -61,21 +61,23 @@ def spice_number(text):
 
 
 def lna_passives(path=LNA):
-    """Tank inductance, tank loss and pad capacitance as drawn in himra."""
+    """Tank inductance, loss and own capacitance, and the pad capacitance,
+    as drawn in himra."""
     values = {}
     with open(path) as handle:
         for line in handle:
             words = line.split()
             if len(words) >= 4 and words[0] in ("LTN", "LTP", "RTN", "RTP"):
                 values[words[0]] = spice_number(words[3])
-            if words and words[0] == "XCPAD":
-                values["XCPAD"] = spice_number(line.split("C=")[1].split()[0])
-    missing = {"LTN", "LTP", "RTN", "RTP", "XCPAD"} - set(values)
+            if words and words[0] in ("XCPAD", "XCTN", "XCTP"):
+                values[words[0]] = spice_number(line.split("C=")[1].split()[0])
+    missing = {"LTN", "LTP", "RTN", "RTP", "XCTN", "XCTP", "XCPAD"} - set(values)
     if missing:
         raise MeasurementError(f"{path}: no {', '.join(sorted(missing))}")
-    if values["LTN"] != values["LTP"] or values["RTN"] != values["RTP"]:
+    if values["LTN"] != values["LTP"] or values["RTN"] != values["RTP"] or values["XCTN"] != values["XCTP"]:
         raise MeasurementError(f"{path}: the two tanks differ")
-    return {"l_tank": values["LTN"], "r_tank": values["RTN"], "c_pad": values["XCPAD"]}
+    return {"l_tank": values["LTN"], "r_tank": values["RTN"], "c_tank": values["XCTN"],
+            "c_pad": values["XCPAD"]}
 
 
 def compose(deck, folder, header, netlist, lines=()):
@@ -148,7 +150,7 @@ def stack_matrix(folder, row):
 
 
 def tank_admittance(passives, omega):
-    return 1 / (passives["r_tank"] + 1j * omega * passives["l_tank"])
+    return 1 / (passives["r_tank"] + 1j * omega * passives["l_tank"]) + 1j * omega * passives["c_tank"]
 
 
 def stack_linear(folder, passives):
@@ -201,13 +203,15 @@ def stack_noise(folder, impedance):
             fingers.setdefault(finger.group(1), []).append((name, density ** 2))
     for finger, parts in fingers.items():
         kinds = {kind for kind in power for name, _ in parts if f"lv_{kind}" in name}
-        if len(kinds) != 1:
-            raise MeasurementError(f"{path}: {finger} holds no single MOS device")
-        power[kinds.pop()] += sum(part for _, part in parts)
+        if len(kinds) > 1:
+            raise MeasurementError(f"{path}: {finger} holds both an NMOS and a PMOS device")
+        if kinds:
+            power[kinds.pop()] += sum(part for _, part in parts)
     if power["nmos"] <= 0 or power["pmos"] <= 0:
         raise MeasurementError(f"{path}: no noise from the stack's NMOS and PMOS devices")
-    # The bias loop and the reference reach OUTC through GN, as MN's own
-    # channel noise does, so their share is booked to MN.
+    # The rest (the bias loop and the reference through GN, and the
+    # capacitors' series resistance) is booked to MN, since GN drives MN
+    # as its own channel noise does.
     rest = (values[noise.TOTAL] ** 2 - values["onoise_rtn"] ** 2 - values["onoise_rtp"] ** 2
             - power["nmos"] - power["pmos"])
     if rest < -1e-6 * values[noise.TOTAL] ** 2:
@@ -381,7 +385,7 @@ class Bench:
         self.folder, self.header, self.netlist = folder, header, netlist
         self.passives = lna_passives()
         self.tank = [f".param l_tank={self.passives['l_tank']:.9g} "
-                     f"r_tank={self.passives['r_tank']:.9g}"]
+                     f"r_tank={self.passives['r_tank']:.9g} c_tank={self.passives['c_tank']:.9g}"]
 
     def where(self, name):
         return os.path.join(self.folder, name)

@@ -47,6 +47,7 @@ module himra_va(rfin, rfout, outc, vss);
     // off-core tanks
     parameter real l_tank = 7e-9    from (0:inf);
     parameter real r_tank = 9.676   from (0:inf);
+    parameter real c_tank = 0       from [0:inf);   // each inductor's own
 
     // coupling capacitors and OUTC
     parameter real c_cn   = 0;
@@ -130,10 +131,13 @@ module himra_va(rfin, rfout, outc, vss);
         I(tn, vss) <+ V(iln);
         I(iln)     <+ ddt(l_tank * V(iln)) - V(tn, vss);
 
+        I(dn, vss) <+ ddt(c_tank * V(dn));
+
         I(tp, vss) <+ V(tp, vss) / r_tank;
         I(tp, vss) <+ white_noise(4 * `P_K * $temperature / r_tank, "tank_p");
         I(dp, tp)  <+ V(ilp);
         I(ilp)     <+ ddt(l_tank * V(ilp)) - V(dp, tp);
+        I(dp, vss) <+ ddt(c_tank * V(dp));
 
         // ==============================================================
         // Coupling into OUTC

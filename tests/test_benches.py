@@ -97,8 +97,8 @@ def test_model_block_decks_carry_the_core_estimates():
     nets, OUTC's on the follower side only, so the fitted blocks see what
     the whole LNA sees."""
     core = instance_lines("spice/himra_core.spice", ESTIMATES)
-    decks = {"stack.sp": {"xwgn", "xwpbias", "xwnbias", "xwenb"},
-             "stack_sweep.sp": {"xwgn", "xwpbias", "xwnbias", "xwenb"},
+    decks = {"stack.sp": {"xwgn", "xwpbias", "xwnbias", "xwenb", "xwdn", "xwdp", "xwrfin"},
+             "stack_sweep.sp": {"xwgn", "xwpbias", "xwnbias", "xwenb", "xwdn", "xwdp", "xwrfin"},
              "buffer.sp": {"xwoutc", "xwrfout", "xwpbias", "xwnbias", "xwenb"},
              "buffer_sweep.sp": {"xwoutc", "xwrfout", "xwpbias", "xwnbias", "xwenb"}}
     for deck, names in decks.items():

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 import os
 import re
-import tomllib
 
 import pytest
 
@@ -29,15 +28,8 @@ def estimates(path):
     return found
 
 
-def core_drawn():
-    with open(os.path.join(ROOT, "signoff/himra.toml"), "rb") as handle:
-        config = tomllib.load(handle)
-    return any(cell.get("name") == "himra_core" and "layout" in cell for cell in config.get("cell", []))
-
-
-# The extracted core takes over the routes, and the inductors' own
-# capacitance stays in himra.
-@pytest.mark.skipif(core_drawn(), reason="the core is drawn and extracted")
+# The routes stand in himra_core until the core is drawn and extracted,
+# and the inductors' own capacitance stays in himra.
 @pytest.mark.parametrize("name, net", [("XWDN", "DN"), ("XWDP", "DP"), ("XWRFIN", "RFIN")])
 def test_route_estimates_until_the_core_is_drawn(name, net):
     found = estimates("spice/himra_core.spice")

@@ -160,6 +160,16 @@ def test_passives_of_himra():
     assert passives["l_tank"] == pytest.approx(7e-9)
     assert passives["r_tank"] == pytest.approx(2 * math.pi * 2.2e9 * 7e-9 / 10, rel=1e-3)
     assert passives["c_pad"] == pytest.approx(100e-15)
+    assert 45e-15 <= passives["c_tank"] <= 85e-15
+
+
+def test_unequal_tanks_fail(tmp_path):
+    with open(os.path.join(ROOT, "spice", "himra.spice")) as handle:
+        text = handle.read()
+    path = tmp_path / "himra.spice"
+    path.write_text(text.replace("XCTP  DP   VSS  cparasitic C=65f", "XCTP  DP   VSS  cparasitic C=55f"))
+    with pytest.raises(MeasurementError, match="differ"):
+        model.lna_passives(str(path))
 
 
 def test_spice_numbers():
@@ -292,7 +302,8 @@ def stack_noise_run(folder, nmos, pmos, bias=0.0, tanks=1e-18):
                 values[name] = math.sqrt(power / 2 / len(names))
                 values[name + "_id"] = values[name]
             finger += 1
-    values["onoise_n.xbias.xm1.nsg13_lv_nmos"] = math.sqrt(bias)
+    values["onoise_n.xbias.xm1.nsg13_lv_nmos"] = math.sqrt(bias / 2)
+    values["onoise_r.xstack.x9.r1"] = math.sqrt(bias / 2)
     values["onoise_rtn"] = values["onoise_rtp"] = math.sqrt(tanks / 2)
     values["onoise_spectrum"] = math.sqrt(nmos + pmos + bias + tanks)
     write_values(folder / "noise_outc.txt", values)

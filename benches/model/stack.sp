@@ -3,7 +3,7 @@ HIMRA model: stack block, small signal and noise
 * stack.sp    stack with its bias and tanks, ports at 2.2 GHz
 * ----------------------------------------------------------------------
 * The command that runs this deck puts the models, the cells and the
-* tank parameters (l_tank, r_tank) in front of it.
+* tank parameters (l_tank, r_tank, c_tank) in front of it.
 
 * supply and enable
 VDD   vdd   0    {vdd}
@@ -17,14 +17,19 @@ Xbias  pbias nbias gn gn enb 0 vdd 0  himra_bias
 Xpd    en enb gn pbias nbias vdd 0    himra_pd
 LTN    vdd  tn   {l_tank}
 RTN    tn   dn   {r_tank}
+XCTN   dn   vdd  cparasitic C={c_tank}
 LTP    dp   tp   {l_tank}
 RTP    tp   0    {r_tank}
+XCTP   dp   0    cparasitic C={c_tank}
 
 * wire estimates of himra_core on the nets that this block drives or shares
 XWGN    gn    0  cparasitic C=20f
 XWPBIAS pbias 0  cparasitic C=15f
 XWNBIAS nbias 0  cparasitic C=15f
 XWENB   enb   0  cparasitic C=10f
+XWDN    dn    0  cparasitic C=30f
+XWDP    dp    0  cparasitic C=30f
+XWRFIN  rfin  0  cparasitic C=15f
 
 * 50 ohm source, noiseless as in the noise bench
 VSRC  src   0    dc 0 ac 1
@@ -72,7 +77,6 @@ alter vsrc acmag=1
 
 * every noise source at OUTC, for the drain noise device by device
 noise v(outc) vsrc lin 1 2.2e9 2.2e9 1
-setplot noise1
 print all > noise_outc.txt
 .endc
 .end

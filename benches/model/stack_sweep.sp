@@ -15,14 +15,19 @@ Xbias  pbias nbias gn gn enb 0 vdd 0  himra_bias
 Xpd    en enb gn pbias nbias vdd 0    himra_pd
 LTN    vdd  tn   {l_tank}
 RTN    tn   dn   {r_tank}
+XCTN   dn   vdd  cparasitic C={c_tank}
 LTP    dp   tp   {l_tank}
 RTP    tp   0    {r_tank}
+XCTP   dp   0    cparasitic C={c_tank}
 
 * wire estimates of himra_core on the nets that this block drives or shares
 XWGN    gn    0  cparasitic C=20f
 XWPBIAS pbias 0  cparasitic C=15f
 XWNBIAS nbias 0  cparasitic C=15f
 XWENB   enb   0  cparasitic C=10f
+XWDN    dn    0  cparasitic C=30f
+XWDP    dp    0  cparasitic C=30f
+XWRFIN  rfin  0  cparasitic C=15f
 ROUTC  outc 0    1g
 
 * stepped tone from 50 ohm
