@@ -500,3 +500,57 @@ OUTC with the sink, and none up to 630 mV with a true push-pull of 30
 fingers each, whose PMOS gate follows OUTC through XC4 and pulls harder as
 OUTC falls. The buffer is now that push-pull with XC4 at 0.6 pF, which
 also saves about 30 uA at tt.
+
+21 Tanks detuned by the drain estimates
+=======================================
+
+Each inductor was given 65 fF of its own and each drain a route estimate
+of 30 fF (RFIN one of 15 fF). With the old trims of 19.1 um the gain at
+ss_cold fell to 6.97 dB and the noise figure at ss_hot rose to 6.77 dB, so
+the locked 9 dB and 6 dB rows failed (``signoff sim`` of the ac and noise
+benches). The 95 fF added on each drain moved the tanks of the slow
+corners well below 2.2 GHz. The trims were made smaller and split, CTN
+16.7 um and CTP 18.2 um, because the DN trim sets the noise figure at
+ss_hot (1.2 um more costs 0.45 dB of noise figure for 0.26 dB of S11) and
+the DP trim the match (1.2 um more gains 0.15 dB of S11 for 0.05 dB of
+noise figure). Equal trims from 17.0 to 18.2 um moved S11 at ss_cold from
+-8.29 to -8.68 dB while the noise figure at ss_hot went from 5.46 to
+6.03 dB, and the split gains about 0.08 dB of S11 at the same noise
+figure.
+
+22 Input match with the bypass load
+===================================
+
+With the drain and input estimates and the bypass cell's estimated load
+on top (50 fF at RFIN, 20 fF at OUTC) the worst S11 is -8.46, -8.09,
+-8.12 and -8.70 dB at tt, ss_cold, ss_hot and ff_cold, against the design
+target of -8.5 dB (``signoff sim signoff/records/bypass_load.toml`` of the
+ac bench at each corner). Three attempts were recorded. Attempt 1 is the
+split trims of section 21, chosen from a grid at ss_cold against ss_hot
+with the noise figure held at 5.6 dB and the gain at 11 dB, which gives
+the best S11 there. Attempt 2 raised the stack current by lengthening
+RSET from 101 to 106, 111 and 116 um in the bias netlist. At 111 um the
+stack runs 402 uA at ss_cold and 609 uA at tt, for 1.183 mW and 114 mV of
+headroom, and S11 reads -8.30 and -8.28 dB at ss_cold and ss_hot. At
+116 um it reads -8.39 and -8.33 dB with the power near 1.21 mW, over the
+power target. Attempt 3 doubled Cin to 20 pF in two halves, which put
+60 fF more of bottom plate on XS and gained only 0.08 dB. The match at
+the slow corners is set by the input resistance of the stack, which
+rises as the reference's current falls at cold, so the target stays
+listed with its best figure and the locked -8 dB row holds at every
+corner.
+
+23 Model follower fitted at three times its current
+===================================================
+
+The model's follower carried a linear device current with a smooth
+cutoff, and its fitted rest current read 848 uA at tt against the 297 uA
+that the block draws (model bench at tt). A real device's current rises
+faster than linearly with its overdrive, so a linear knee cuts off early
+and the fit made up for it with current. The knee is now the alpha-power
+law, I = I_rest (1 + g v / (alpha I_rest))^alpha with a smooth cutoff,
+the rest current is the block's supply current, and only alpha is
+fitted. At tt alpha reads 1.96, close to the square law, the worst level
+of the follower sweep lies 0.08 dB from the transistors, and the model's
+P1dB is -13.25 dBm against -13.47 dBm on transistors (model and p1db
+benches at tt, commit 4e900cc).
