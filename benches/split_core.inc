@@ -23,7 +23,7 @@ VSRRET   srret   0  0
 Xsstack  srfin sdn sdp sgn soutc 0                    himra_stack
 Xsref    spbias snbias senb sref 0                    himra_ref
 Xsbias   spbias snbias sgn sgn senb srret sbias 0     himra_bias
-Xsbuffer soutc srfout spbias snbias sbuffer 0         himra_buffer
+Xsbuffer soutc srfout spbias snbias sfeed sfeed sbuffer 0 himra_buffer
 Xspd     sen senb sgn spbias snbias spd 0             himra_pd
 
 * tanks and quiet port

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -20 80 -20 80 120 -80 120 -80 -20 {}
+P 4 5 -80 -20 80 -20 80 160 -80 160 -80 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=OUTC dir=inout}
 L 4 -100 0 -80 0 {}
 T {OUTC} -75 -5 0 0 0.15 0.15 {}
@@ -20,11 +20,17 @@ T {PBIAS} -75 35 0 0 0.15 0.15 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=NBIAS dir=inout}
 L 4 -100 60 -80 60 {}
 T {NBIAS} -75 55 0 0 0.15 0.15 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=VDD dir=inout}
+B 5 -102.5 77.5 -97.5 82.5 {name=FEED dir=inout}
 L 4 -100 80 -80 80 {}
-T {VDD} -75 75 0 0 0.15 0.15 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=VSS dir=inout}
+T {FEED} -75 75 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=BIAS dir=inout}
 L 4 -100 100 -80 100 {}
-T {VSS} -75 95 0 0 0.15 0.15 {}
-T {@symname} -75 125 0 0 0.2 0.2 {}
+T {BIAS} -75 95 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=VDD dir=inout}
+L 4 -100 120 -80 120 {}
+T {VDD} -75 115 0 0 0.15 0.15 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=VSS dir=inout}
+L 4 -100 140 -80 140 {}
+T {VSS} -75 135 0 0 0.15 0.15 {}
+T {@symname} -75 165 0 0 0.2 0.2 {}
 T {@name} -75 -35 0 0 0.2 0.2 {}
