@@ -39,7 +39,18 @@ def block_split(folder, total):
     split = read_values(os.path.join(folder, "op_split.txt"), names)
     check_current(sum(split[name] for name in names), total, LIVE_TOLERANCE,
                   "supply current of the block copy")
-    return {f"{block}_supply_ua": split[f"split_{block}_a"] * 1e6 for block in BLOCKS}
+    figures = {f"{block}_supply_ua": split[f"split_{block}_a"] * 1e6 for block in BLOCKS}
+    figures["buffer_ratio"] = buffer_ratio(split["split_buffer_a"], split["split_ref_a"])
+    return figures
+
+
+def buffer_ratio(buffer, reference):
+    """Buffer supply current over the reference's, which its feed mirrors."""
+    if not reference > 0:
+        raise MeasurementError(f"the reference draws {reference * 1e6:.4g} uA in the block copy")
+    if not buffer > 0:
+        raise MeasurementError(f"the buffer draws {buffer * 1e6:.4g} uA in the block copy")
+    return buffer / reference
 
 
 def mismatch_sample(folder):

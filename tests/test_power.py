@@ -43,6 +43,7 @@ def test_known_power(tmp_path):
     assert figures["bias_supply_ua"] == pytest.approx(120.0)
     assert figures["buffer_supply_ua"] == pytest.approx(560.0)
     assert figures["pd_supply_ua"] == pytest.approx(0.001)
+    assert figures["buffer_ratio"] == pytest.approx(28.0)
 
 
 def test_flat_zero_trace_fails(tmp_path):
@@ -105,6 +106,24 @@ def test_mismatch_sample_skips_the_split(tmp_path):
     figures = power.measure(str(tmp_path))
     assert figures["power_mw"] == pytest.approx(1.68, rel=1e-6)
     assert "stack_supply_ua" not in figures
+    assert "buffer_ratio" not in figures
+
+
+def test_dead_reference_fails_the_ratio(tmp_path):
+    """A copy whose reference draws nothing gives no ratio."""
+    write_values(tmp_path / "op_live.txt", {"stack_a": 7e-4, "supply_a": 1.4e-3})
+    enable_trace(tmp_path, 7e-4, 1.4e-3,
+                 split=dict(SPLIT, split_ref_a=0.0, split_stack_a=7.2e-4))
+    with pytest.raises(MeasurementError, match="reference draws"):
+        power.measure(str(tmp_path))
+
+
+def test_garbled_split_fails(tmp_path):
+    write_values(tmp_path / "op_live.txt", {"stack_a": 7e-4, "supply_a": 1.4e-3})
+    enable_trace(tmp_path, 7e-4, 1.4e-3)
+    (tmp_path / "op_split.txt").write_text("split_buffer_a = 5.6e-4\nsplit_ref_a = ??\n")
+    with pytest.raises(MeasurementError):
+        power.measure(str(tmp_path))
 
 
 def test_missing_run_deck_fails(tmp_path):
