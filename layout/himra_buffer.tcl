@@ -5,12 +5,16 @@
 # ======================================================================
 # Sizes
 # ======================================================================
-set follower_w      2.4    ;# XM1 finger, 30 of them give 72 um of gm
-set follower_nf     30
+set follower_w      2.4    ;# XM1 finger, 45 of them for a low V_GS at ss_cold
+set follower_nf     45
 set pull_w          1.5    ;# XM7 finger, equal to the replica XM8
-set pull_nf         30     ;# 30 times XM8, as XM1 is 30 times XM6
-set source_w        8      ;# XM5, the 10 uA replica feed
+set pull_nf         45     ;# 45 times XM8, as XM1 is 45 times XM6
+set source_w        3      ;# XM9, the replica current into SENSE
 set source_l        1      ;# long for output resistance
+set feed_source_w   2      ;# XM5, 2.5 uA into FEED
+set level_w         5      ;# XM10 finger, the follower from SENSE to FEED
+set level_nf        4
+set hold_side       10     ;# XC5, 0.15 pF on SENSE
 set feed_w          0.5    ;# XR4 and XR5 rhigh, 78 kohm each
 set feed_l          24
 set bias_side       18     ;# XC3, 0.5 pF
@@ -145,6 +149,9 @@ set replica   [magic::gencell_makecell sg13g2::sg13_lv_nmos w $follower_w l $lmi
 set pull      [magic::gencell_makecell sg13g2::sg13_lv_pmos w $pull_w l $lmin nf $pull_nf conn_gates 1 {*}$mos]
 set pull_copy [magic::gencell_makecell sg13g2::sg13_lv_pmos w $pull_w l $lmin nf 1 {*}$mos]
 set unit      [magic::gencell_makecell sg13g2::sg13_lv_pmos w $source_w l $source_l nf 1 {*}$mos]
+set feeder    [magic::gencell_makecell sg13g2::sg13_lv_pmos w $feed_source_w l $source_l nf 1 {*}$mos]
+set level     [magic::gencell_makecell sg13g2::sg13_lv_pmos w $level_w l $lmin nf $level_nf conn_gates 1 {*}$mos]
+set hold_cap  [magic::gencell_makecell sg13g2::cap_cmim w $hold_side l $hold_side]
 set feed      [magic::gencell_makecell sg13g2::rhigh w $feed_w l $feed_l guard 0 bar 0]
 set bias_cap  [magic::gencell_makecell sg13g2::cap_cmim w $bias_side l $bias_side]
 set couple    [magic::gencell_makecell sg13g2::cap_cmim w $couple_side l $couple_side]
@@ -152,6 +159,9 @@ set couple    [magic::gencell_makecell sg13g2::cap_cmim w $couple_side l $couple
 load himra_buffer
 
 set unit_width      [lindex [size $unit] 0]
+set feeder_width    [lindex [size $feeder] 0]
+set level_width     [lindex [size $level] 0]
+set hold_width      [lindex [size $hold_cap] 0]
 set follower_width  [lindex [size $follower] 0]
 set replica_width   [lindex [size $replica] 0]
 set copy_width      [lindex [size $pull_copy] 0]
@@ -164,7 +174,10 @@ lassign [size $feed] feed_width feed_height
 # ======================================================================
 # The capacitor band sits under the device row, so the gates face their
 # plates; XR4 stands under the last follower strip to keep OUTC short.
-set x_unit        1.0
+# XM10 and XC5 sit at the left end, clear of the RF nets.
+set x_level       1.0
+set x_feeder      [expr {$x_level + $level_width + $well_gap + 1.5}]
+set x_unit        [expr {$x_feeder + $feeder_width + $pair_gap}]
 set x_copy        [expr {$x_unit + $unit_width + $well_gap + 1.5}]
 set x_replica     [expr {$x_copy + $copy_width + $well_gap}]
 set x_follower    [expr {$x_replica + $replica_width + $pair_gap}]
@@ -177,6 +190,7 @@ set x_hold        [expr {$x_couple + $couple_width + $plate_gap + 0.18}]
 set y_top_band [expr {$band_bottom + $feed_height}]
 set y_line     [expr {$y_top_band + 1.4}]
 set y_bias     [expr {$y_top_band + 2.3}]
+set y_feed     [expr {$y_top_band + 1.4}]
 set y_row      [expr {$y_top_band + 3.3}]
 
 # ======================================================================
@@ -185,6 +199,7 @@ set y_row      [expr {$y_top_band + 3.3}]
 set bias_cap_box [place $bias_cap $x_bias_cap [expr {$y_top_band - $bias_width}]]
 set feed_box     [place $feed $x_feed $band_bottom]
 set couple_box   [place $couple $x_couple [expr {$y_top_band - $couple_width}]]
+set hold_cap_box [place $hold_cap $x_level [expr {$y_top_band - $hold_width}]]
 set hold_box     [place $feed $x_hold $band_bottom]
 
 # rhigh heads carry too little Metal2 for M2.d on their own
@@ -196,8 +211,10 @@ foreach bbox [list $feed_box $hold_box] {
 }
 
 # ======================================================================
-# Device row: XM5 | XM8 | XM6 | XM1 | XM7
+# Device row: XM10 | XM5 XM9 | XM8 | XM6 | XM1 | XM7
 # ======================================================================
+set level_box    [place $level $x_level $y_row]
+set feeder_box   [place $feeder $x_feeder $y_row]
 set unit_box     [place $unit $x_unit $y_row]
 set copy_box     [place $pull_copy $x_copy $y_row]
 set replica_box  [place $replica $x_replica $y_row]
@@ -207,10 +224,13 @@ set pull_box     [place $pull $x_pull $y_row]
 set follower_strips [strips $follower_box $follower_nf]
 set pull_strips     [strips $pull_box $pull_nf 0.31]
 lassign [strips $unit_box 1 0.31] vdd_x bias_drain_x
+lassign [strips $feeder_box 1 0.31] feeder_vdd_x feeder_drain_x
+set level_strips    [strips $level_box $level_nf 0.31]
 lassign [strips $copy_box 1 0.31] copy_replica_x copy_vss_x
 lassign [strips $replica_box 1] replica_x replica_bias_x
 
-set x_edge [expr {[lindex $hold_box 2] + 1.5}]
+# clear of XR5 and of the XM7 well tie, whichever reaches further
+set x_edge [expr {max([lindex $hold_box 2] + 1.5, [lindex $pull_box 2] + 3.0)}]
 set gate   [gate_y $follower_box]
 
 # ======================================================================
@@ -219,8 +239,9 @@ set gate   [gate_y $follower_box]
 set y_tie_mid [expr {$y_row + 5.0}]
 set x_tie_mid [expr {$copy_vss_x - 0.2}]
 
-ptap $x_unit 0.25 $x_edge 0.55
-rect m1 $x_unit 0.2 [expr {$x_edge + 0.2}] 0.6
+set x_left_vss [expr {$x_level - 1.4}]
+ptap [expr {$x_left_vss - 0.2}] 0.25 $x_edge 0.55
+rect m1 [expr {$x_left_vss - 0.2}] 0.2 [expr {$x_edge + 0.2}] 0.6
 ptap $x_tie_mid $y_tie_mid $x_edge [expr {$y_tie_mid + 0.3}]
 rect m1 $x_tie_mid [expr {$y_tie_mid - 0.05}] [expr {$x_edge + 0.2}] [expr {$y_tie_mid + 0.35}]
 rect m1 [expr {$x_edge - 0.2}] 0.2 [expr {$x_edge + 0.2}] [expr {$y_tie_mid + 0.35}]
@@ -242,11 +263,12 @@ rect m1 [expr {$copy_vss_x - 0.15}] $y [expr {$copy_vss_x + 0.15}] [expr {$y_tie
 
 # XM7 drains on a bar up to the middle tie
 set y_vss_bar [expr {$y_row + 4.2}]
+set last_drain [expr {($pull_nf - 1) | 1}]
 foreach x [every_other $pull_strips 1] {
     strap $x $pull_box [expr {$y_vss_bar + 0.5}]
 }
-rect m2 [expr {[lindex $pull_strips 1] - 0.1}] $y_vss_bar [expr {[lindex $pull_strips end-1] + 0.1}] [expr {$y_vss_bar + 0.5}]
-foreach k [list 1 [expr {$pull_nf / 2 | 1}] [expr {$pull_nf - 1}]] {
+rect m2 [expr {[lindex $pull_strips 1] - 0.1}] $y_vss_bar [expr {[lindex $pull_strips $last_drain] + 0.1}] [expr {$y_vss_bar + 0.5}]
+foreach k [list 1 [expr {$pull_nf / 2 | 1}] $last_drain] {
     set x [lindex $pull_strips $k]
     stack $x [expr {$y_vss_bar + 0.25}] 1 2
     rect m1 [expr {$x - 0.2}] [expr {$y_vss_bar + 0.25}] [expr {$x + 0.2}] $y_tie_mid
@@ -285,14 +307,15 @@ stack $x [expr {$y_replica + 0.25}] 1 2
 rect m2 [expr {$x - 0.2}] $y_replica [expr {$replica_x + 0.1}] [expr {$y_replica + 0.5}]
 
 # ======================================================================
-# VDD: XM5 source, its well, the follower drains
+# VDD: XM5 and XM9 sources, their well, the follower drains
 # ======================================================================
 set y_vdd [expr {[lindex $unit_box 3] + 0.25}]
-set x_well_left  [lindex $unit_box 0]
+set x_well_left  [lindex $feeder_box 0]
 set x_well_right [lindex $unit_box 2]
 rect nwell $x_well_left [expr {$y_row + 0.06}] $x_well_right [expr {$y_vdd + 1.2}]
 ntap [expr {$x_well_left + 0.5}] [expr {$y_vdd + 0.35}] [expr {$x_well_right - 0.5}] [expr {$y_vdd + 0.65}]
 strap $vdd_x $unit_box [expr {$y_vdd + 0.5}]
+strap $feeder_vdd_x $feeder_box [expr {$y_vdd + 0.5}]
 rect m2 $x_well_left $y_vdd $x_well_right [expr {$y_vdd + 1.0}]
 stack [expr {$x_well_left + 0.8}] [expr {$y_vdd + 0.5}] 1 2
 
@@ -310,24 +333,73 @@ stack $vdd_x $y_vdd_link 2 4
 rect m4 $vdd_x [expr {$y_vdd_link - 0.25}] $x_link [expr {$y_vdd_link + 0.25}]
 
 # ======================================================================
-# PBIAS: XM5 gate
+# PBIAS: XM9 and XM5 gates
 # ======================================================================
 set y_pbias [gate_y $unit_box]
 set x_pbias [centre_x $unit_box]
 rect m1 [expr {$x_pbias - 0.3}] [expr {$y_pbias - 0.08}] [expr {$x_pbias + 0.3}] [expr {$y_pbias + 0.08}]
+rect m1 [centre_x $feeder_box] [expr {$y_pbias - 0.08}] $x_pbias [expr {$y_pbias + 0.08}]
 
 # ======================================================================
-# BIAS: XM5 drain, XM6 diode, XC3 and XR4 on Metal4
+# FEED: XM5 drain, XM10 sources and well on Metal3
+# ======================================================================
+strap $feeder_drain_x $feeder_box $y_feed
+stack $feeder_drain_x $y_feed 2 3
+foreach x [every_other $level_strips 0] {
+    strap $x $level_box $y_feed
+    stack $x $y_feed 2 3
+}
+set x_level_tie [expr {[lindex $level_box 2] + 0.6}]
+rect nwell [lindex $level_box 0] [expr {$y_row + 0.06}] [expr {$x_level_tie + 0.9}] [expr {[lindex $level_box 3] - 0.06}]
+ntap $x_level_tie [expr {$y_row + 0.8}] [expr {$x_level_tie + 0.3}] [expr {$y_row + 1.7}]
+set x [expr {$x_level_tie + 0.15}]
+stack $x [expr {$y_row + 1.25}] 1 3
+rect m3 [expr {$x - 0.2}] [expr {$y_feed - 0.2}] [expr {$x + 0.2}] [expr {$y_row + 1.25}]
+rect m3 [expr {[lindex $level_strips 0] - 0.2}] [expr {$y_feed - 0.2}] [expr {$feeder_drain_x + 0.2}] [expr {$y_feed + 0.2}]
+
+# ======================================================================
+# VSS: XM10 drains over the top, down the left edge
+# ======================================================================
+set y_level_vss [expr {[lindex $level_box 3] + 0.4}]
+foreach x [every_other $level_strips 1] {
+    strap $x $level_box [expr {$y_level_vss + 0.2}]
+}
+rect m2 $x_left_vss [expr {$y_level_vss - 0.2}] [expr {[lindex $level_strips end-1] + 0.1}] [expr {$y_level_vss + 0.2}]
+stack $x_left_vss $y_level_vss 1 2
+rect m1 [expr {$x_left_vss - 0.2}] 0.5 [expr {$x_left_vss + 0.2}] $y_level_vss
+
+# ======================================================================
+# SENSE: XM9 drain, XM6 drain, XM10 gates and XC5 on Metal4
 # ======================================================================
 strap $bias_drain_x $unit_box $y_bias
 stack $bias_drain_x $y_bias 2 4
-tie_gate $replica_bias_x $replica_box
 strap $replica_bias_x $replica_box $y_bias
 stack $replica_bias_x $y_bias 2 4
 
+set x_sense [expr {$x_level - 0.6}]
+rect m4 $x_sense [expr {$y_bias - 0.25}] $replica_bias_x [expr {$y_bias + 0.25}]
+stack $x_sense $y_bias 1 4
+set x_level_gate [expr {([lindex $level_strips 0] + [lindex $level_strips 1]) / 2.0}]
+set y_level_gate [gate_y $level_box]
+rect m1 [expr {$x_level_gate - 0.15}] [expr {$y_bias - 0.15}] [expr {$x_level_gate + 0.15}] [expr {$y_level_gate + 0.08}]
+rect m1 $x_sense [expr {$y_bias - 0.15}] [expr {$x_level_gate + 0.15}] [expr {$y_bias + 0.15}]
+set x_hold_tab [expr {[lindex $hold_cap_box 2] - 2.0}]
+tab $hold_cap_box $x_hold_tab $y_bias 4 top
+
+# XC5 bottom plate to the lower tie
+set x_hold_vss [expr {[lindex $hold_cap_box 0] + 2.0}]
+rect m5 [expr {$x_hold_vss - 0.5}] 5.1 [expr {$x_hold_vss + 0.5}] [expr {[lindex $hold_cap_box 1] + 0.5}]
+stack $x_hold_vss 5.3 1 5
+rect m1 [expr {$x_hold_vss - 0.2}] 0.5 [expr {$x_hold_vss + 0.2}] 5.3
+
+# ======================================================================
+# BIAS: XM6 gate, XC3 and XR4 on Metal1
+# ======================================================================
 set x_bias_tab [expr {[lindex $bias_cap_box 0] + 2.0}]
-tab $bias_cap_box $x_bias_tab $y_bias 4 top
-rect m4 $bias_drain_x [expr {$y_bias - 0.25}] $replica_bias_x [expr {$y_bias + 0.25}]
+set x_replica_gate [centre_x $replica_box]
+rect m1 [expr {$x_replica_gate - 0.15}] [expr {$y_bias - 0.15}] [expr {$x_replica_gate + 0.15}] [expr {[gate_y $replica_box] + 0.08}]
+rect m1 [expr {$x_replica_gate - 0.15}] [expr {$y_bias - 0.15}] $x_bias_tab [expr {$y_bias + 0.15}]
+tab $bias_cap_box $x_bias_tab $y_bias 1 top
 
 # XR4 reaches the same plate from below
 set x_feed_tab [expr {[lindex $bias_cap_box 2] - 2.0}]
@@ -350,7 +422,11 @@ rect m1 [expr {$x_outc - 0.15}] [expr {$y_line - 0.15}] $x_couple_tab [expr {$y_
 # ======================================================================
 # PGATE: XM7 gates, XC4 bottom plate, XR5 top
 # ======================================================================
-set x_pgate [lindex $pull_strips end]
+# the last XM7 strip that still stands over the XC4 plate
+set x_pgate [lindex $pull_strips 0]
+foreach x $pull_strips {
+    if {$x <= [lindex $couple_box 2] - 2.0} { set x_pgate $x }
+}
 set y_pgate [expr {$y_top_band + 0.5}]
 rect m1 [expr {$x_pgate - 0.15}] [expr {$y_pgate - 0.15}] [expr {$x_pgate + 0.15}] [expr {$gate + 0.08}]
 # Drop under the OUTC line, clear of the XC4 tab for any XM7 finger count
@@ -375,6 +451,8 @@ port_label RFOUT metal3 [expr {$x_rfout_end - 0.6}] [expr {$y_row + 0.4}] $x_rfo
 port_label PBIAS metal1 [expr {$x_pbias - 0.1}] [expr {$y_pbias - 0.08}] [expr {$x_pbias + 0.1}] [expr {$y_pbias + 0.08}]
 rect m2 $x_well_left [expr {$y_vdd + 1.5}] [expr {$x_well_left + 1.0}] [expr {$y_vdd + 1.9}]
 port_label NBIAS metal2 $x_well_left [expr {$y_vdd + 1.5}] [expr {$x_well_left + 1.0}] [expr {$y_vdd + 1.9}]
+port_label FEED  metal3 [expr {$feeder_drain_x - 0.6}] [expr {$y_feed - 0.2}] [expr {$feeder_drain_x - 0.2}] [expr {$y_feed + 0.2}]
+port_label BIAS  metal1 [expr {$x_bias_tab - 1.0}] [expr {$y_bias - 0.15}] [expr {$x_bias_tab - 0.6}] [expr {$y_bias + 0.15}]
 port_label VDD   metal2 [expr {$x_well_left + 1.0}] $y_vdd [expr {$x_well_left + 2.0}] [expr {$y_vdd + 1.0}]
 port_label VSS   metal1 [expr {$x_edge - 1.0}] 0.2 $x_edge 0.6
 

@@ -1,0 +1,65 @@
+HIMRA buffer loop bench
+* ----------------------------------------------------------------------
+* buffer_loop.sp    buffer replica feed loop gain by double injection
+* ----------------------------------------------------------------------
+* The feed loop is broken where the follower's output FEED meets BIAS (XC3,
+* XR4 and the replica gate), so this deck wires the five blocks itself as
+* himra_core and himra do, with the probe between.
+
+* supply and enable
+VDD   vdd   0    {vdd}
+VEN   enin  0    {vdd}
+REN   enin  en   1k
+
+* core with the probe at the feed output
+Xstack  rfin dn dp gn outc 0             himra_stack
+Xref    pbias nbias enb vdd 0            himra_ref
+Xbias   pbias nbias gn gn enb 0 vdd 0    himra_bias
+Xbuffer outc rfout pbias nbias feed bias vdd 0 himra_buffer
+Xpd     en enb gn pbias nbias vdd 0      himra_pd
+
+* wire estimates between the blocks, as in himra_core
+XWOUTC  outc  0 cparasitic C=10f
+XWGN    gn    0 cparasitic C=20f
+XWRFOUT rfout 0 cparasitic C=10f
+XWPBIAS pbias 0 cparasitic C=15f
+XWNBIAS nbias 0 cparasitic C=15f
+XWENB   enb   0 cparasitic C=10f
+
+* double injection, Tian
+VINJ  bias  feed dc 0 ac 0
+IINJ  0     bias dc 0 ac 0
+
+* tanks, pad, port and load as in himra
+LTN   vdd   tn   7n
+RTN   tn    dn   9.676
+LTP   dp    tp   7n
+RTP   tp    0    9.676
+XCPAD rfin  0    cparasitic C=100f
+RSRC  0     rfin 50
+XCL   rfout 0    cap_cmim w=10u l=10u m=1
+
+.nodeset v(pbias)={vdd - 0.5} v(nbias)=0.35 v(gn)=0.9
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+op
+let stack_a = i(ltn)
+print stack_a > op_live.txt
+
+* voltage injection
+alter @vinj[acmag]=1
+alter @iinj[acmag]=0
+ac dec 40 1e3 1e10
+wrdata voltage.txt v(feed) v(bias) i(vinj)
+
+* current injection
+alter @vinj[acmag]=0
+alter @iinj[acmag]=1
+ac dec 40 1e3 1e10
+wrdata current.txt v(feed) v(bias) i(vinj)
+.endc
+.end
