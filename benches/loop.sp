@@ -15,7 +15,7 @@ REN   enin  en   1k
 Xstack  rfin dn dp gn outc 0             himra_stack
 Xref    pbias nbias enb vdd 0            himra_ref
 Xbias   pbias nbias amp gn enb 0 vdd 0   himra_bias
-Xbuffer outc rfout pbias nbias bias bias vdd 0 himra_buffer
+Xbuffer outc rfout pbias nbias feed feed vdd 0 himra_buffer
 Xpd     en enb gn pbias nbias vdd 0      himra_pd
 
 * wire estimates between the blocks, as in himra_core

@@ -5,7 +5,7 @@
 Xstack  RFIN DN DP GN OUTC VSS                   himra_stack
 Xref    PBIAS NBIAS ENB VDD VSS                  himra_ref
 Xbias   PBIAS NBIAS GN GN ENB VSS VDD VSS        himra_bias
-Xbuffer OUTC RFOUT PBIAS NBIAS BIAS BIAS VDD VSS himra_buffer
+Xbuffer OUTC RFOUT PBIAS NBIAS FEED FEED VDD VSS himra_buffer
 Xpd     EN ENB GN PBIAS NBIAS VDD VSS            himra_pd
 
 * wire estimates between the blocks

@@ -9,7 +9,7 @@ VEN   enin  0    {vdd}
 REN   enin  en   1k
 
 * follower and the blocks that bias it
-Xbuffer outc rfout pbias nbias bias bias vdd 0 himra_buffer
+Xbuffer outc rfout pbias nbias feed feed vdd 0 himra_buffer
 Xref    pbias nbias enb vdd 0           himra_ref
 Xpd     en enb gn pbias nbias vdd 0     himra_pd
 RGN     gn    0  1g
