@@ -26,7 +26,7 @@ set lmin            0.13
 # Spacings (um)
 # ======================================================================
 set pair_gap        0.5    ;# XM6 to XM1
-set pull_gap        1.0    ;# XM1 to the XM7 well
+set pull_gap        2.3    ;# XM1 to XM7, room for a well tie
 set well_gap        2.0    ;# NWell of another net, or NMOS to NWell
 set plate_gap       1.0    ;# MIM cells, TopMetal1 plates 1.8 apart
 set band_bottom     1.8    ;# lower edge of the capacitor band
@@ -291,6 +291,12 @@ set x_pull_tie [expr {[lindex $pull_box 2] + 0.6}]
 rect nwell [lindex $pull_box 0] [expr {$y_row + 0.06}] [expr {$x_pull_tie + 0.9}] [expr {$y_row + 2.4}]
 ntap $x_pull_tie [expr {$y_row + 0.8}] [expr {$x_pull_tie + 0.3}] [expr {$y_row + 1.7}]
 stack [expr {$x_pull_tie + 0.15}] [expr {$y_row + 1.25}] 1 3
+
+# a second tie at the left end, since 45 fingers span more than LU.a allows
+set x_pull_left_tie [expr {[lindex $pull_box 0] - 0.9}]
+rect nwell [expr {$x_pull_left_tie - 0.6}] [expr {$y_row + 0.06}] [lindex $pull_box 0] [expr {$y_row + 2.4}]
+ntap $x_pull_left_tie [expr {$y_row + 0.8}] [expr {$x_pull_left_tie + 0.3}] [expr {$y_row + 1.7}]
+stack [expr {$x_pull_left_tie + 0.15}] [expr {$y_row + 1.25}] 1 3
 
 # ======================================================================
 # REPLICA: XM6 source, XM8 source and its well
