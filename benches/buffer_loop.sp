@@ -25,6 +25,9 @@ XWRFOUT rfout 0 cparasitic C=10f
 XWPBIAS pbias 0 cparasitic C=15f
 XWNBIAS nbias 0 cparasitic C=15f
 XWENB   enb   0 cparasitic C=10f
+XWDN    dn    0 cparasitic C=30f
+XWDP    dp    0 cparasitic C=30f
+XWRFIN  rfin  0 cparasitic C=15f
 
 * double injection, Tian
 VINJ  bias  feed dc 0 ac 0
@@ -33,8 +36,10 @@ IINJ  0     bias dc 0 ac 0
 * tanks, pad, port and load as in himra
 LTN   vdd   tn   7n
 RTN   tn    dn   9.676
+XCTN  dn    vdd  cparasitic C=65f
 LTP   dp    tp   7n
 RTP   tp    0    9.676
+XCTP  dp    0    cparasitic C=65f
 XCPAD rfin  0    cparasitic C=100f
 RSRC  0     rfin 50
 XCL   rfout 0    cap_cmim w=10u l=10u m=1

@@ -45,9 +45,10 @@ set wr_vecnames
 * live operating point with EN high
 op
 let stack_a = i(l.xdut.ltn)
+let supply_a = -i(vdd)
 let x_v = v(xdut.xcore.xbias.x)
 let set_v = v(xdut.xcore.xbias.set)
-print stack_a x_v set_v > op_live.txt
+print stack_a supply_a x_v set_v > op_live.txt
 
 * replica against stack, both in the copy
 let copy_stack_a = i(lstn)
@@ -56,7 +57,9 @@ print copy_stack_a replica_a > op_replica.txt
 
 tran 2n 13.3u 0 5n
 let stack_a = i(l.xdut.ltn)
+let supply_a = -i(vdd)
 let ramp_a = i(l.xramp.ltn)
-wrdata tran.txt v(en) stack_a v(xdut.xcore.gn) v(vdd) ramp_a v(vramp)
+let ramp_supply_a = -i(vramp)
+wrdata tran.txt v(en) stack_a v(xdut.xcore.gn) v(vdd) ramp_a v(vramp) supply_a ramp_supply_a
 .endc
 .end

@@ -15,8 +15,9 @@ set feed_source_w   2      ;# XM5, 2.5 uA into FEED
 set level_w         5      ;# XM10 finger, the follower from SENSE to FEED
 set level_nf        4
 set hold_side       10     ;# XC5, 0.15 pF on SENSE
-set feed_w          0.5    ;# XR4 and XR5 rhigh, 78 kohm each
-set feed_l          24
+set feed_w          0.5    ;# XR4 and XR5 rhigh
+set feed_l          12     ;# XR4, 39 kohm, settles OUTC at start-up
+set hold_l          24     ;# XR5, 78 kohm
 set bias_side       18     ;# XC3, 0.5 pF
 set couple_side     20     ;# XC4, 0.6 pF
 
@@ -153,6 +154,7 @@ set feeder    [magic::gencell_makecell sg13g2::sg13_lv_pmos w $feed_source_w l $
 set level     [magic::gencell_makecell sg13g2::sg13_lv_pmos w $level_w l $lmin nf $level_nf conn_gates 1 {*}$mos]
 set hold_cap  [magic::gencell_makecell sg13g2::cap_cmim w $hold_side l $hold_side]
 set feed      [magic::gencell_makecell sg13g2::rhigh w $feed_w l $feed_l guard 0 bar 0]
+set hold      [magic::gencell_makecell sg13g2::rhigh w $feed_w l $hold_l guard 0 bar 0]
 set bias_cap  [magic::gencell_makecell sg13g2::cap_cmim w $bias_side l $bias_side]
 set couple    [magic::gencell_makecell sg13g2::cap_cmim w $couple_side l $couple_side]
 
@@ -168,6 +170,7 @@ set copy_width      [lindex [size $pull_copy] 0]
 set bias_width      [lindex [size $bias_cap] 0]
 set couple_width    [lindex [size $couple] 0]
 lassign [size $feed] feed_width feed_height
+set band_height [lindex [size $hold] 1]
 
 # ======================================================================
 # Floor plan
@@ -187,7 +190,7 @@ set x_bias_cap    [expr {$x_feed - $plate_gap - 0.18 - $bias_width}]
 set x_couple      [expr {$x_feed + $feed_width + 0.18 + $plate_gap}]
 set x_hold        [expr {$x_couple + $couple_width + $plate_gap + 0.18}]
 
-set y_top_band [expr {$band_bottom + $feed_height}]
+set y_top_band [expr {$band_bottom + $band_height}]
 set y_line     [expr {$y_top_band + 1.4}]
 set y_bias     [expr {$y_top_band + 2.3}]
 set y_feed     [expr {$y_top_band + 1.4}]
@@ -197,10 +200,11 @@ set y_row      [expr {$y_top_band + 3.3}]
 # Capacitor band: XC3, XR4, XC4, XR5
 # ======================================================================
 set bias_cap_box [place $bias_cap $x_bias_cap [expr {$y_top_band - $bias_width}]]
-set feed_box     [place $feed $x_feed $band_bottom]
+# XR4 is shorter than XR5 and hangs from the top of the band, where OUTC is
+set feed_box     [place $feed $x_feed [expr {$y_top_band - $feed_height}]]
 set couple_box   [place $couple $x_couple [expr {$y_top_band - $couple_width}]]
 set hold_cap_box [place $hold_cap $x_level [expr {$y_top_band - $hold_width}]]
-set hold_box     [place $feed $x_hold $band_bottom]
+set hold_box     [place $hold $x_hold $band_bottom]
 
 # rhigh heads carry too little Metal2 for M2.d on their own
 foreach bbox [list $feed_box $hold_box] {
@@ -412,7 +416,7 @@ set x_feed_tab [expr {[lindex $bias_cap_box 2] - 2.0}]
 set y_feed_tab 5.3
 tab $bias_cap_box $x_feed_tab $y_feed_tab 2 bottom
 lassign [head $feed_box bottom] x y
-rect m2 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y_feed_tab + 0.2}]
+rect m2 [expr {$x - 0.2}] [expr {$y_feed_tab - 0.2}] [expr {$x + 0.2}] $y
 rect m2 $x_feed_tab [expr {$y_feed_tab - 0.2}] [expr {$x + 0.2}] [expr {$y_feed_tab + 0.2}]
 
 # ======================================================================

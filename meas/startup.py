@@ -12,6 +12,7 @@ from meas.spicedata import MeasurementError, main, read_text, read_values, read_
 
 BAND = 0.02
 FINAL_WINDOW_S = 0.2e-6
+EDGE_GUARD_S = 20e-9    # the pd cell switches the supply current at once as EN falls
 RAMP_END_S = 10e-6
 SCALE_TOLERANCE = 0.01
 
@@ -51,6 +52,7 @@ def settle_time(time, current, start, stop, final):
 def enable_settle(time, current, start, stop, live):
     """Settle time of one enable; an enable that never reaches the live state
     counts as not settled within its whole window."""
+    stop -= EDGE_GUARD_S
     final = final_value(time, current, stop)
     if not within(final, live, LIVE_TOLERANCE):
         return stop - start, False
@@ -86,28 +88,36 @@ def replica_scale(netlist_text):
 
 
 def measure(folder):
-    live = read_values(os.path.join(folder, "op_live.txt"), ["stack_a", "x_v", "set_v"])
+    live = read_values(os.path.join(folder, "op_live.txt"), ["stack_a", "supply_a", "x_v", "set_v"])
     copy = read_values(os.path.join(folder, "op_replica.txt"), ["copy_stack_a", "replica_a"])
     if abs(live["stack_a"]) <= 0 or abs(copy["copy_stack_a"]) <= 0 or abs(copy["replica_a"]) <= 0:
         raise MeasurementError("live operating point carries no current")
     scale = replica_scale(read_text(os.path.join(folder, "cells.spice")))
-    time, enable, stack, gate, supply, ramp = read_vectors(
-        folder, "tran.txt", ["time", "v(en)", "stack_a", "v(xdut.xcore.gn)", "v(vdd)", "ramp_a"])
+    time, enable, stack, gate, supply, ramp, drawn, ramp_drawn = read_vectors(
+        folder, "tran.txt", ["time", "v(en)", "stack_a", "v(xdut.xcore.gn)", "v(vdd)", "ramp_a",
+                             "supply_a", "ramp_supply_a"])
     vdd = float(np.max(supply))
+
+    # The supply less the stack is the buffer's pair and its feed loop, the
+    # bias cell and the reference, so it shows the feed loop start.
+    rest, ramp_rest = drawn - stack, ramp_drawn - ramp
+    live_rest = live["supply_a"] - live["stack_a"]
 
     rises, falls = edges(time, enable, vdd / 2)
     if len(rises) != 3:
         raise MeasurementError(f"expected three enables, found {len(rises)}")
     stops = falls[:2] + [float(time[-1])]
-    settles, started = [], []
+    settles, started, rest_settles = [], [], []
     for start, stop in zip(rises, stops):
         settle, ok = enable_settle(time, stack, start, stop, live["stack_a"])
         settles.append(settle)
         started.append(ok)
+        rest_settles.append(enable_settle(time, rest, start, stop, live_rest)[0])
 
     first_stop = stops[0]
     headroom = vdd - final_value(time, gate, first_stop)
     ramp_settle, ramp_ok = enable_settle(time, ramp, RAMP_END_S, float(time[-1]), live["stack_a"])
+    ramp_rest_settle, _ = enable_settle(time, ramp_rest, RAMP_END_S, float(time[-1]), live_rest)
     return {
         "settle_us": max(settles) * 1e6,
         "settle_first_us": settles[0] * 1e6,
@@ -120,6 +130,8 @@ def measure(folder):
         "loop_error_mv": abs(live["x_v"] - live["set_v"]) * 1e3,
         "ramp_settle_us": ramp_settle * 1e6,
         "ramp_started": float(ramp_ok),
+        "rest_settle_us": max(rest_settles) * 1e6,
+        "rest_ramp_settle_us": ramp_rest_settle * 1e6,
     }
 
 

@@ -4,6 +4,8 @@
 import os
 import re
 
+import pytest
+
 from conftest import ROOT
 
 BLOCKS = {"xstack", "xref", "xbias", "xbuffer", "xpd"}
@@ -49,22 +51,31 @@ def test_core_nets_between_blocks_carry_estimates():
     assert shared | {"rfout"} <= set(estimates)
 
 
-def test_loop_bench_wires_the_core():
-    """The loop bench rebuilds himra_core with the probe between the
-    amplifier output (amp) and the rest of GN, and nothing else changed."""
+# each loop bench breaks one loop: the bias amplifier's output (amp) from
+# the rest of GN, or the buffer's feed output from BIAS
+LOOP_BENCHES = [("benches/loop.sp", "xbias", "pbias nbias gn gn ", "pbias nbias amp gn "),
+                ("benches/buffer_loop.sp", "xbuffer", " feed feed ", " feed bias ")]
+
+
+@pytest.mark.parametrize("deck, broken, joined, probed", LOOP_BENCHES)
+def test_loop_bench_wires_the_core(deck, broken, joined, probed):
+    """A loop bench rebuilds himra_core with the probe in its loop, and
+    nothing else changed."""
     core = instance_lines("spice/himra_core.spice", BLOCKS | ESTIMATES)
-    bench = instance_lines("benches/loop.sp", BLOCKS | ESTIMATES)
+    bench = instance_lines(deck, BLOCKS | ESTIMATES)
     assert set(core) == BLOCKS | ESTIMATES and set(bench) == set(core)
     for name in core:
         expected = renamed(core[name], {"vss": "0"})
-        if name == "xbias":
-            expected = expected.replace("pbias nbias gn gn ", "pbias nbias amp gn ")
+        if name == broken:
+            assert joined in expected, name
+            expected = expected.replace(joined, probed)
         assert bench[name] == expected, name
 
 
-def test_loop_bench_tanks_match_the_top():
+@pytest.mark.parametrize("deck", [bench for bench, *_ in LOOP_BENCHES])
+def test_loop_bench_tanks_match_the_top(deck):
     top = instance_lines("spice/himra.spice", TANKS | {"xctn", "xctp", "xcpad"})
-    bench = instance_lines("benches/loop.sp", TANKS | {"xctn", "xctp", "xcpad"})
+    bench = instance_lines(deck, TANKS | {"xctn", "xctp", "xcpad"})
     for name in top:
         assert bench[name].split()[2:] == top[name].split()[2:], name
 

@@ -14,7 +14,8 @@ VDD = 1.2
 FINAL = 7e-4
 RISES = (0.2e-6, 4.2e-6, 7.3e-6)
 FALLS = (3.2e-6, 7.2e-6)
-LIVE = {"stack_a": FINAL, "x_v": 0.998, "set_v": 1.001}
+REST = 3e-4
+LIVE = {"stack_a": FINAL, "supply_a": FINAL + REST, "x_v": 0.998, "set_v": 1.001}
 COPY = {"copy_stack_a": FINAL, "replica_a": FINAL / 24 / 1.08}
 
 # a stack of 24 NMOS fingers on GN and 48 PMOS fingers, replica of one and two
@@ -39,20 +40,34 @@ def enable_waveform(time):
     return enable
 
 
-def trace(folder, taus, final=FINAL, ramp_tau=0.1e-6):
-    """Stack current rising as 1 - exp(-t/tau) after each enable."""
-    time = np.linspace(0, 13.3e-6, 26601)
-    enable = enable_waveform(time)
-    stack = np.zeros_like(time)
+def rising(time, taus, final):
+    """A current rising as 1 - exp(-t/tau) after each enable."""
+    current = np.zeros_like(time)
     for (rise, fall), tau in zip(zip(RISES, FALLS + (1.0,)), taus):
         on = (time > rise) & (time < fall)
-        stack[on] = final * (1 - np.exp(-(time[on] - rise) / tau))
+        current[on] = final * (1 - np.exp(-(time[on] - rise) / tau))
+    return current
+
+
+def ramped(time, tau, final):
     after = time > startup.RAMP_END_S
-    ramp = np.where(after, FINAL * (1 - np.exp(-(time - startup.RAMP_END_S) / ramp_tau)), 0.0)
+    return np.where(after, final * (1 - np.exp(-(time - startup.RAMP_END_S) / tau)), 0.0)
+
+
+def trace(folder, taus, final=FINAL, ramp_tau=0.1e-6, rest_taus=(0.1e-6,) * 3, rest=REST,
+          rest_ramp_tau=0.1e-6):
+    """Stack current and the rest of the supply current rising after each
+    enable and after the ramp."""
+    time = np.linspace(0, 13.3e-6, 26601)
+    enable = enable_waveform(time)
+    stack = rising(time, taus, final)
+    ramp = ramped(time, ramp_tau, FINAL)
     write_table(folder / "tran.txt", [("time", time), ("v(en)", enable), ("stack_a", stack),
                                       ("v(xdut.xcore.gn)", 0.9 * enable / VDD),
                                       ("v(vdd)", np.full_like(time, VDD)), ("ramp_a", ramp),
-                                      ("v(vramp)", np.minimum(time / 10e-6, 1) * 1.14)])
+                                      ("v(vramp)", np.minimum(time / 10e-6, 1) * 1.14),
+                                      ("supply_a", stack + rising(time, rest_taus, rest)),
+                                      ("ramp_supply_a", ramp + ramped(time, rest_ramp_tau, REST))])
     write_values(folder / "op_live.txt", LIVE)
     write_values(folder / "op_replica.txt", COPY)
     (folder / "cells.spice").write_text(NETLIST)
@@ -71,6 +86,20 @@ def test_worst_of_three_either_order(tmp_path, taus):
     assert figures["replica_ratio"] == pytest.approx(1.08)
     assert figures["loop_error_mv"] == pytest.approx(3.0)
     assert figures["ramp_settle_us"] == pytest.approx(0.1 * math.log(50), abs=0.002)
+
+
+@pytest.mark.parametrize("rest_taus", [(0.3e-6, 0.1e-6, 0.05e-6), (0.05e-6, 0.1e-6, 0.3e-6)])
+def test_rest_of_the_supply_worst_of_three(tmp_path, rest_taus):
+    trace(tmp_path, (0.1e-6,) * 3, rest_taus=rest_taus, rest_ramp_tau=0.2e-6)
+    figures = startup.measure(str(tmp_path))
+    assert figures["rest_settle_us"] == pytest.approx(0.3 * math.log(50), abs=0.002)
+    assert figures["rest_ramp_settle_us"] == pytest.approx(0.2 * math.log(50), abs=0.002)
+    assert figures["settle_us"] == pytest.approx(0.1 * math.log(50), abs=0.002)
+
+
+def test_rest_that_never_starts_is_not_settled(tmp_path):
+    trace(tmp_path, (0.1e-6,) * 3, rest=0.0)
+    assert startup.measure(str(tmp_path))["rest_settle_us"] >= 3.0
 
 
 def test_flat_zero_trace_is_not_settled(tmp_path):

@@ -80,8 +80,8 @@ T {0.5 pF, shorts replica noise} 715 -55 0 0 0.15 0.15 {}
 N 700 -70 700 400 {lab=VSS}
 N 700 -130 700 -160 {lab=BIAS}
 C {lab_wire.sym} 700 -145 0 0 {name=l9 lab=BIAS}
-C {sg13g2_pr/rhigh.sym} 700 -190 0 0 {name=R4 w=0.5u l=24u m=1 b=0 body=VSS model=rhigh spiceprefix=X}
-T {78 kohm, little noise current into OUTC} 715 -200 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 700 -190 0 0 {name=R4 w=0.5u l=12u m=1 b=0 body=VSS model=rhigh spiceprefix=X}
+T {39 kohm, settles OUTC at start-up, little noise into OUTC} 715 -200 0 0 0.15 0.15 {}
 N 700 -220 700 -280 {lab=OUTC}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 -280 0 0 {name=M1 w=108u l=0.13u ng=45 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X
