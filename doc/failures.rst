@@ -554,3 +554,47 @@ fitted. At tt alpha reads 1.96, close to the square law, the worst level
 of the follower sweep lies 0.08 dB from the transistors, and the model's
 P1dB is -13.25 dBm against -13.47 dBm on transistors (model and p1db
 benches at tt, commit 4e900cc).
+
+24 Follower feed starved at low supply
+======================================
+
+The replica feed sourced 10 uA from VDD into BIAS, one V_GS of XM1 and one
+V_SG of XM7 above VSS, 1.107 V at ss_cold against 1.14 V, so XM5 had 33 mV
+across it. The pair ran 90 uA at ss_cold and 205 uA at ss_hot against
+297 uA at tt, and the buffer's current over the reference's read 6.8 and
+10.6 against 15.7 at tt (power bench). Lower density alone could not
+mend it: with 30 fingers, 166 uA at ss_cold needs OUTC at 1.173 V, over
+the supply, and an XM1 body tied to its source would save only about
+50 mV. A sink below the replica was not built either, because XM8's
+drain must stay under about |V_Tp| while a PMOS pull-up of BIAS would
+leave that node moving with supply and corner, and at ff_cold it would
+turn XM8 off.
+
+The feed is now a loop. XM6 drains into SENSE, which XM9 feeds from
+PBIAS, and a wide, short PMOS follower XM10 takes SENSE back to BIAS, so
+the pair's current is set by a mirror of the reference with 0.3 to 0.4 V
+across its source at ss_cold. XM1 and XM7 have 45 fingers each, so their
+V_GS and V_SG fit under the supply at ss_cold. The first sizing of XM10
+(2/1 um at 2.5 uA) had a V_SG of 0.62 V, more than XM6's V_GS, which put
+XM6 in triode with 13 mV across it and held BIAS at 1.125 V at tt. A wide,
+short XM10 leaves XM6 about 0.15 V. The loop is broken where FEED meets
+BIAS in its own bench (phase margin 64 to 97 degrees), and the ratio
+reads 13.87, 12.55, 12.82 and 14.88 at tt, ss_cold, ss_hot and ff_cold
+(``signoff sim`` of the power and buffer_loop benches, commit 5776c53 of
+the buffer's branch).
+
+The supply current less the stack's first settled 2.3 us after EN rose at
+ss_cold, over the 2 us that the stack's own start-up is held to, because
+OUTC follows BIAS through XR4 (78 kohm) into about 1.5 pF with a time
+constant near 0.3 us there (startup bench at ss_cold). Also the figure
+read the whole window as unsettled, since the power-down cell cuts the
+supply current at once as EN falls. The figure now ends 20 ns before each
+falling edge, and XR4 is halved to 39 kohm, which brings the settling to
+1.73 us at ss_cold (1.54 us at 20 kohm was not needed). Its noise current
+into OUTC stays about 1% of the stack's drain noise there.
+
+Drawing 45 fingers brought four layout faults: the XM7 VSS via stack at
+strip nf-1 landed on an RFOUT strip and shorted RFOUT to VSS, the VSS
+metal at the right edge ran through XM7's well tie, the PGATE drop left
+the XC4 plate, and the wider XM7 well needed a tie at each end for LU.a.
+Each was mended in the layout script before DRC and LVS passed.
