@@ -83,10 +83,12 @@ def test_characteristics_table(tmp_path):
     assert text.rstrip().endswith("- model")
 
 
-def power_run(root, figures):
-    folder = root / "spec" / "power" / "tt"
-    folder.mkdir(parents=True)
-    (folder / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+def power_run(root, figures, corners=("tt", "ss_cold", "ss_hot", "ff_cold")):
+    for scale, corner in enumerate(corners, 1):
+        folder = root / "spec" / "power" / corner
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text("".join(f"{name} = {value * scale}\n"
+                                                 for name, value in figures.items()))
     return root
 
 
@@ -100,9 +102,17 @@ def test_supply_split_table(tmp_path):
     assert result.returncode == 0, result.stderr
     text = (tmp_path / "datasheet_split.rst").read_text()
     assert "test run" in text
-    assert "     - 560.0\n     - 56.0" in text
-    assert "   * - Total\n     - 1000.0" in text
-    assert "1200 uW" in text
+    assert "   * - Stack, MN and MP\n     - 560.0\n     - 1120.0\n     - 1680.0\n     - 2240.0" in text
+    assert "   * - Total\n     - 1000.0\n     - 2000.0" in text
+    assert "   * - Buffer over reference\n     - 5.00\n     - 5.00" in text
+    assert "   * - Power (uW)\n     - 1200\n     - 2400" in text
+
+
+def test_supply_split_without_a_corner_fails(tmp_path):
+    power_run(tmp_path, SPLIT, corners=("tt", "ss_cold", "ss_hot"))
+    result = run_script(tmp_path, tmp_path, "split")
+    assert result.returncode != 0
+    assert not (tmp_path / "datasheet_split.rst").exists()
 
 
 def test_supply_split_without_a_block_fails(tmp_path):
