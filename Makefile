@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 CROSSINGS        := ss_cold_bcs ff_hot_low ff_hot_high ss_hot_high tt_cold_low ff_cold_wcs
-CROSSING_BENCHES := ac noise p1db power startup loop
+CROSSING_BENCHES := ac noise p1db power startup loop buffer_loop
 
 # XS sits at 0.48 V at tt; the n-well junction is sized at that bias
 XS_BIAS  := 0.48

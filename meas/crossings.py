@@ -17,7 +17,10 @@ ROWS = [("worst S11 (dB)",             "ac",      "s11_max_db",    "{:.2f}"),
         ("headroom (mV)",              "startup", "headroom_mv",   "{:.0f}"),
         ("loop error (mV)",            "startup", "loop_error_mv", "{:.1f}"),
         ("settling after enable (us)", "startup", "settle_us",     "{:.2f}"),
-        ("loop phase margin (deg)",    "loop",    "pm_deg",        "{:.1f}")]
+        ("loop phase margin (deg)",    "loop",    "pm_deg",        "{:.1f}"),
+        ("buffer over reference",      "power",   "buffer_ratio",  "{:.2f}"),
+        ("buffer settling (us)",       "startup", "rest_settle_us", "{:.2f}"),
+        ("feed loop phase margin (deg)", "buffer_loop", "pm_deg",  "{:.1f}")]
 LINE = re.compile(r"^(\w+) (\w+): (\w+=.*)$")
 
 
