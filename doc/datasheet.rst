@@ -36,7 +36,7 @@ diagram is shown below.
           MN gate on GN, held by Cdec; MP gate on VSS; MP n-well on XS
 
    [ref: beta multiplier, start-up] --PBIAS, NBIAS--> [bias: replica at 1/24, 5T OTA] --GN--> MN
-                                                  \--> buffer replica feed
+                                                  \--> buffer feed loop (replica of one finger each)
    EN --> [pd: inverter, clamps on GN, PBIAS, NBIAS] --ENB--> ref start-up, OTA header
 
 2 Pins
@@ -116,6 +116,58 @@ The amplifier is specified over the conditions in the table below.
      - 10
      -
      -
+   * - Capacitance at each drain from its inductor and route
+     - 75
+     - 95
+     - 135
+     - fF
+
+The tanks are centred on 95 fF at each drain outside the core: 65 fF of
+the inductor's own capacitance and 30 fF of route. An inductor and route
+that add 20 fF less or 40 fF more detune the tanks, with the figures given
+in the table below (``make drain-load`` on commit 7b34e48). At 40 fF more
+the locked rows still hold, but the gain at ss_cold falls under 11 dB and
+the noise figure at ss_hot rises over 5.6 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Gain, -20 fF (dB)
+     - Gain, +40 fF (dB)
+     - S11, -20 fF (dB)
+     - S11, +40 fF (dB)
+     - NF, -20 fF (dB)
+     - NF, +40 fF (dB)
+   * - tt
+     - 15.32
+     - 14.65
+     - -8.64
+     - -9.00
+     - 4.25
+     - 4.46
+   * - ss_cold
+     - 13.76
+     - 10.25
+     - -8.22
+     - -8.60
+     - 4.52
+     - 5.16
+   * - ss_hot
+     - 14.08
+     - 10.80
+     - -8.29
+     - -8.67
+     - 5.26
+     - 5.88
+   * - ff_cold
+     - 13.57
+     - 16.00
+     - -8.94
+     - -9.19
+     - 3.56
+     - 3.46
 
 Every figure in sections 4 and 5 is taken at the four sign-off corners
 given in the table below. The slow corners take the kit's worst-case
@@ -172,10 +224,11 @@ from their schematics. Rows marked "model" come from the Verilog-A model.
 
 .. include:: datasheet_characteristics.rst
 
-The supply current of each block at tt is given in the table below. It
-is measured by the power bench on a copy of the core whose blocks each
-draw from their own source, and the copy must draw within 15% of the
-LNA itself.
+The supply current of each block at every corner is given in the table
+below. It is measured by the power bench on a copy of the core whose
+blocks each draw from their own source, and the copy must draw within 15%
+of the LNA itself. The buffer's feed loop holds its current near 13 to 15
+times the reference's at every corner.
 
 .. include:: datasheet_split.rst
 
@@ -233,8 +286,8 @@ names the sign-off run that made the curve.
 ========
 
 The stack and the buffer are drawn. The reference, the bias loop and the
-power-down cell are not drawn. The sizes of the drawn blocks are given
-in the table below.
+power-down cell are not drawn. The sizes of the drawn blocks, from the GDS
+of commit 7b34e48, are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -244,11 +297,11 @@ in the table below.
      - Size
      - Area
    * - himra_stack
-     - 164.6 x 125.4 um
-     - 20,641 um2
+     - 161.3 x 125.4 um
+     - 20,227 um2
    * - himra_buffer
-     - 52.1 x 40.6 um
-     - 2,117 um2
+     - 74.1 x 36.1 um
+     - 2,675 um2
 
 .. figure:: layout_himra_stack.png
    :width: 80%
@@ -274,10 +327,12 @@ writes ``build/model/himra.osdi``) and holds these parts:
 - a transconductance polynomial (a1, a2, a3) from RFIN into each drain,
   with a quadrature part of a1,
 - the admittance of each drain node, the drain-to-drain terms through XS,
-  and the off-core tank (7 nH with the series loss of Q = 10),
+  and the off-core tank (7 nH with the series loss of Q = 10 and the
+  inductor's own 65 fF),
 - the two coupling capacitors into OUTC and the admittance at OUTC,
-- the push-pull follower, an NMOS push and a PMOS pull that share one rest
-  current and each follow a smooth knee that never goes below zero, so
+- the push-pull follower, an NMOS push and a PMOS pull that carry the
+  block's rest current and each follow the alpha-power law
+  I = I_rest (1 + g v / (alpha I_rest))^alpha with a smooth cutoff, so
   that the pull grows as OUTC falls, with the pull's share of the
   transconductance, the gate-source capacitance and the output conductance,
 - white noise at each drain and at the follower output, and the thermal
@@ -286,10 +341,11 @@ writes ``build/model/himra.osdi``) and holds these parts:
 The model card ``himra_fit`` is fitted at each corner by the model bench
 (``meas/model.py``), which simulates the stack with its bias and tanks and
 the follower into its 150 fF load, each alone. The admittances come from
-ac runs at 2.2 GHz, the noise densities from .noise runs, the stack's a2
-and a3 from a stepped tone on the stack, the pull's share from the
-follower's two-port with and without PGATE held at AC ground, and the
-follower's rest current and knee from a stepped 2.2 GHz tone at OUTC. The card of each corner is
+ac runs at 2.2 GHz, the drain noise densities from the stack's .noise at
+OUTC device by device, the stack's a2 and a3 from a stepped tone on the
+stack, the pull's share from the follower's two-port with and without
+PGATE held at AC ground, the rest current from the follower block's
+supply current, and alpha alone from a stepped 2.2 GHz tone at OUTC. The card of each corner is
 written to ``himra_fit.spice`` in that corner's run folder. A deck loads
 the OSDI file (``osdi build/model/himra.osdi`` in its ``.spiceinit``),
 includes ``model/himra_model.spice`` and the card, and places
@@ -303,8 +359,9 @@ figure of the whole LNA on transistors are simulated in the same bench.
 .. include:: datasheet_model.rst
 
 Every admittance is fitted at exactly 2.2 GHz, so the model is exact only
-there and approximate across the band. Its P1dB at tt reads 0.39 dB above
-the transistor sweep (-13.08 against -13.47 dBm).
+there and approximate across the band. Its P1dB at tt reads 0.19 dB under
+the transistor sweep (-13.25 against -13.06 dBm), from the p1db bench of
+the run named in section 4, which fits the model beside the sweep.
 
 8 Limitations
 =============
@@ -318,9 +375,11 @@ The figures above hold under the following assumptions.
 - The pad at RFIN is a 100 fF estimate, not an extracted pad. The input
   match depends on it directly.
 - There is no ESD device at any pin.
-- The worst S11 is -8.95 dB at tt and -8.51 dB at ss_cold, inside the
+- The worst S11 is -8.77 dB at tt and -8.35 dB at ss_cold, inside the
   limit of section 4 but over the design target of -9 dB, which only
   ff_cold meets. HIMRA crossings, section 2, gives the crossings.
 - The bypass mode is not built yet. Its cell is estimated to add about
   50 fF at RFIN and 20 fF at OUTC, and with that load the worst S11 is
-  -8.24 dB at ss_cold and the noise figure 5.71 dB at ss_hot.
+  -8.47, -8.08, -8.14 and -8.69 dB and the noise figure 4.36, 4.84, 5.58
+  and 3.54 dB at tt, ss_cold, ss_hot and ff_cold (``make bypass-load`` on
+  commit 7b34e48), against design targets of -8.5 dB and 5.6 dB.

@@ -385,8 +385,8 @@ fixed with it, so they stay open here.
        The model's follower is a push and a pull with one fitted rest
        current, and the planted slip draws XM7 in 6 fingers.
      - The p1db bench at tt and the model bench at every corner:
-       transistor P1dB -13.47 dBm at tt, model P1dB from -13.08 dBm (tt) to -8.84 dBm (ss_cold), 0.39 dB from the transistors at tt (``signoff run --release signoff/himra.toml`` on commit 008f85c). The fault ``buffer_pull_fingers`` at every corner:
-       a miss. With XM7 in 6 fingers the model's P1dB still meets the -22 dBm row at every corner, so sign-off reports that the slip catches nothing, and the fault stands in ``signoff/pending`` until a slip that the row catches replaces it.
+       transistor P1dB -13.47 dBm at tt, model P1dB from -13.08 dBm (tt) to -8.84 dBm (ss_cold), 0.39 dB from the transistors at tt (``signoff run --release signoff/himra.toml`` on commit 008f85c). The fault ``buffer_pull_fingers`` at every corner
+       was a miss there, because with XM7 in 6 fingers the model's P1dB still met the -22 dBm row. The slip is now aimed at the model's IIP3 (section 6, LP-4).
    * - NR-2
      - The bypass's T-switch would load OUTC in the amplifier mode.
      - high
@@ -420,3 +420,155 @@ fixed with it, so they stay open here.
      - medium
      - Open. The slip is aimed at the nf row with the bypass mode.
      - None yet.
+
+6 Findings of the review of the low-power point
+===============================================
+
+The low-power point at 1.13 mW was reviewed with its schematics, the
+netlists that sign-off simulated, the benches, the model's fits and the
+sign-off tables of a fresh clone's CI, by hand and with one probe at
+ss_cold. The findings and the run that covers each are listed below.
+Figures named "release run" come from ``signoff run --release
+signoff/himra.toml`` on commit 7b34e48, and the bypass-load and
+drain-load figures from ``make bypass-load`` and ``make drain-load`` on
+commit 7b34e48.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LP-1
+     - The replica feed XM5 had 33 mV across it at ss_cold, so the pair ran
+       90 uA at ss_cold and 205 uA at ss_hot against 297 uA at tt.
+     - high
+     - The feed is a loop: XM6 drains into SENSE, fed from PBIAS by XM9,
+       and the PMOS follower XM10 takes SENSE back to BIAS, so a mirror of
+       the reference with 0.3 to 0.4 V across it sets the pair. XM1 and
+       XM7 have 45 fingers each. XR4 is 39 kohm so that OUTC settles in
+       the start-up time.
+     - Row ``buffer_ratio`` (buffer over reference current within 20% of
+       13.87, its tt ratio): 12.55 to 14.88. Row ``buffer_loop_pm``: worst
+       67.9 deg at ff_cold. Rows ``buffer_startup`` and
+       ``buffer_startup_ramp``: worst 1.73 and 0.19 us at ss_cold (release
+       run).
+   * - LP-2
+     - DN and DP carried no estimate of the route to the inductors nor of
+       the inductors' own capacitance, and RFIN none for the route from
+       the pad.
+     - high
+     - Each inductor carries 65 fF in himra, and himra_core puts 30 fF on
+       DN and DP and 15 fF on RFIN, each with the wire it assumes. The
+       trims are re-centred at 16.7 um (DN) and 18.2 um (DP), and the
+       datasheet states the drain capacitance as an application condition.
+     - ``tests/test_estimates.py`` holds the estimates until the core is
+       drawn. The ac and noise benches at every corner with them: gain
+       worst 12.66 dB and noise figure worst 5.43 dB (release run).
+       ``make drain-load``: with 40 fF more on each drain the gain at
+       ss_cold is 10.25 dB and the noise figure at ss_hot 5.88 dB, with
+       20 fF less 13.76 dB and 5.26 dB.
+   * - LP-3
+     - The slow corners held too little S11 and noise margin for the
+       bypass load and the core wiring.
+     - medium
+     - The follower is fed at the slow corners and the trims are chosen
+       from S11 at ss_cold against the noise figure at ss_hot. The S11
+       target of -8.5 dB with the bypass load is not met after three
+       recorded attempts (record of design failures, section 22) and
+       stands in ``signoff/pending``.
+     - ``make bypass-load``: worst S11 -8.47, -8.08, -8.14 and -8.69 dB,
+       noise figure 4.36, 4.84, 5.58 and 3.54 dB and gain 15.29, 11.96,
+       12.41 and 14.60 dB at tt, ss_cold, ss_hot and ff_cold.
+   * - LP-4
+     - The planted follower slip was aimed at a row that it improves.
+     - medium
+     - The slip was computed on the fed follower first. XM7 in 6 of 45
+       fingers moved the model's IIP3 to -12.24, -12.90, -10.64 and
+       -10.68 dBm, and XM7 in 5 of 45 (a dropped digit) to -12.82,
+       -13.43, -11.07 and -11.43 dBm at tt, ss_cold, ss_hot and ff_cold
+       (model bench on a patched copy). The 5-finger slip is planted and
+       aimed at the own row ``model_iip3`` (the stretch row's -10 dBm at
+       every corner), which it misses by 3.4 dB at ss_cold.
+     - The fault ``buffer_pull_fingers`` at every corner, caught (release
+       run). The clean model's IIP3 is -4.56 dBm at worst (tt).
+   * - LP-5
+     - CI ran two single-thread power sweeps of about 25 minutes each.
+     - medium
+     - The p1db bench is a command bench that runs every level alone, in
+       parallel, and fits the model beside it for the P1dB agreement. The
+       model bench keeps its fits and model runs, so the fault reruns a
+       bench of about three minutes a corner.
+     - Rows ``p1db_small_signal`` (0.030 dB), ``p1db_settled``
+       (0.0004 dB) and ``model_p1db_agreement`` (0.19 dB) at tt, with the
+       transistor P1dB at -13.06 dBm (release run). The p1db bench took
+       22 minutes of that run on a loaded machine.
+   * - LP-6
+     - The model's rest current was fitted at 848 uA against 297 uA drawn,
+       and the stack noise was rescaled to meet OUTC.
+     - low
+     - The rest current is the block's supply current and only the
+       alpha-power exponent of the knee is fitted (1.96 at tt). The drain
+       noise densities come from the stack's .noise at OUTC device by
+       device.
+     - The model bench's fit log and ``tests/test_model.py``. ``make
+       records`` records a transistor power sweep at ss_cold against the
+       model (HIMRA model records).
+
+7 Findings of the review of the margin plan
+===========================================
+
+The plan for the margin at the slow corners was reviewed by hand before
+the work. Its findings and where each is covered are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - MR-1
+     - A row on the follower's current within 30% of tt fails at ss_cold
+       whatever the feed, because the reference runs 30% low there.
+     - high
+     - The row holds the buffer's current over the reference's within 20%
+       of its tt ratio.
+     - Row ``buffer_ratio``, as LP-1.
+   * - MR-2
+     - Of the three levers named for the feed, raising the PMOS gate has
+       the wrong sign, lower density spends the gain and a sink needs an
+       unbudgeted loop.
+     - high
+     - A loop was taken, with 45 fingers in the pair, so that its V_GS and
+       V_SG fit at ss_cold. The loop has its phase-margin row and its
+       start-up rows.
+     - Rows ``buffer_loop_pm``, ``buffer_startup`` and
+       ``buffer_startup_ramp``, as LP-1.
+   * - MR-3
+     - A slip aimed at the model's gain would pass once the follower is
+       fed.
+     - high
+     - The slip is aimed at the model's IIP3, as LP-4.
+     - As LP-4.
+   * - MR-4
+     - Centring the tanks between ss and ff_cold costs the slow corners,
+       and the inductor estimate may be low.
+     - medium
+     - The trims are split and chosen at ss_cold against ss_hot, and each
+       inductor carries 65 fF, inside the 55 to 85 fF of the kit's Magic
+       coefficients.
+     - ``make drain-load``, as LP-2.
+   * - MR-5
+     - Moving the model's sweep to another bench still leaves two
+       25-minute sweeps.
+     - medium
+     - One sweep, as parallel single-level decks, which starts at -30 dBm
+       with 11 levels and adds levels only where the gain has not yet
+       fallen 1 dB.
+     - As LP-5.

@@ -23,7 +23,7 @@ RFIN --+-- Cin --XS--[MN]--DN--Ccn--+         |
        MN gate on GN, held by Cdec; MP gate on VSS; MP n-well on XS
 
 [ref: beta multiplier, start-up] --PBIAS, NBIAS--> [bias: replica at 1/24, 5T OTA] --GN--> MN
-                                               \--> buffer replica feed
+                                               \--> buffer feed loop (replica of one finger each)
 EN --> [pd: inverter, clamps on GN, PBIAS, NBIAS] --ENB--> ref start-up, OTA header
 ```
 
@@ -34,7 +34,7 @@ over the corners, the layouts and the use of the model.
 
 The table below gives every row of the specification as the last whole
 sign-off run measured it (`signoff run --release signoff/himra.toml` at
-commit 008f85c, SIGNOFF FAIL, because the planted slip buffer_pull_fingers is not caught; every row passed). In that run the
+commit 7b34e48, SIGNOFF PASS). In that run the
 stack and the buffer are simulated from their extracted layouts (the stack
 from Magic's netlist with MP's n-well junction added) and the reference, the
 bias loop and the power-down cell from their schematics. Sign-off prints
@@ -48,43 +48,44 @@ simulations of the stack and the follower alone.
 
 | Row           | Limit            | Typical      | Worst                    |
 |---------------|------------------|--------------|--------------------------|
-| s11           | at most -8 dB    | -8.95 dB     | -8.51 dB at ss_cold      |
-| gain          | at least 9 dB    | 15.71 dB     | 12.33 dB at ss_cold      |
-| gain_mismatch | at least 9 dB    |              | 15.34 dB, sample 8 of 20 |
-| nf            | at most 6 dB     | 4.47 dB      | 5.56 dB at ss_hot        |
-| nf_stretch    | at most 4.5 dB   | 4.47 dB      | met (stretch row)        |
-| p1db          | at least -22 dBm | -13.47 dBm   |                          |
-| p1db_model    | at least -22 dBm | -13.08 dBm   | -13.08 dBm at tt         |
-| model_gain    | at most 0.5 dB   | 0.051 dB     | 0.051 dB at tt           |
-| iip3_stretch  | at least -10 dBm |              | -5.60 dBm at ss_cold (stretch row) |
-| power         | at most 2.2 mW   | 1.126 mW     |                          |
-| power_mismatch| at most 2.2 mW   |              | 1.24 mW, sample 11 of 20 |
+| s11           | at most -8 dB    | -8.77 dB     | -8.35 dB at ss_cold      |
+| gain          | at least 9 dB    | 15.57 dB     | 12.66 dB at ss_cold      |
+| gain_mismatch | at least 9 dB    |              | 15.28 dB, sample 8 of 20 |
+| nf            | at most 6 dB     | 4.28 dB      | 5.43 dB at ss_hot        |
+| nf_stretch    | at most 4.5 dB   | 4.28 dB      | met (stretch row)        |
+| p1db          | at least -22 dBm | -13.06 dBm   |                          |
+| p1db_model    | at least -22 dBm | -13.25 dBm   | -13.25 dBm at tt         |
+| model_gain    | at most 0.5 dB   | 0.049 dB     | 0.049 dB at tt           |
+| iip3_stretch  | at least -10 dBm | -4.56 dBm    | -4.56 dBm at tt (stretch row) |
+| power         | at most 2.2 mW   | 1.083 mW     |                          |
+| power_mismatch| at most 2.2 mW   |              | 1.18 mW, sample 11 of 20 |
 | headroom      | at least 60 mV   |              | 122 mV at ss_cold        |
-| startup       | at most 2 us     | 0.80 us      | 1.28 us at ss_cold       |
+| startup       | at most 2 us     | 0.81 us      | 1.28 us at ss_cold       |
 | loop_pm       | at least 50 deg  | 67.5 deg     | 63.1 deg at ff_cold      |
 
-The supply current splits at tt as below, from the power bench's copy of
-the core with each block on its own supply (same run).
+The supply current splits as below at each corner, from the power
+bench's copy of the core with each block on its own supply (same run).
 
-| Block     | Supply current | Share  |
-|-----------|----------------|--------|
-| Stack     | 562.5 uA       | 60.0%  |
-| Buffer    | 297.1 uA       | 31.7%  |
-| Bias loop | 59.6 uA        | 6.4%   |
-| Reference | 18.9 uA        | 2.0%   |
-| Power-down| 0.0001 uA      | 0.0%   |
+| Block     | tt       | ss_cold  | ss_hot   | ff_cold  |
+|-----------|----------|----------|----------|----------|
+| Stack     | 562.5 uA | 370.7 uA | 559.9 uA | 609.1 uA |
+| Buffer    | 261.6 uA | 165.1 uA | 247.0 uA | 289.8 uA |
+| Bias loop | 59.6 uA  | 39.5 uA  | 55.2 uA  | 66.7 uA  |
+| Reference | 18.9 uA  | 13.2 uA  | 19.3 uA  | 19.5 uA  |
+| Power-down| 0.0 uA   | 0.0 uA   | 0.0 uA   | 0.0 uA   |
+| Buffer over reference | 13.87 | 12.55 | 12.81 | 14.88 |
 
 The drawn blocks have configurations of their own, which pass DRC, LVS and
 extraction and hold their locked row at every corner with the other blocks
 as schematics (`signoff run --release signoff/himra_stack.toml` and
-`signoff run --release signoff/himra_buffer.toml` at commit 008f85c, both
+`signoff run --release signoff/himra_buffer.toml` at commit 7b34e48, both
 SIGNOFF PASS, where sign-off marks the figures as taken on the layout).
 Their sizes and rows are given below.
 
 | Block        | Size               | Area         | Row on its extracted netlist |
 |--------------|--------------------|--------------|------------------------------|
-| himra_stack  | 164.6 x 125.4 um   | 20,641 um2   | s11, worst -8.54 dB at ss_cold |
-| himra_buffer | 52.1 x 40.6 um     | 2,117 um2    | gain, worst 11.11 dB at ss_cold |
+| himra_stack  | 161.3 x 125.4 um   | 20,227 um2   | s11, worst -8.45 dB at ss_cold |
+| himra_buffer | 74.1 x 36.1 um     | 2,675 um2    | gain, worst 11.31 dB at ss_cold |
 
 The project's own rows hold the power of the low-power point
 (power_target, at most 1.2 mW at tt), the standby current, the least real
@@ -93,23 +94,30 @@ with EN held high, the regulation of the bias loop (X within 10 mV of its
 set point), the spread of the stack current over the mismatch run (sigma
 over mean at most 8%, every sample within 20% of the 562 uA of tt), the
 consistency of the function bench against its own small-signal gain, and
-the p1db bench's small-signal gain against an ac point in the same run.
-Two more hold the model to the transistors: its P1dB within 1 dB of a
-transistor sweep at tt and its noise figure within 0.5 dB at every
-corner. Their figures are in the datasheet, section 4. A planted slip that
-draws the pull device XM7 in 6 of its 30 fingers
-(`tests/faults/buffer_pull_fingers.patch`) fails the model's P1dB row, and
-one that wires the reference's start-up kick to the wrong nodes
-(`startup_kick_node`) fails the
-startup row. The crossings of supply, temperature and passives are run
-outside CI (`make crossings`) and recorded in HIMRA crossings
-(`doc/crossings.rst`), and the model's records at every corner and crossing
-(`make records`) in HIMRA model records (`doc/model_records.rst`). The
+the power sweep's small-signal gain against an ac point in the same run
+and the settling of each of its levels. The buffer's feed loop has rows of
+its own: the buffer's current over the reference's within 20% of its tt
+ratio at every corner, the phase margin of the feed loop, and the settling
+of the supply current less the stack's after each enable and after the
+supply ramp. Three more hold the model to the transistors and to its
+intercept: its P1dB within 1 dB of the transistor sweep at tt, its noise
+figure within 0.5 dB at every corner, and its IIP3 at the stretch row's
+-10 dBm at every corner. Their figures are in the datasheet, section 4.
+A planted slip that draws the pull device XM7 in 5 of its 45 fingers, a
+dropped digit (`tests/faults/buffer_pull_fingers.patch`), fails the
+model's IIP3 row, and one that wires the reference's start-up kick to the
+wrong nodes (`startup_kick_node`) fails the startup row. The crossings of
+supply, temperature and passives are run outside CI (`make crossings`) and
+recorded in HIMRA crossings (`doc/crossings.rst`), and the model's records
+at every corner and crossing, with a transistor power sweep at ss_cold
+(`make records`), in HIMRA model records (`doc/model_records.rst`). The
 records with and without the wire estimates and the RF mode (`make
-ablation`) and with a bypass cell's estimated load (`make bypass-load`) are
-in the design review table (`doc/design_review.rst`, section 5). Every
-specification row is built and met at the four corners. The figures not
-met are listed in `signoff/pending`, which `make test` prints.
+ablation`), with a bypass cell's estimated load (`make bypass-load`) and
+with 40 fF more and 20 fF less on each drain (`make drain-load`) are in
+the design review table (`doc/design_review.rst`) and the datasheet,
+section 3. Every specification row is built and met at the four corners.
+The figures not met are listed in `signoff/pending`, which `make test`
+prints.
 
 The specification asks for a script of the project's own that measures two
 of the kit's rules (LU.b and the wide-metal spacing rules). That script is
