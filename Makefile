@@ -150,37 +150,34 @@ records: netlists layout model venv
 	        --out build/records/$$0 > build/records/$$0.log 2>&1; true'
 	$(PYTHON) -m meas.records build/records doc/model_records_table.rst $(RECORD_CORNERS) --sweep $(SWEEP_CORNERS)
 
+# ac and noise of a records configuration at its corners, outside CI: folder
+# under build/, configuration, corners, runs at once; a run with no figures fails
+define load_records
+	@rm -rf build/$(1); mkdir -p build/$(1)
+	@for corner in $(3); do for bench in ac noise; do echo $$bench $$corner; done; done | \
+	    xargs -P $(4) -n 2 sh -c 'signoff sim $(2) $$0 --corner $$1 --samples 0 \
+	        --out build/$(1)/$$0.$$1 > build/$(1)/$$0.$$1.log 2>&1; true'
+	@for corner in $(3); do for bench in ac noise; do \
+	    grep -q -E "^$$bench $$corner: [a-z]" build/$(1)/$$bench.$$corner.log || \
+	        echo "$$bench $$corner: no figures" >> build/$(1)/failed.txt; \
+	done; done
+	@grep -h -E '^[a-z]+ [a-z_]+: [a-z]' build/$(1)/*.log | sort | tee build/$(1)/figures.txt
+	@if [ -s build/$(1)/failed.txt ]; then cat build/$(1)/failed.txt; exit 1; fi
+endef
+
 # ac and noise with a bypass cell's estimated load at the four corners,
 # outside CI; a run with no figures fails
 LOAD_CORNERS := tt_bypass_load ss_cold_bypass_load ss_hot_bypass_load ff_cold_bypass_load
 
 bypass-load: netlists layout venv
-	@rm -rf build/bypass_load; mkdir -p build/bypass_load
-	@for corner in $(LOAD_CORNERS); do for bench in ac noise; do echo $$bench $$corner; done; done | \
-	    xargs -P 4 -n 2 sh -c 'signoff sim signoff/records/bypass_load.toml $$0 --corner $$1 --samples 0 \
-	        --out build/bypass_load/$$0.$$1 > build/bypass_load/$$0.$$1.log 2>&1; true'
-	@for corner in $(LOAD_CORNERS); do for bench in ac noise; do \
-	    grep -q -E "^$$bench $$corner: [a-z]" build/bypass_load/$$bench.$$corner.log || \
-	        echo "$$bench $$corner: no figures" >> build/bypass_load/failed.txt; \
-	done; done
-	@grep -h -E '^[a-z]+ [a-z_]+: [a-z]' build/bypass_load/*.log | sort | tee build/bypass_load/figures.txt
-	@if [ -s build/bypass_load/failed.txt ]; then cat build/bypass_load/failed.txt; exit 1; fi
+	$(call load_records,bypass_load,signoff/records/bypass_load.toml,$(LOAD_CORNERS),4)
 
 # ac and noise with 40 fF more and 20 fF less on each drain at the four
 # corners, the datasheet's drain load, outside CI; a run with no figures fails
 DRAIN_CORNERS := $(foreach corner,tt ss_cold ss_hot ff_cold,$(corner)_drain_more $(corner)_drain_less)
 
 drain-load: netlists layout venv
-	@rm -rf build/drain_load; mkdir -p build/drain_load
-	@for corner in $(DRAIN_CORNERS); do for bench in ac noise; do echo $$bench $$corner; done; done | \
-	    xargs -P 2 -n 2 sh -c 'signoff sim signoff/records/drain_load.toml $$0 --corner $$1 --samples 0 \
-	        --out build/drain_load/$$0.$$1 > build/drain_load/$$0.$$1.log 2>&1; true'
-	@for corner in $(DRAIN_CORNERS); do for bench in ac noise; do \
-	    grep -q -E "^$$bench $$corner: [a-z]" build/drain_load/$$bench.$$corner.log || \
-	        echo "$$bench $$corner: no figures" >> build/drain_load/failed.txt; \
-	done; done
-	@grep -h -E '^[a-z]+ [a-z_]+: [a-z]' build/drain_load/*.log | sort | tee build/drain_load/figures.txt
-	@if [ -s build/drain_load/failed.txt ]; then cat build/drain_load/failed.txt; exit 1; fi
+	$(call load_records,drain_load,signoff/records/drain_load.toml,$(DRAIN_CORNERS),2)
 
 # the ac bench at tt without the wire estimates, and the noise bench at tt
 # and ss_hot without the RF mode, each against its own sign-off run,

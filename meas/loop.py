@@ -41,9 +41,14 @@ def margin(frequency, gain):
     return crossover, 180 + np.degrees(at)
 
 
-def measure(folder):
-    runs = [dict(zip(VECTORS, read_vectors(folder, name, VECTORS)))
-            for name in ("voltage.txt", "current.txt")]
+def measure(folder, names=None):
+    """Loop gain and phase margin; names maps the bench's driver side, load
+    side and probe vectors onto v(amp), v(gn) and i(vinj)."""
+    names = names or {name: name for name in VECTORS[1:]}
+    runs = []
+    for run in ("voltage.txt", "current.txt"):
+        values = dict(zip(["frequency", *names], read_vectors(folder, run, ["frequency", *names])))
+        runs.append({"frequency": values["frequency"], **{names[key]: values[key] for key in names}})
     frequency = runs[0]["frequency"].real
     if not np.array_equal(frequency, runs[1]["frequency"].real):
         raise MeasurementError("the two injections were swept at different frequencies")

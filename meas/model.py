@@ -7,15 +7,14 @@ import math
 import os
 import re
 import subprocess
-import sys
 
 import numpy as np
 from scipy import optimize
 
 from meas import intercept, noise, p1db
 from meas.fourier import fundamental
-from meas.spicedata import (FREQUENCY_HZ, SOURCE_OHM, MeasurementError, column, read_table,
-                            read_values, read_vectors, report)
+from meas.spicedata import (FREQUENCY_HZ, SOURCE_OHM, MeasurementError, column, command_environment,
+                            read_table, read_values, read_vectors, report, run_command)
 
 DECKS = os.path.join("benches", "model")
 LNA = os.path.join("spice", "himra.spice")
@@ -451,12 +450,7 @@ class Bench:
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if not (folder and header and netlist and corner):
-        raise MeasurementError("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_CORNER must be set")
+    folder, header, netlist, corner = command_environment()
     bench = Bench(folder, header, netlist)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
@@ -483,8 +477,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"measurement error: {error}", file=sys.stderr)
-        sys.exit(2)
+    run_command(main)

@@ -158,6 +158,25 @@ def report(figures):
         print(f"{name} = {value:.6g}")
 
 
+def command_environment():
+    """Run folder, header, netlist and corner that signoff gives a command
+    bench."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
+    values = [os.environ.get(name) for name in names]
+    if not all(values):
+        raise MeasurementError(f"{', '.join(names[:-1])} and {names[-1]} must be set")
+    return values
+
+
+def run_command(command):
+    """Run a command bench; any fault exits with 2."""
+    try:
+        command()
+    except MeasurementError as error:
+        print(f"measurement error: {error}", file=sys.stderr)
+        sys.exit(2)
+
+
 def main(measure):
     """Run measure(folder) and print its figures; any fault exits with 2."""
     try:

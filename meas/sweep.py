@@ -4,11 +4,10 @@
 # ----------------------------------------------------------------------
 import concurrent.futures
 import os
-import sys
 
 from meas import p1db
 from meas.model import Bench, write_curve
-from meas.spicedata import MeasurementError, report
+from meas.spicedata import command_environment, report, run_command
 
 DECK = os.path.join("benches", "p1db.sp")
 FIRST_DBM = -30.0
@@ -46,12 +45,7 @@ def workers():
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if not (folder and header and netlist and corner):
-        raise MeasurementError("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_CORNER must be set")
+    folder, header, netlist, corner = command_environment()
     bench = Bench(folder, header, netlist)
 
     def run_level(index, dbm):
@@ -89,8 +83,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"measurement error: {error}", file=sys.stderr)
-        sys.exit(2)
+    run_command(main)
