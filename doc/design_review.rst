@@ -504,8 +504,9 @@ commit 7b34e48.
        bench of about three minutes a corner.
      - Rows ``p1db_small_signal`` (0.030 dB), ``p1db_settled``
        (0.0004 dB) and ``model_p1db_agreement`` (0.19 dB) at tt, with the
-       transistor P1dB at -13.06 dBm (release run). The p1db bench took
-       22 minutes of that run on a loaded machine.
+       transistor P1dB at -13.06 dBm (release run). ``.ci/run`` on a clean
+       clone of commit bb01f06 took 20 min 48 s, against 51 min 54 s
+       before; the target of 20 minutes is missed by under a minute.
    * - LP-6
      - The model's rest current was fitted at 848 uA against 297 uA drawn,
        and the stack noise was rescaled to meet OUTC.

@@ -148,6 +148,12 @@ make plots      # the layout pictures in doc/
 make datasheet RUN="..."  # the datasheet's curves and tables from build/signoff/himra
 ```
 
+On a clean clone with 8 cores `.ci/run` took 20 min 48 s (commit bb01f06),
+of which `make test` took 1214 s: about 19.5 minutes for `signoff/himra.toml`
+(its rows 918 s, its two planted faults 240 s) and under half a minute for
+each drawn block's configuration. The p1db bench, which runs every level
+of the power sweep side by side, sets the length of the first.
+
 `signoff` is the project's sign-off. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails
 stands in `signoff/pending`. CI (`.ci/run`) installs what it uses and calls
