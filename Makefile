@@ -103,18 +103,36 @@ table: netlists layout model venv
 	    for (k = 1; k <= n; k++) { split(items[k], pair, "="); \
 	    printf "%-10s %-24s %12s\n", head[1], pair[1], pair[2] } }' build/table.txt
 
-# unit tests, then sign-off on every configuration, then the checks on the
-# netlists that sign-off simulated
-test: pytest signoff
+# unit tests and sign-off on every configuration side by side, then the
+# checks on the netlists that sign-off simulated; the whole LNA's run
+# streams, the others are printed after it
+test: netlists layout model venv
+	@mkdir -p build/logs; \
+	$(PYTHON) -m pytest -q tests > build/logs/pytest.log 2>&1 & pytest_job=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$pytest_job || status=1; \
+	echo "---- pytest"; cat build/logs/pytest.log; \
+	[ $$status -eq 0 ] || exit $$status
 	$(PYTHON) -m pytest -q tests/run_folder_checks.py
 
 pytest: netlists layout model venv
 	$(PYTHON) -m pytest -q tests
 
+# the drawn blocks' configurations take under a minute and run beside the
+# whole LNA's
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCK_CONFIGS   := $(filter-out $(CONFIG),$(SIGNOFF_CONFIGS))
+
 signoff: netlists layout model venv
-	@status=0; for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue;; esac; \
-	    signoff run $$config || status=1; \
+	@mkdir -p build/logs; status=0; jobs=""; \
+	for config in $(BLOCK_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > build/logs/signoff.$$name.log 2>&1 & jobs="$$jobs $$!/$$name"; \
+	done; \
+	signoff run $(CONFIG) || status=1; \
+	for job in $$jobs; do \
+	    wait $${job%%/*} || status=1; \
+	    echo "---- signoff run signoff/$${job#*/}.toml"; cat build/logs/signoff.$${job#*/}.log; \
 	done; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 

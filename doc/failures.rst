@@ -598,3 +598,43 @@ strip nf-1 landed on an RFOUT strip and shorted RFOUT to VSS, the VSS
 metal at the right edge ran through XM7's well tie, the PGATE drop left
 the XC4 plate, and the wider XM7 well needed a tie at each end for LU.a.
 Each was mended in the layout script before DRC and LVS passed.
+
+25 Follower feed out of supply at the ss_cold_bcs crossing
+==========================================================
+
+At ss_cold_bcs (ss, 1.14 V, -20 C, low-ohmic passives) the replica pair
+needs BIAS at 1.156 V to carry its share of the reference, over the
+supply, so the feed loop pins BIAS at 1.1396 V with XM10 off, reads a
+loop gain of 0.111 at 1 kHz and no longer regulates (buffer_loop bench of
+HIMRA crossings, commit 5ff0a27; BIAS from an operating point of the same
+deck, and 1.156 V from the same deck at 1.2 V, where the loop regulates).
+The buffer's current over the reference's reads 11.04 there, under the
+11.1 to 16.6 of buffer_ratio; the locked rows hold. At the sign-off
+corners the loop regulates (its DC loop gain is 8.8 dB at ss_cold).
+
+Three changes were tried, each in copies of the run folders of
+``signoff sim`` on commit 5ff0a27 with the buffer's schematic netlist in
+place of the extracted one, against the unchanged schematic buffer in the
+same copies (ss_cold gain 13.19 dB, ss_hot noise figure 5.61 dB):
+
+1. Lower density in XM1 and XM6 (widths 1.5 and 2 times, same fingers):
+   the loop regulates at ss_cold_bcs (DC loop gain 8.7 and 12.8 dB), but
+   XM1's drain capacitance on OUTC costs 0.71 and 1.51 dB of gain at
+   ss_cold. All four pair devices at 2 times cost 2.16 dB.
+2. Lower density in XM7 and XM8 (1.5, 1.67 and 2 times): BIAS falls to
+   1.128, 1.124 and 1.116 V and the loop regulates (DC loop gain 8.9 dB at
+   1.5 and 12.8 dB at 2 times), for 0.33, 0.45 and 0.72 dB of gain at
+   ss_cold and, at 1.67 and 2 times, 0.09 and 0.14 dB more noise figure at
+   ss_hot.
+3. Less buffer current (XM9 at 0.9 and 0.8 of its width): at 0.9 the loop
+   still reads 0.853 at 1 kHz; at 0.8 it regulates (DC loop gain 7.0 dB,
+   109 degrees) for 0.24 dB of gain at ss_cold and 0.07 dB more noise
+   figure at ss_hot.
+
+Every change that brings the loop back at this crossing costs 0.07 dB or
+more of noise figure at ss_hot, where the figure with the bypass cell's
+estimated load is 5.58 dB against the 5.6 dB design target (make
+bypass-load). The push-pull pair spans V_GS + V_SG, which exceeds a
+1.14 V supply at ss and -20 C at this current, as section 24 found. The
+sizes stay, and the crossing stands in ``signoff/pending`` with its
+figures.

@@ -136,7 +136,7 @@ matplotlib, pytest and KLayout's `klayout` module) are installed into
 
 ```
 make            # netlists from xschem, layouts, then every bench at tt, with its figures
-make test       # unit tests of the scripts, then signoff run on each configuration
+make test       # unit tests of the scripts and signoff run on each configuration, side by side
 make layout     # GDS of the stack and the buffer, and the stack's own extracted netlist
 make model      # the Verilog-A model, compiled by OpenVAF into build/model/
 make crossings  # the block benches at the six crossings, outside CI
