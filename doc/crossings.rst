@@ -8,13 +8,13 @@ HIMRA crossings
 
 The four sign-off corners do not cross every extreme of supply, temperature
 and passives. Six crossings are run outside CI by ``make crossings``, which
-runs the ac, noise, p1db, power, startup and loop benches once at each, with
-``signoff sim`` on ``signoff/crossings/crossings.toml``. The stack and the
-buffer are simulated from their extracted netlists (the stack with its
-n-well junction added) and the reference, the bias loop and the power-down
-cell from their schematics. Every figure below is from one such run on
-commit bdc55f8, the low-power point with the push-pull buffer, in which
-the p1db bench was rerun at each crossing with its 45-minute limit.
+runs the ac, noise, p1db, power, startup, loop and buffer_loop benches once
+at each, with ``signoff sim`` on ``signoff/crossings/crossings.toml``. The
+stack and the buffer are simulated from their extracted netlists (the stack
+with its n-well junction added) and the reference, the bias loop and the
+power-down cell from their schematics. Every figure below is from one such
+run on commit 5ff0a27, whose circuits, benches and model are those of the
+final commit of the margin work (49 min 19 s, four benches at a time).
 
 1 Crossings
 ===========
@@ -77,16 +77,40 @@ set at tt only.
 
 .. include:: crossings_table.rst
 
-Every block works at every crossing: the reference and the loop start
-after each enable and after the supply ramp, the loop keeps at least
-62 degrees of margin, and every locked limit that holds at the four
-corners also holds here. The project's own rows are met at every crossing,
-the loop error closest to its 10 mV limit with 9.9 mV at ss_cold_bcs and
-9.7 mV at ff_hot_high. The headroom at ss_cold_bcs is now 101 mV, above
-the 100 mV design target that the release before the low-power point
-missed there. The misses below are of design targets, and each stands in
-``signoff/pending``.
+Every locked row holds at every crossing: s11, gain, nf, p1db, power,
+standby, headroom, startup, startup_ramp and loop_pm, with the headroom
+at 101 mV at ss_cold_bcs, above the project's 100 mV target. The bias
+loop keeps at least 62.6 degrees of margin (ff_hot_low) and its error
+stays under its 10 mV limit, closest with 9.9 mV at ss_cold_bcs and
+9.7 mV at ff_hot_high. The buffer settles within 1.32 us of each enable.
+The run ends in error, because one bench gave no figure: ``make
+crossings`` fails where a bench prints none.
 
-- The worst S11 is -8.27 dB at ss_cold_bcs, -8.61 dB at ff_hot_low and
-  -8.69 dB at tt_cold_low, against the -9 dB design target (the locked
+The misses below are listed as they were printed. Those of rows set at
+tt only are findings outside the rows' corners; the others are of design
+targets. Each that is not a row of power or of the stretch noise figure
+stands in ``signoff/pending``.
+
+- At ss_cold_bcs the feed loop of the buffer stops regulating. The
+  replica pair needs BIAS near 1.156 V, over the 1.14 V supply, so BIAS
+  sits at the supply, the loop gain at 1 kHz is 0.111 and the buffer_loop
+  bench gives no phase margin; the buffer's current over the reference's
+  is 11.04 against the 11.1 to 16.6 of buffer_ratio. Three changes that
+  bring the loop back each cost 0.07 dB or more of noise figure at
+  ss_hot, where the design target has 0.02 dB left with the bypass load
+  (record of design failures, section 25).
+- The model's P1dB lies 3.78 dB above the transistors at ss_cold_bcs
+  (-5.59 against -9.37 dBm), where the feed loop does not regulate, and
+  3.11 and 1.99 dB below them at ff_cold_wcs and ss_hot_high;
+  model_p1db_agreement holds it within 1 dB at tt, and it lies within
+  0.63 dB at the other three crossings. The cause of these gaps is not
+  yet analysed.
+- The p1db bench's small-signal gain lies 0.062 dB (ff_cold_wcs) and
+  0.050 dB (ss_hot_high) from the ac gain, against the 0.05 dB of
+  p1db_small_signal at tt.
+- The worst S11 is -8.10 dB at ss_cold_bcs, -8.41 dB at ff_hot_low and
+  -8.54 dB at tt_cold_low, against the -9 dB design target (the locked
   -8 dB row holds).
+- power_target (1.2 mW at tt) reads 1.61, 1.41 and 1.32 mW at
+  ff_hot_high, ff_hot_low and ss_hot_high, and nf_stretch (4.5 dB at tt)
+  5.06 and 4.52 dB at ss_hot_high and ff_hot_low.
