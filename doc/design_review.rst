@@ -72,7 +72,7 @@ run that is not built yet; every such item stands in ``signoff/pending``.
      - ``tests/test_power.py`` and ``tests/test_startup.py`` (flat zero
        and 55% traces); the planted fault ``startup_kick_node`` fails the
        startup row in sign-off, and on a patched copy the power bench
-       exits with an error (run once by hand at tt).
+       exits with an error (one run at tt).
    * - DR-7
      - A start-up that acts only on EN edges passes every bench, and with
        EN tied high while VDD ramps there is no edge.
@@ -80,8 +80,8 @@ run that is not built yet; every such item stands in ``signoff/pending``.
      - ac bench repeats its operating point from the zero state; startup
        bench ramps a second copy's VDD to 1.14 V in 10 us with EN high.
      - ac errors out unless both operating points agree (2%); row
-       ``startup_ramp``. On the planted fault the ac bench errors out (run
-       once by hand at tt), while the ramped copy still starts, so the
+       ``startup_ramp``. On the planted fault the ac bench errors out (one
+       run at tt), while the ramped copy still starts, so the
        ramp case does not catch that fault.
    * - DR-8
      - With 3 pF of Cdec, MN's Cgd couples 0.22 of v(XS) into GN and the
@@ -145,9 +145,9 @@ switch feeds the amplifier's load (SR-1), the reference start-up is gated
 by ENB from himra_pd, and the X resistor goes to VDD instead of the set
 point (failure 2 in the record of design failures), with a separate port
 for the replica gate so that the loop bench can break the loop at the
-amplifier output. A reviewer who had no part in the changes read the
-requirements, the plan and the changed cells, worked cases by hand and ran
-operating points, start-up and loop benches at the corners and at six
+amplifier output. The review read the requirements, the plan and the
+changed cells, worked cases from the device equations and ran operating
+points, start-up and loop benches at the corners and at six
 crossings. The gated start-up and the header held in every case tried,
 including 108 operating points from different guesses, supply ramps and
 dips with EN held high, and EN pulses of 3 to 30 ns. The faults found are
@@ -426,8 +426,8 @@ fixed with it, so they stay open here.
 
 The low-power point at 1.13 mW was reviewed with its schematics, the
 netlists that sign-off simulated, the benches, the model's fits and the
-sign-off tables of a fresh clone's CI, by hand and with one probe at
-ss_cold. The findings and the run that covers each are listed below.
+sign-off tables of a fresh clone's CI, by reading them and with one probe
+at ss_cold. The findings and the run that covers each are listed below.
 Figures named "release run" come from ``signoff run --release
 signoff/himra.toml`` on commit 7b34e48, and the bypass-load and
 drain-load figures from ``make bypass-load`` and ``make drain-load`` on
@@ -522,8 +522,8 @@ commit 7b34e48.
 7 Findings of the review of the margin plan
 ===========================================
 
-The plan for the margin at the slow corners was reviewed by hand before
-the work. Its findings and where each is covered are listed below.
+The plan for the margin at the slow corners was reviewed by reading it
+before the work. Its findings and where each is covered are listed below.
 
 .. list-table::
    :header-rows: 1
