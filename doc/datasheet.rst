@@ -125,7 +125,7 @@ The amplifier is specified over the conditions in the table below.
 The tanks are centred on 95 fF at each drain outside the core: 65 fF of
 the inductor's own capacitance and 30 fF of route. An inductor and route
 that add 20 fF less or 40 fF more detune the tanks, with the figures given
-in the table below (``make drain-load`` on commit 7b34e48). At 40 fF more
+in the table below (``make drain-load`` on commit 4a16a1a). At 40 fF more
 the locked rows still hold, but the gain at ss_cold falls under 11 dB and
 the noise figure at ss_hot rises over 5.6 dB.
 
@@ -287,7 +287,7 @@ names the sign-off run that made the curve.
 
 The stack and the buffer are drawn. The reference, the bias loop and the
 power-down cell are not drawn. The sizes of the drawn blocks, from the GDS
-of commit 7b34e48, are given in the table below.
+of commit 4a16a1a, are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -382,4 +382,4 @@ The figures above hold under the following assumptions.
   50 fF at RFIN and 20 fF at OUTC, and with that load the worst S11 is
   -8.47, -8.08, -8.14 and -8.69 dB and the noise figure 4.36, 4.84, 5.58
   and 3.54 dB at tt, ss_cold, ss_hot and ff_cold (``make bypass-load`` on
-  commit 7b34e48), against design targets of -8.5 dB and 5.6 dB.
+  commit 4a16a1a), against design targets of -8.5 dB and 5.6 dB.

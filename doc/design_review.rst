@@ -429,9 +429,9 @@ netlists that sign-off simulated, the benches, the model's fits and the
 sign-off tables of a fresh clone's CI, by reading them and with one probe
 at ss_cold. The findings and the run that covers each are listed below.
 Figures named "release run" come from ``signoff run --release
-signoff/himra.toml`` on commit 7b34e48, and the bypass-load and
+signoff/himra.toml`` on commit 4a16a1a, and the bypass-load and
 drain-load figures from ``make bypass-load`` and ``make drain-load`` on
-commit 7b34e48.
+commit 4a16a1a.
 
 .. list-table::
    :header-rows: 1

@@ -34,7 +34,7 @@ over the corners, the layouts and the use of the model.
 
 The table below gives every row of the specification as the last whole
 sign-off run measured it (`signoff run --release signoff/himra.toml` at
-commit 7b34e48, SIGNOFF PASS). In that run the
+commit 4a16a1a, SIGNOFF PASS). In that run the
 stack and the buffer are simulated from their extracted layouts (the stack
 from Magic's netlist with MP's n-well junction added) and the reference, the
 bias loop and the power-down cell from their schematics. Sign-off prints
@@ -78,7 +78,7 @@ bench's copy of the core with each block on its own supply (same run).
 The drawn blocks have configurations of their own, which pass DRC, LVS and
 extraction and hold their locked row at every corner with the other blocks
 as schematics (`signoff run --release signoff/himra_stack.toml` and
-`signoff run --release signoff/himra_buffer.toml` at commit 7b34e48, both
+`signoff run --release signoff/himra_buffer.toml` at commit 4a16a1a, both
 SIGNOFF PASS, where sign-off marks the figures as taken on the layout).
 Their sizes and rows are given below.
 
