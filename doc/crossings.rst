@@ -13,8 +13,8 @@ at each, with ``signoff sim`` on ``signoff/crossings/crossings.toml``. The
 stack and the buffer are simulated from their extracted netlists (the stack
 with its n-well junction added) and the reference, the bias loop and the
 power-down cell from their schematics. Every figure below is from one such
-run on commit 5ff0a27, whose circuits, benches and model are those of the
-final commit of the margin work (49 min 19 s, four benches at a time).
+run on commit 618f91c, the final commit of the margin work's circuits,
+benches and model (48 min 48 s with 8 cores, four benches at a time).
 
 1 Crossings
 ===========

@@ -39,7 +39,7 @@ The transistor power sweep at ss_cold, the p1db bench of HIMRA crossings
 run alone at that corner in the same record, reads -8.69 dBm, 0.52 dB
 above the model's -9.21 dBm, inside the 1 dB that model_p1db_agreement
 holds at tt. The same bench at the six crossings (``make crossings`` on
-commit 5ff0a27, HIMRA crossings) reads the model 3.78 dB above the
+commit 618f91c, HIMRA crossings) reads the model 3.78 dB above the
 transistors at ss_cold_bcs, where the buffer's feed loop does not
 regulate, and 3.11 and 1.99 dB below them at ff_cold_wcs and
 ss_hot_high. Those gaps are listed in the pending list as
