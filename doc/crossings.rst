@@ -103,8 +103,17 @@ stands in ``signoff/pending``.
   (-5.59 against -9.37 dBm), where the feed loop does not regulate, and
   3.11 and 1.99 dB below them at ff_cold_wcs and ss_hot_high;
   model_p1db_agreement holds it within 1 dB at tt, and it lies within
-  0.63 dB at the other three crossings. The cause of these gaps is not
-  yet analysed.
+  0.63 dB at the other three crossings. Two causes were read from the
+  run's stack sweeps and from copies of its level and model decks at
+  ff_cold_wcs with RFIN and OUTC saved. At ss_cold_bcs MP's current at
+  the tone rises 2.2% up to 79 mV at RFIN and then clips, so the cubic
+  term that the model fits over the levels compressed by at most 0.5 dB
+  is expansive (a3p +0.020) and the model misses the clip. At
+  ff_cold_wcs the transistors' input conductance falls with level, as a
+  common-gate input follows its compressing drain current, and the tone
+  at RFIN rises 0.36 dB from -18 to -12 dBm; the model's input current
+  is linear in RFIN and its tone there falls 0.22 dB, which makes 0.76
+  of the 0.87 dB gap at -12 dBm. ss_hot_high was not run this way.
 - The p1db bench's small-signal gain lies 0.062 dB (ff_cold_wcs) and
   0.050 dB (ss_hot_high) from the ac gain, against the 0.05 dB of
   p1db_small_signal at tt.

@@ -505,8 +505,9 @@ commit 4a16a1a.
      - Rows ``p1db_small_signal`` (0.030 dB), ``p1db_settled``
        (0.0004 dB) and ``model_p1db_agreement`` (0.19 dB) at tt, with the
        transistor P1dB at -13.06 dBm (release run). ``.ci/run`` on a clean
-       clone of commit bb01f06 took 20 min 48 s, against 51 min 54 s
-       before; the target of 20 minutes is missed by under a minute.
+       clone of commit 8ee41b1 took 17 min 51 s, against 51 min 54 s
+       before and the 20 minutes aimed at, with the drawn blocks'
+       sign-off and the unit tests run beside the whole LNA's.
    * - LP-6
      - The model's rest current was fitted at 848 uA against 297 uA drawn,
        and the stack noise was rescaled to meet OUTC.

@@ -638,3 +638,28 @@ bypass-load). The push-pull pair spans V_GS + V_SG, which exceeds a
 1.14 V supply at ss and -20 C at this current, as section 24 found. The
 sizes stay, and the crossing stands in ``signoff/pending`` with its
 figures.
+
+26 Model P1dB off the transistors at three crossings
+====================================================
+
+At the crossings the model's P1dB lies 3.78 dB above the transistor
+sweep at ss_cold_bcs and 3.11 and 1.99 dB below it at ff_cold_wcs and
+ss_hot_high, against the 1 dB that model_p1db_agreement holds at tt (p1db
+bench of HIMRA crossings, commit 618f91c). Two causes were read from that
+run's stack sweeps and from copies of its level decks at -18 to -12 dBm
+and its model deck at ff_cold_wcs, with RFIN and OUTC written:
+
+- At ss_cold_bcs MP's current at the tone rises 2.2% up to 79 mV at RFIN
+  and then clips, so the cubic term fitted over the levels compressed by
+  at most 0.5 dB comes out expansive (a3p +0.020) and the model does not
+  compress where the transistors do.
+- At ff_cold_wcs the common-gate input follows the compressing drain
+  current, so the transistors' input conductance falls with level and
+  the tone at RFIN rises 0.36 dB from -18 to -12 dBm. The model's input
+  current is linear in RFIN, and its tone there falls 0.22 dB. That makes
+  0.76 dB of the 0.87 dB gap in gain at -12 dBm; the stack's and the
+  follower's gains agree within 0.1 dB.
+
+ss_hot_high was not run this way. Neither cause is mended: a fix changes
+the model at every corner, and the rows on the model hold at the sign-off
+corners. The gaps stand in ``signoff/pending`` as crossing_model_p1db.

@@ -43,4 +43,7 @@ commit 618f91c, HIMRA crossings) reads the model 3.78 dB above the
 transistors at ss_cold_bcs, where the buffer's feed loop does not
 regulate, and 3.11 and 1.99 dB below them at ff_cold_wcs and
 ss_hot_high. Those gaps are listed in the pending list as
-crossing_model_p1db; their cause is not yet analysed.
+crossing_model_p1db, with the two causes read at ss_cold_bcs and
+ff_cold_wcs (HIMRA crossings, section 2): a cubic term fitted as
+expansive ahead of a clip in MP, and an input port that does not follow
+the compressing drain current.

@@ -148,11 +148,13 @@ make plots      # the layout pictures in doc/
 make datasheet RUN="..."  # the datasheet's curves and tables from build/signoff/himra
 ```
 
-On a clean clone with 8 cores `.ci/run` took 20 min 48 s (commit bb01f06),
-of which `make test` took 1214 s: about 19.5 minutes for `signoff/himra.toml`
-(its rows 918 s, its two planted faults 240 s) and under half a minute for
-each drawn block's configuration. The p1db bench, which runs every level
-of the power sweep side by side, sets the length of the first.
+On a clean clone with 8 cores and an empty HOME, `.ci/run` took 17 min 51 s
+(commit 8ee41b1), of which `make test` took 1052 s. Its three sign-off runs
+and the unit tests run side by side: `signoff/himra.toml` took about 17.5
+minutes (its rows 848 s, its two planted faults 200 s), and each drawn
+block's configuration and the unit tests under a minute (the blocks' DRC
+16 and 17 s, the 186 unit tests 42 s). The p1db bench, which runs every
+level of the power sweep side by side, sets the length of the first.
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails
