@@ -7,6 +7,7 @@ BENCHES  := ac noise p1db power startup loop function model
 CONFIG   := signoff/himra.toml
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python3
+PYTEST   := $(PYTHON) -m pytest -q tests
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -108,7 +109,7 @@ table: netlists layout model venv
 # streams, the others are printed after it
 test: netlists layout model venv
 	@mkdir -p build/logs; \
-	$(PYTHON) -m pytest -q tests > build/logs/pytest.log 2>&1 & pytest_job=$$!; \
+	$(PYTEST) > build/logs/pytest.log 2>&1 & pytest_job=$$!; \
 	$(MAKE) --no-print-directory signoff; status=$$?; \
 	wait $$pytest_job || status=1; \
 	echo "---- pytest"; cat build/logs/pytest.log; \
@@ -116,7 +117,7 @@ test: netlists layout model venv
 	$(PYTHON) -m pytest -q tests/run_folder_checks.py
 
 pytest: netlists layout model venv
-	$(PYTHON) -m pytest -q tests
+	$(PYTEST)
 
 # the drawn blocks' configurations take under a minute and run beside the
 # whole LNA's
