@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------
 # Makefile    HIMRA build, benches and sign-off
 # ----------------------------------------------------------------------
-CELLS    := himra_stack himra_ref himra_bias himra_buffer himra_pd
+CELLS    := himra_stack himra_ref himra_bias himra_buffer himra_pd himra_bypass
 DRAWN    := himra_stack himra_buffer
 BENCHES  := ac noise p1db power startup loop function model
 CONFIG   := signoff/himra.toml

@@ -7,24 +7,29 @@ HIMRA ac bench
 
 * leaf cells
 * A configuration of one drawn block replaces that block's netlist below
-* with its extracted one, and the other four stay schematics.
+* with its extracted one, and the others stay schematics.
 .include ../build/netlist/himra_stack.spice
 .include ../build/netlist/himra_ref.spice
 .include ../build/netlist/himra_bias.spice
 .include ../build/netlist/himra_buffer.spice
 .include ../build/netlist/himra_pd.spice
+.include ../build/netlist/himra_bypass.spice
 
 * supply and enable
 VDD   vdd   0    {vdd}
 VEN   enin  0    {vdd}
 REN   enin  en   1k
 
+* bypass off
+VBYP  bypin 0    0
+RBYP  bypin byp  1k
+
 * 50 ohm port, EMF of 2 so that the available voltage is 1
 VSRC  src   0    dc 0 ac 2
 RSRC  src   rfin 50
 
 * lna and mixer-gate load
-XDUT  rfin  rfout en vdd 0 himra
+XDUT  rfin  rfout en byp vdd 0 himra
 XCL   rfout 0    cap_cmim w=10u l=10u m=1
 
 * load of a bypass cell at RFIN and OUTC, off unless a record sets bypass_load

@@ -10,6 +10,10 @@ VDD   vdd   0    {vdd}
 VEN   enin  0    dc {vdd} pwl(0 0 200n 0 201n {vdd})
 REN   enin  en   1k
 
+* bypass off
+VBYP  bypin 0    0
+RBYP  bypin byp  1k
+
 * -40 dBm tone from 2.3 us
 * An EMF of 6.325 mV peak into 50 ohm is -40 dBm available.
 VSRC  src   0    dc 0 ac 2 sin(0 6.3246m 2.2g 2.3u)
@@ -23,7 +27,7 @@ RTICK tick  tickc 1k
 XCTICK tickc 0   cap_cmim w=3u l=3u m=1
 
 * lna and mixer-gate load
-XDUT  rfin  rfout en vdd 0 himra
+XDUT  rfin  rfout en byp vdd 0 himra
 XCL   rfout 0    cap_cmim w=10u l=10u m=1
 
 .nodeset v(xdut.xcore.pbias)={vdd - 0.5} v(xdut.xcore.nbias)=0.35 v(xdut.xcore.gn)=0.9

@@ -11,12 +11,17 @@ VDD   vdd   0    {vdd}
 VEN   enin  0    {vdd}
 REN   enin  en   1k
 
+* bypass off
+VBYP  bypin 0    0
+RBYP  bypin byp  1k
+
 * core with the probe at the amplifier output
 Xstack  rfin dn dp gn outc 0             himra_stack
 Xref    pbias nbias enb vdd 0            himra_ref
-Xbias   pbias nbias amp gn enb 0 vdd 0   himra_bias
+Xbias   pbias nbias amp gn stop 0 vdd 0  himra_bias
 Xbuffer outc rfout pbias nbias feed feed vdd 0 himra_buffer
-Xpd     en enb gn pbias nbias vdd 0      himra_pd
+Xpd     en byp enb stop gn pbias nbias vdd 0  himra_pd
+Xbypass rfin outc byp enb vdd 0          himra_bypass
 
 * wire estimates between the blocks, as in himra_core
 XWOUTC  outc  0 cparasitic C=10f
@@ -25,6 +30,8 @@ XWRFOUT rfout 0 cparasitic C=10f
 XWPBIAS pbias 0 cparasitic C=15f
 XWNBIAS nbias 0 cparasitic C=15f
 XWENB   enb   0 cparasitic C=10f
+XWSTOP  stop  0 cparasitic C=10f
+XWBYP   byp   0 cparasitic C=15f
 XWDN    dn    0 cparasitic C=30f
 XWDP    dp    0 cparasitic C=30f
 XWRFIN  rfin  0 cparasitic C=15f

@@ -10,6 +10,10 @@ VDD   vdd   0    {vdd}
 VEN   enin  0    {vdd}
 REN   enin  en   1k
 
+* bypass off
+VBYP  bypin 0    0
+RBYP  bypin byp  1k
+
 * noiseless 50 ohm port
 * An instance temp= on a resistor is offset by TNOM in ngspice, so the source
 * is made noiseless and its 290 K noise is added from the gain of this run.
@@ -17,7 +21,7 @@ VSRC  src   0    dc 0 ac 1
 RSRC  src   rfin 50 noisy=0
 
 * lna and mixer-gate load
-XDUT  rfin  rfout en vdd 0 himra
+XDUT  rfin  rfout en byp vdd 0 himra
 XCL   rfout 0    cap_cmim w=10u l=10u m=1
 
 * load of a bypass cell at RFIN and OUTC, off unless a record sets bypass_load

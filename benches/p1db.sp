@@ -12,6 +12,10 @@ VDD   vdd   0    {vdd}
 VEN   enin  0    {vdd}
 REN   enin  en   1k
 
+* bypass off
+VBYP  bypin 0    0
+RBYP  bypin byp  1k
+
 * tone at one level from the start
 * The level settles in its first 110 periods (50 ns); meas/sweep.py reads
 * the last 20 of the 130 periods.
@@ -21,7 +25,7 @@ VAC   src   emf  dc 0 ac 2
 RSRC  emf   rfin 50
 
 * lna and mixer-gate load
-XDUT  rfin  rfout en vdd 0 himra
+XDUT  rfin  rfout en byp vdd 0 himra
 XCL   rfout 0    cap_cmim w=10u l=10u m=1
 
 .nodeset v(xdut.xcore.pbias)={vdd - 0.5} v(xdut.xcore.nbias)=0.35 v(xdut.xcore.gn)=0.9

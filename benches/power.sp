@@ -14,11 +14,15 @@ VDD   vdd   0    {vdd}
 VEN   enin  0    dc {vdd} pwl(0 0 200n 0 201n {vdd})
 REN   enin  en   1k
 
+* bypass off
+VBYP  bypin 0    0
+RBYP  bypin byp  1k
+
 * quiet 50 ohm port
 RSRC  0     rfin 50
 
 * lna and mixer-gate load
-XDUT  rfin  rfout en vdd 0 himra
+XDUT  rfin  rfout en byp vdd 0 himra
 XCL   rfout 0    cap_cmim w=10u l=10u m=1
 
 * each block on its own supply, for the split

@@ -13,8 +13,10 @@ VSREF    sref    0  dc {vdd} pwl(0 0)
 VSBIAS   sbias   0  dc {vdd} pwl(0 0)
 VSBUFFER sbuffer 0  dc {vdd} pwl(0 0)
 VSPD     spd     0  dc {vdd} pwl(0 0)
+VSBYPASS sbypass 0  dc {vdd} pwl(0 0)
 VSEN     sen_in  0  dc {vdd} pwl(0 0)
 RSEN     sen_in  sen 1k
+VSBYP    sbyp    0  0
 
 * replica return, 0 V to read its current
 VSRRET   srret   0  0
@@ -22,9 +24,10 @@ VSRRET   srret   0  0
 * blocks
 Xsstack  srfin sdn sdp sgn soutc 0                    himra_stack
 Xsref    spbias snbias senb sref 0                    himra_ref
-Xsbias   spbias snbias sgn sgn senb srret sbias 0     himra_bias
+Xsbias   spbias snbias sgn sgn sstop srret sbias 0    himra_bias
 Xsbuffer soutc srfout spbias snbias sfeed sfeed sbuffer 0 himra_buffer
-Xspd     sen senb sgn spbias snbias spd 0             himra_pd
+Xspd     sen sbyp senb sstop sgn spbias snbias spd 0  himra_pd
+Xsbypass srfin soutc sbyp senb sbypass 0            himra_bypass
 
 * tanks and quiet port
 LSTN     sstack stn  7n

@@ -19,8 +19,12 @@ VDD   vdd   0    {vdd}
 VEN   enin  0    dc {vdd} pwl(0 0 200n 0 201n {vdd} 3.2u {vdd} 3.201u 0 4.2u 0 4.201u {vdd}
 +                7.2u {vdd} 7.201u 0 7.3u 0 7.301u {vdd})
 REN   enin  en   1k
+
+* bypass off
+VBYP  bypin 0    0
+RBYP  bypin byp  1k
 RSRC  0     rfin 50
-XDUT  rfin  rfout en vdd 0 himra
+XDUT  rfin  rfout en byp vdd 0 himra
 XCL   rfout 0    cap_cmim w=10u l=10u m=1
 
 * supply ramp with EN tied high
@@ -29,7 +33,7 @@ XCL   rfout 0    cap_cmim w=10u l=10u m=1
 VRAMP vramp 0    pwl(0 0 10u 1.14)
 RRAMP vramp enr  1k
 RSRR  0     rfinr 50
-XRAMP rfinr rfoutr enr vramp 0 himra
+XRAMP rfinr rfoutr enr 0 vramp 0 himra
 XCLR  rfoutr 0   cap_cmim w=10u l=10u m=1
 
 * each block on its own supply, for the replica's current

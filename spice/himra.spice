@@ -9,8 +9,8 @@
 * the datasheet's drain load, is the 45 fF of a 7 nH spiral that resonates
 * near 9 GHz.
 
-.subckt himra RFIN RFOUT EN VDD VSS
-Xcore RFIN DN DP RFOUT EN VDD VSS himra_core
+.subckt himra RFIN RFOUT EN BYP VDD VSS
+Xcore RFIN DN DP RFOUT EN BYP VDD VSS himra_core
 
 * NMOS drain tank
 LTN   VDD  TN   7n

@@ -8,8 +8,9 @@ import pytest
 
 from conftest import ROOT
 
-BLOCKS = {"xstack", "xref", "xbias", "xbuffer", "xpd"}
-ESTIMATES = {"xwoutc", "xwgn", "xwrfout", "xwpbias", "xwnbias", "xwenb", "xwdn", "xwdp", "xwrfin"}
+BLOCKS = {"xstack", "xref", "xbias", "xbuffer", "xpd", "xbypass"}
+ESTIMATES = {"xwoutc", "xwgn", "xwrfout", "xwpbias", "xwnbias", "xwenb", "xwstop", "xwbyp", "xwdn", "xwdp",
+             "xwrfin"}
 TANKS = {"ltn", "rtn", "ltp", "rtp"}
 
 
@@ -40,7 +41,7 @@ def test_core_nets_between_blocks_carry_estimates():
         for net in line.split()[:-1]:
             users.setdefault(net, set()).add(name)
     shared = {net for net, names in users.items() if len(names) > 1} - {"vdd", "vss"}
-    assert shared == {"outc", "gn", "pbias", "nbias", "enb"}
+    assert shared == {"rfin", "outc", "gn", "pbias", "nbias", "enb", "stop", "byp"}
     with open(os.path.join(ROOT, "spice/himra_core.spice")) as handle:
         estimates = {}
         for line in handle:

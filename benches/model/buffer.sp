@@ -9,10 +9,14 @@ VDDB  vddb  0    {vdd}
 VEN   enin  0    {vdd}
 REN   enin  en   1k
 
+* bypass off
+VBYP  bypin 0    0
+RBYP  bypin byp  1k
+
 * follower and the blocks that bias it
 Xbuffer outc rfout pbias nbias feed feed vddb 0 himra_buffer
 Xref    pbias nbias enb vdd 0           himra_ref
-Xpd     en enb gn pbias nbias vdd 0     himra_pd
+Xpd     en byp enb stop gn pbias nbias vdd 0     himra_pd
 RGN     gn    0  1g noisy=0
 
 * wire estimates of himra_core; OUTC's is counted here, on the follower side

@@ -10,12 +10,16 @@ VDD   vdd   0    {vdd}
 VEN   enin  0    {vdd}
 REN   enin  en   1k
 
+* bypass off
+VBYP  bypin 0    0
+RBYP  bypin byp  1k
+
 * noiseless 50 ohm port
 VSRC  src   0    dc 0 ac 1
 RSRC  src   rfin 50 noisy=0
 
 * lna and mixer-gate load
-XDUT  rfin  rfout en vdd 0 himra
+XDUT  rfin  rfout en byp vdd 0 himra
 XCL   rfout 0    cap_cmim w=10u l=10u m=1
 
 .nodeset v(xdut.xcore.pbias)={vdd - 0.5} v(xdut.xcore.nbias)=0.35 v(xdut.xcore.gn)=0.9

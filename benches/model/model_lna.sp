@@ -9,7 +9,8 @@ VSRC  src   0    dc 0 ac 1
 RSRC  src   rfin 50 noisy=0
 
 * model and mixer-gate load
-XDUT  rfin  rfout en vdd 0 himra_model
+VBYP  byp   0    0
+XDUT  rfin  rfout en byp vdd 0 himra_model
 XCL   rfout 0    cap_cmim w=10u l=10u m=1
 VDD   vdd   0    {vdd}
 VEN   en    0    {vdd}

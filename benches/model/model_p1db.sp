@@ -11,7 +11,8 @@ BSRC  src   0    V = sqrt(0.4*pow(10, (first_dbm + step_db*min(floor(time/slot),
 RSRC  src   rfin 50
 
 * model and mixer-gate load
-XDUT  rfin  rfout en vdd 0 himra_model
+VBYP  byp   0    0
+XDUT  rfin  rfout en byp vdd 0 himra_model
 XCL   rfout 0    cap_cmim w=10u l=10u m=1
 VDD   vdd   0    {vdd}
 VEN   en    0    {vdd}

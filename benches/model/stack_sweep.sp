@@ -8,11 +8,15 @@ VDD   vdd   0    {vdd}
 VEN   enin  0    {vdd}
 REN   enin  en   1k
 
+* bypass off
+VBYP  bypin 0    0
+RBYP  bypin byp  1k
+
 * stack, its bias and the off-core tanks
 Xstack rfin dn dp gn outc 0           himra_stack
 Xref   pbias nbias enb vdd 0          himra_ref
-Xbias  pbias nbias gn gn enb 0 vdd 0  himra_bias
-Xpd    en enb gn pbias nbias vdd 0    himra_pd
+Xbias  pbias nbias gn gn stop 0 vdd 0  himra_bias
+Xpd    en byp enb stop gn pbias nbias vdd 0    himra_pd
 LTN    vdd  tn   {l_tank}
 RTN    tn   dn   {r_tank}
 XCTN   dn   vdd  cparasitic C={c_tank}
