@@ -2,7 +2,7 @@
 # Makefile    HIMRA build, benches and sign-off
 # ----------------------------------------------------------------------
 CELLS    := himra_stack himra_ref himra_bias himra_buffer himra_pd himra_bypass
-DRAWN    := himra_stack himra_buffer
+DRAWN    := himra_stack himra_buffer himra_bypass
 BENCHES  := ac noise p1db power startup loop function model
 CONFIG   := signoff/himra.toml
 VENV     := .venv
@@ -12,11 +12,12 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 CROSSINGS        := ss_cold_bcs ff_hot_low ff_hot_high ss_hot_high tt_cold_low ff_cold_wcs
-CROSSING_BENCHES := ac noise p1db power startup loop buffer_loop
+CROSSING_BENCHES := ac noise p1db power startup loop buffer_loop bypass mode startup_bypass
 
 # XS sits at 0.48 V at tt; the n-well junction is sized at that bias
 XS_BIAS  := 0.48
 BUFFER_RESISTOR_BODIES := 2
+BYPASS_RESISTOR_BODIES := 2
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -61,10 +62,19 @@ build/layout/himra_buffer/himra_buffer.gds: layout/himra_buffer.tcl
 	$(MAGIC) $< < /dev/null > build/layout/himra_buffer.log 2>&1 || { cat build/layout/himra_buffer.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
+build/layout/himra_bypass/himra_bypass.gds: layout/himra_bypass.tcl
+	@mkdir -p build/layout
+	$(MAGIC) $< < /dev/null > build/layout/himra_bypass.log 2>&1 || { cat build/layout/himra_bypass.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
 # Magic writes rppd and rhigh without their marker layers
 build/gds/himra_buffer.gds: build/layout/himra_buffer/himra_buffer.gds layout/resistor_layers.py $(VENV)/.done
 	@mkdir -p build/gds
 	$(PYTHON) layout/resistor_layers.py $< $@ $(BUFFER_RESISTOR_BODIES)
+
+build/gds/himra_bypass.gds: build/layout/himra_bypass/himra_bypass.gds layout/resistor_layers.py $(VENV)/.done
+	@mkdir -p build/gds
+	$(PYTHON) layout/resistor_layers.py $< $@ $(BYPASS_RESISTOR_BODIES)
 
 # Magic's netlist through a configuration of its own, since the stack's
 # sign-off configurations read the netlist made from it below
@@ -78,6 +88,7 @@ build/extracted/himra_stack_well.spice: build/extracted/himra_stack.spice layout
 plots: gds
 	$(PYTHON) layout/plot_layout.py build/gds/himra_stack.gds doc/layout_himra_stack.png
 	$(PYTHON) layout/plot_layout.py build/gds/himra_buffer.gds doc/layout_himra_buffer.png
+	$(PYTHON) layout/plot_layout.py build/gds/himra_bypass.gds doc/layout_himra_bypass.png
 
 # datasheet curves and table from the last whole sign-off run, named by RUN
 datasheet: venv

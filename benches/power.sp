@@ -47,7 +47,8 @@ let split_ref_a = -i(vsref)
 let split_bias_a = -i(vsbias)
 let split_buffer_a = -i(vsbuffer)
 let split_pd_a = -i(vspd)
-print split_stack_a split_ref_a split_bias_a split_buffer_a split_pd_a > op_split.txt
+let split_bypass_a = -i(vsbypass)
+print split_stack_a split_ref_a split_bias_a split_buffer_a split_pd_a split_bypass_a > op_split.txt
 
 * from EN low, power over 1 us after start-up
 tran 1n 3.2u 0 5n

@@ -663,3 +663,30 @@ and its model deck at ff_cold_wcs, with RFIN and OUTC written:
 ss_hot_high was not run this way. Neither cause is mended: a fix changes
 the model at every corner, and the rows on the model hold at the sign-off
 corners. The gaps stand in ``signoff/pending`` as crossing_model_p1db.
+
+27 Bypass switches on the RF card stop the transient
+====================================================
+
+With rfmode=1 on MS1, MSH, MS2 and MST, every transient that turned the
+switches on (an enable with BYP high) stopped with a time step too small
+at the EN edge, trouble at RFIN (function_bypass bench at tt, commit
+aa7e992). A trtol of 3 let the function bench through but not the startup
+bench in bypass, and neither chgtol nor rshunt, tried in copies of the run
+folder, cleared it at every edge. Removing the RF card from all four
+switches cleared it, while removing it from any one or two did not. The
+switches now use the kit's quasi-static card, because they work far below
+their f_T and carry no gain. Their junctions and overlaps are in both
+cards.
+
+28 DC block's bottom plate pulled under VSS at power-down
+=========================================================
+
+With MS2 off, BLK (CB's bottom plate) had no DC path, so when EN fell and
+OUTC dropped, CB pulled BLK down with it. After 100 ns off it sat at
+-0.21 V, and as EN rose again MS2 turned on into it and the startup bench
+in bypass stopped with a time step too small at RFIN (copy of the run
+folder of commit aa7e992, nodes written up to the stop). At a longer
+power-down BLK would reach the junction's forward voltage and inject into
+the substrate. RHOLD (rhigh, about 100 kohm) now holds BLK at 0 V through
+CB's time constant of about 0.1 us. Through CB it loads OUTC with 0.4% of
+OUTC's own 0.4 kohm. The same copy then ran through.

@@ -18,8 +18,11 @@ from meas.spicedata import (FREQUENCY_HZ, SOURCE_OHM, MeasurementError, column, 
 
 DECKS = os.path.join("benches", "model")
 LNA = os.path.join("spice", "himra.spice")
-OMEGA = 2 * math.pi * FREQUENCY_HZ
-NODES = ["rfin", "dn", "dp", "outc"]
+NODES = ["rfin", "xs", "dn", "dp", "outc"]
+LETTERS = "rxnpo"             # node letters of the model's parameter names
+BAND_HZ = (2.0e9, 2.5e9)
+BAND_POINTS = 11
+MOST_STACK_A = 1e-6           # stack current in bypass
 STACK_FINGER = re.compile(r"\.(xstack\.x[^.]+)\.")    # one finger of the stack in a noise name
 
 # follower sweep, as in buffer_sweep.sp and follower.sp
@@ -124,6 +127,126 @@ def model_card(parameters):
 
 
 # ======================================================================
+# Lumped equivalents across the band
+# ======================================================================
+def probe(node):
+    return "v(xstack.xs)" if node == "xs" else f"v({node})"
+
+
+def band_table(path, names):
+    """Frequencies and complex vectors of an ac run across the band."""
+    table = read_table(path)
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise MeasurementError(f"{path}: no vector {', '.join(missing)}")
+    frequency = table["scale"].real
+    if frequency.size != BAND_POINTS or abs(frequency[0] - BAND_HZ[0]) > 1.0 \
+            or abs(frequency[-1] - BAND_HZ[1]) > 1.0:
+        raise MeasurementError(f"{path}: expected {BAND_POINTS} points from {BAND_HZ[0]:g} "
+                               f"to {BAND_HZ[1]:g} Hz")
+    return frequency, np.array([table[name] for name in names]).T
+
+
+def centre(frequency):
+    """Row of the band run at exactly 2.2 GHz."""
+    row = int(np.argmin(np.abs(frequency - FREQUENCY_HZ)))
+    if abs(frequency[row] - FREQUENCY_HZ) > 1.0:
+        raise MeasurementError(f"the band run has no point at {FREQUENCY_HZ:g} Hz")
+    return row
+
+
+def nodal_impedance(folder, suffix=""):
+    """Impedance matrix over NODES, one per frequency, from the drive
+    behind 50 ohm and a test current into every other node."""
+    names = [probe(node) for node in NODES]
+    frequency, drive = band_table(os.path.join(folder, f"drive{suffix}.txt"), names)
+    impedance = np.zeros((frequency.size, len(NODES), len(NODES)), complex)
+    impedance[:, :, 0] = drive * SOURCE_OHM       # 1 V behind 50 ohm is 20 mA into RFIN
+    for index, node in enumerate(NODES[1:], 1):
+        other, response = band_table(os.path.join(folder, f"inject_{node}{suffix}.txt"), names)
+        if not np.allclose(other, frequency):
+            raise MeasurementError(f"{folder}: the runs differ in frequency")
+        impedance[:, :, index] = response
+    return frequency, impedance
+
+
+def network(folder, passives, suffix=""):
+    """Nodal admittance of the block less the source and the tanks."""
+    frequency, impedance = nodal_impedance(folder, suffix)
+    admittance = np.linalg.inv(impedance)
+    omega = 2 * math.pi * frequency
+    rfin, dn, dp = (NODES.index(node) for node in ("rfin", "dn", "dp"))
+    tank = tank_admittance(passives, omega)
+    admittance[:, rfin, rfin] -= 1 / SOURCE_OHM
+    admittance[:, dn, dn] -= tank
+    admittance[:, dp, dp] -= tank
+    return omega, admittance, impedance
+
+
+def lumped(omega, admittance):
+    """Conductance and capacitance whose g + j w c is nearest to the
+    admittance across the band, by least squares."""
+    admittance = np.asarray(admittance)
+    if not np.all(np.isfinite(admittance)):
+        raise MeasurementError("an admittance is not finite")
+    return float(np.mean(admittance.real)), float(np.dot(omega, admittance.imag) / np.dot(omega, omega))
+
+
+def series_branch(omega, admittance, what):
+    """Series resistance and capacitance nearest to a branch admittance
+    across the band."""
+    with np.errstate(divide="ignore", invalid="ignore"):
+        impedance = 1 / np.asarray(admittance)
+    resistance = float(np.mean(impedance.real))
+    elastance = float(np.dot(-impedance.imag, 1 / omega) / np.dot(1 / omega, 1 / omega))
+    if not np.isfinite(resistance) or resistance < 0 or elastance <= 0:
+        raise MeasurementError(f"{what} is not a series RC: {resistance:.3g} ohm, "
+                               f"{1 / elastance if elastance else float('inf'):.3g} F")
+    return resistance, 1 / elastance
+
+
+def series_admittance(resistance, capacitance, omega):
+    return 1 / (resistance + 1 / (1j * omega * capacitance))
+
+
+def take_branch(admittance, branch, first, second):
+    """Admittance matrices less a two-terminal branch between two nodes."""
+    rest = admittance.copy()
+    rest[:, first, first] -= branch
+    rest[:, second, second] -= branch
+    rest[:, first, second] += branch
+    rest[:, second, first] += branch
+    return rest
+
+
+def entries(omega, admittance, prefix):
+    """Every entry of the nodal admittance as g + j w c, named by its row
+    and column letters."""
+    parameters = {}
+    for row, first in enumerate(LETTERS):
+        for column, second in enumerate(LETTERS):
+            g, c = lumped(omega, admittance[:, row, column])
+            parameters[f"g{prefix}_{first}{second}"] = g
+            parameters[f"c{prefix}_{first}{second}"] = c
+    return parameters
+
+
+def entry_admittance(parameters, prefix, omega):
+    """The model's own nodal admittance from its entries."""
+    size = len(LETTERS)
+    admittance = np.zeros((np.size(omega), size, size), complex)
+    for row, first in enumerate(LETTERS):
+        for column, second in enumerate(LETTERS):
+            admittance[:, row, column] = (parameters[f"g{prefix}_{first}{second}"]
+                                          + 1j * omega * parameters[f"c{prefix}_{first}{second}"])
+    return admittance
+
+
+def tank_admittance(passives, omega):
+    return 1 / (passives["r_tank"] + 1j * omega * passives["l_tank"]) + 1j * omega * passives["c_tank"]
+
+
+# ======================================================================
 # Stack
 # ======================================================================
 def complex_row(path, names, row=0):
@@ -137,56 +260,30 @@ def complex_row(path, names, row=0):
 
 
 def stack_matrix(folder, row):
-    """Nodal admittance of the stack with its tanks and the 50 ohm source,
-    over RFIN, DN, DP and OUTC, from the drive and the three test currents."""
-    names = [f"v({node})" for node in NODES]
-    impedance = np.zeros((4, 4), complex)
+    """Nodal admittance of the stack with its tanks and the 50 ohm source
+    over NODES at one point of the tone run (2.2, 3.3 and 4.4 GHz)."""
+    names = [probe(node) for node in NODES]
+    impedance = np.zeros((len(NODES), len(NODES)), complex)
     drive, frequency = complex_row(os.path.join(folder, "drive.txt"), names, row)
-    impedance[:, 0] = drive * SOURCE_OHM       # 1 V behind 50 ohm is 20 mA into RFIN
+    impedance[:, 0] = drive * SOURCE_OHM
     for index, node in enumerate(NODES[1:], 1):
         impedance[:, index], _ = complex_row(os.path.join(folder, f"inject_{node}.txt"), names, row)
     return np.linalg.inv(impedance), frequency, impedance
 
 
-def tank_admittance(passives, omega):
-    return 1 / (passives["r_tank"] + 1j * omega * passives["l_tank"]) + 1j * omega * passives["c_tank"]
-
-
 def stack_linear(folder, passives):
-    """Model parameters of the stack from its nodal admittance at 2.2 GHz."""
-    admittance, frequency, impedance = stack_matrix(folder, 0)
-    if abs(frequency - FREQUENCY_HZ) > 1.0:
-        raise MeasurementError(f"stack ac starts at {frequency:g} Hz")
-    network = admittance.copy()
-    network[0, 0] -= 1 / SOURCE_OHM
-    tank = tank_admittance(passives, OMEGA)
-    network[1, 1] -= tank
-    network[2, 2] -= tank
-    y = {(a, b): network[i, j] for i, a in enumerate(NODES) for j, b in enumerate(NODES)}
-    c_cn = -(y["dn", "outc"] + y["outc", "dn"]).imag / (2 * OMEGA)
-    c_cp = -(y["dp", "outc"] + y["outc", "dp"]).imag / (2 * OMEGA)
-    if c_cn <= 0 or c_cp <= 0:
-        raise MeasurementError(f"coupling capacitors read {c_cn:.3g} and {c_cp:.3g} F")
-    own_n = y["dn", "dn"] - 1j * OMEGA * c_cn
-    own_p = y["dp", "dp"] - 1j * OMEGA * c_cp
-    own_o = y["outc", "outc"] - 1j * OMEGA * (c_cn + c_cp)
-    forward_n, forward_p = -y["dn", "rfin"], -y["dp", "rfin"]
-    parameters = {
-        "g_in": y["rfin", "rfin"].real, "c_in": y["rfin", "rfin"].imag / OMEGA,
-        "g_rn": y["rfin", "dn"].real, "c_rn": y["rfin", "dn"].imag / OMEGA,
-        "g_rp": y["rfin", "dp"].real, "c_rp": y["rfin", "dp"].imag / OMEGA,
-        "a1n": forward_n.real, "b1n": forward_n.imag / OMEGA,
-        "a1p": forward_p.real, "b1p": forward_p.imag / OMEGA,
-        "g_dn": own_n.real, "c_dn": own_n.imag / OMEGA,
-        "g_dp": own_p.real, "c_dp": own_p.imag / OMEGA,
-        "g_np": y["dn", "dp"].real, "c_np": y["dn", "dp"].imag / OMEGA,
-        "g_pn": y["dp", "dn"].real, "c_pn": y["dp", "dn"].imag / OMEGA,
-        "c_cn": c_cn, "c_cp": c_cp,
-        "g_os": own_o.real, "c_os": own_o.imag / OMEGA,
-    }
-    if parameters["a1n"] <= 0 or parameters["a1p"] <= 0:
-        raise MeasurementError("the stack has no forward transconductance")
-    return parameters, impedance
+    """Cin as a series RC and the rest of the stack's nodal admittance as
+    g + j w c, across the band. Also the impedance at 2.2 GHz."""
+    omega, admittance, impedance = network(folder, passives, "_band")
+    rfin, xs = NODES.index("rfin"), NODES.index("xs")
+    branch = -(admittance[:, rfin, xs] + admittance[:, xs, rfin]) / 2
+    r_cin, c_cin = series_branch(omega, branch, "Cin")
+    rest = take_branch(admittance, series_admittance(r_cin, c_cin, omega), rfin, xs)
+    parameters = {"r_cin": r_cin, "c_cin": c_cin, **entries(omega, rest, "")}
+    for drain in "np":
+        if parameters[f"g_{drain}x"] >= 0:
+            raise MeasurementError("the stack has no forward transconductance")
+    return parameters, impedance[centre(omega / (2 * math.pi))]
 
 
 def stack_noise(folder, impedance):
@@ -215,38 +312,43 @@ def stack_noise(folder, impedance):
             - power["nmos"] - power["pmos"])
     if rest < -1e-6 * values[noise.TOTAL] ** 2:
         raise MeasurementError(f"{path}: the device noise exceeds the total")
-    return {"s_n": (power["nmos"] + max(rest, 0.0)) / abs(impedance[3, 1]) ** 2,
-            "s_p": power["pmos"] / abs(impedance[3, 2]) ** 2}, max(rest, 0.0) / values[noise.TOTAL] ** 2
+    outc, dn, dp = (NODES.index(node) for node in ("outc", "dn", "dp"))
+    return {"s_n": (power["nmos"] + max(rest, 0.0)) / abs(impedance[outc, dn]) ** 2,
+            "s_p": power["pmos"] / abs(impedance[outc, dp]) ** 2}, max(rest, 0.0) / values[noise.TOTAL] ** 2
 
 
-def stack_polynomial(sweep, stack, linear):
-    """Square and cubic terms of each drain current from the stepped tone,
-    through the measured nodal admittance at the tone and at twice it."""
+def stack_polynomial(sweep, stack):
+    """Square and cubic terms of each drain current in the XS voltage from
+    the stepped tone, through the measured nodal admittance at the tone
+    and at twice it."""
     first, _, _ = stack_matrix(stack, 0)
     second, frequency, _ = stack_matrix(stack, 2)
     if abs(frequency - 2 * FREQUENCY_HZ) > 1.0:
         raise MeasurementError(f"stack ac ends at {frequency:g} Hz, not at twice the tone")
+    control = NODES.index("xs")
+    drains = [NODES.index("dn"), NODES.index("dp")]
+    others = [index for index in range(len(NODES)) if index != control]
     path = os.path.join(sweep, "tran.txt")
     table = read_table(path)
     time = column(table, "time", path)
     slot = STACK_PERIODS / FREQUENCY_HZ
-    amplitude, current_1, current_2, input_2 = [], [], [], []
+    amplitude, current_1, current_2, control_2 = [], [], [], []
     for level in range(STACK_LEVELS):
         start = (level + 1) * slot - STACK_WINDOW / FREQUENCY_HZ
         volts_1, volts_2 = [], []
         for node in NODES:
-            signal = column(table, f"v({node})", path)
+            signal = column(table, probe(node), path)
             volts_1.append(fundamental(time, signal, FREQUENCY_HZ, start, STACK_WINDOW))
             volts_2.append(fundamental(time, signal, 2 * FREQUENCY_HZ, start, 2 * STACK_WINDOW))
         volts_1, volts_2 = np.array(volts_1), np.array(volts_2)
-        rotation = np.exp(-1j * np.angle(volts_1[0]))
-        amplitude.append(abs(volts_1[0]))
-        # current that the drain side takes from each device
-        current_1.append((first[1:3, 1:] @ volts_1[1:]) * rotation)
-        current_2.append((second[1:3, 1:] @ volts_2[1:]) * rotation ** 2)
-        input_2.append(volts_2[0] * rotation ** 2)
+        rotation = np.exp(-1j * np.angle(volts_1[control]))
+        amplitude.append(abs(volts_1[control]))
+        # current that the network, XS aside, takes from each drain device
+        current_1.append((first[np.ix_(drains, others)] @ volts_1[others]) * rotation)
+        current_2.append((second[np.ix_(drains, others)] @ volts_2[others]) * rotation ** 2)
+        control_2.append(volts_2[control] * rotation ** 2)
     amplitude = np.array(amplitude)
-    current_1, current_2, input_2 = np.array(current_1), np.array(current_2), np.array(input_2)
+    current_1, current_2, control_2 = np.array(current_1), np.array(current_2), np.array(control_2)
     if np.any(np.diff(amplitude) <= 0):
         raise MeasurementError("stack input does not rise step by step")
 
@@ -262,9 +364,9 @@ def stack_polynomial(sweep, stack, linear):
         excess = gain[fit] - gain[0]
         terms[f"a3{drain}"] = float(np.real(np.vdot(x, excess)) / np.dot(x, x))
         # a2 u^2 gives a2 A^2 / 2 at twice the tone
-        a1_second = linear[f"a1{drain}"] + 2j * OMEGA * linear[f"b1{drain}"]
+        forward_second = -second[drains[index], control]
         low = slice(0, STACK_SQUARE_LEVELS)
-        own = current_2[low, index] - a1_second * input_2[low]
+        own = current_2[low, index] - forward_second * control_2[low]
         x = 0.5 * amplitude[low] ** 2
         terms[f"a2{drain}"] = float(np.dot(x, own.real) / np.dot(x, x))
     return terms
@@ -273,29 +375,63 @@ def stack_polynomial(sweep, stack, linear):
 # ======================================================================
 # Follower
 # ======================================================================
+def follower_two_port(folder):
+    """Two-port admittance of the follower without its load, across the
+    band, and the load's own admittance."""
+    names = ["v(outc)", "v(rfout)"]
+    frequency, at_outc = band_table(os.path.join(folder, "inject_outc.txt"), names)
+    other, at_out = band_table(os.path.join(folder, "inject_out.txt"), names)
+    loaded, load = band_table(os.path.join(folder, "zout.txt"), ["i(vload)"])
+    if not (np.allclose(other, frequency) and np.allclose(loaded, frequency)):
+        raise MeasurementError(f"{folder}: the runs differ in frequency")
+    ports = np.stack([at_outc, at_out], axis=1)           # [frequency, port driven, node]
+    admittance = np.linalg.inv(np.transpose(ports, (0, 2, 1)))
+    load = -load[:, 0]
+    admittance[:, 1, 1] -= load
+    return 2 * math.pi * frequency, admittance, load
+
+
+def follower_admittance(parameters, omega):
+    """The model follower's two-port, OUTC then RFOUT, at small signal."""
+    p = parameters
+    admittance = np.zeros((np.size(omega), 2, 2), complex)
+    admittance[:, 0, 0] = p["g_bi"] + 1j * omega * (p["c_bi"] + p["c_gs"])
+    admittance[:, 0, 1] = -1j * omega * p["c_gs"]
+    admittance[:, 1, 0] = -p["g_f"] - 1j * omega * (p["c_gs"] + p["c_f"])
+    admittance[:, 1, 1] = p["g_f"] + p["g_s"] + 1j * omega * (p["c_gs"] + p["c_f"] + p["c_s"])
+    return admittance
+
+
+def loaded_input(parameters, omega, load):
+    """Admittance at OUTC of the model follower into its load."""
+    two_port = follower_admittance(parameters, omega)
+    return two_port[:, 0, 0] - two_port[:, 0, 1] * two_port[:, 1, 0] / (two_port[:, 1, 1] + load)
+
+
 def buffer_linear(folder):
-    """Two-port of the follower without its load, its output noise, and the
-    rest current and the pull's share of the transconductance."""
-    names = ["v(outc)", "v(rfout)", "v(xbuffer.pgate)"]
-    at_outc, _ = complex_row(os.path.join(folder, "inject_outc.txt"), names)
-    at_out, _ = complex_row(os.path.join(folder, "inject_out.txt"), names)
-    ports = np.array([at_outc[:2], at_out[:2]])
-    admittance = np.linalg.inv(ports.T)
-    load_row, frequency = complex_row(os.path.join(folder, "zout.txt"), ["v(rfout)", "i(vload)"])
-    if abs(frequency - FREQUENCY_HZ) > 1.0:
-        raise MeasurementError(f"follower ac at {frequency:g} Hz")
-    admittance[1, 1] -= -load_row[1]
-    c_gs = -admittance[0, 1].imag / OMEGA
-    g_f = -admittance[1, 0].real
+    """Two-port of the follower without its load as lumped elements across
+    the band, its output noise, the load's admittance, and the rest
+    current and the pull's share of the transconductance."""
+    omega, admittance, load = follower_two_port(folder)
+    _, c_gs = lumped(omega, -admittance[:, 0, 1])
+    g_f, forward_c = lumped(omega, -admittance[:, 1, 0])
     if g_f <= 0:
         raise MeasurementError("the follower has no transconductance")
+    g_bi, input_c = lumped(omega, admittance[:, 0, 0])
+    output_g, output_c = lumped(omega, admittance[:, 1, 1])
     parameters = {
-        "g_f": g_f, "c_gs": c_gs,
-        "g_bi": admittance[0, 0].real, "c_bi": admittance[0, 0].imag / OMEGA - c_gs,
-        "g_s": admittance[1, 1].real - g_f, "c_s": admittance[1, 1].imag / OMEGA - c_gs,
+        "g_f": g_f, "c_f": forward_c - c_gs, "c_gs": c_gs,
+        "g_bi": g_bi, "c_bi": input_c - c_gs,
+        "g_s": output_g - g_f, "c_s": output_c - forward_c,
     }
+    row = centre(omega / (2 * math.pi))
+    names = ["v(outc)", "v(rfout)", "v(xbuffer.pgate)"]
+    at_outc, _ = complex_row(os.path.join(folder, "inject_outc.txt"), names, row)
+    at_out, _ = complex_row(os.path.join(folder, "inject_out.txt"), names, row)
+    ports = np.array([at_outc[:2], at_out[:2]])
+    output_row, _ = complex_row(os.path.join(folder, "zout.txt"), ["v(rfout)"], row)
     output = read_values(os.path.join(folder, "noise_out.txt"), ["onoise_spectrum"])
-    parameters["s_b"] = (output["onoise_spectrum"] / abs(load_row[0])) ** 2
+    parameters["s_b"] = (output["onoise_spectrum"] / abs(output_row[0])) ** 2
 
     # split of g_f
     # XC4 hands XM7 only part of OUTC, so the pull's share is read from the
@@ -304,9 +440,10 @@ def buffer_linear(folder):
     held_outc, _ = complex_row(os.path.join(folder, "held_outc.txt"), names[:2])
     held_out, _ = complex_row(os.path.join(folder, "held_out.txt"), names[:2])
     push_g = -np.linalg.inv(np.array([held_outc, held_out]).T)[1, 0].real
-    share = 1 - push_g / g_f
+    whole_g = -admittance[row, 1, 0].real
+    share = 1 - push_g / whole_g
     if not 0 < share < 1:
-        raise MeasurementError(f"the push carries {push_g:.3g} S of the follower's {g_f:.3g} S")
+        raise MeasurementError(f"the push carries {push_g:.3g} S of the follower's {whole_g:.3g} S")
     parameters["pull_share"] = share
     coupling = np.linalg.solve(ports, [at_outc[2], at_out[2]])[0].real
 
@@ -316,7 +453,7 @@ def buffer_linear(folder):
     supply = read_values(os.path.join(folder, "op.txt"), ["buffer_a"])["buffer_a"]
     if supply <= 0:
         raise MeasurementError("the follower draws no current")
-    return parameters, {"i_rest": supply, "supply": supply, "coupling": coupling}
+    return parameters, {"i_rest": supply, "supply": supply, "coupling": coupling, "load": load}
 
 
 def follower_response(folder):
@@ -368,6 +505,28 @@ def fit_follower(folder, transistor_gain, parameters, bias, run_model):
 
 
 # ======================================================================
+# Bypass
+# ======================================================================
+def bypass_linear(folder, passives, stack, follower, load):
+    """Bypass mode from the bypass block: its nodal admittance less Cin,
+    less the model follower into its load at OUTC, and less the through
+    path as a series RC, with the rest as g + j w c."""
+    stack_a = read_values(os.path.join(folder, "op.txt"), ["stack_a"])["stack_a"]
+    if abs(stack_a) > MOST_STACK_A:
+        raise MeasurementError(f"the stack carries {abs(stack_a) * 1e6:.3g} uA in the bypass block")
+    omega, admittance, _ = network(folder, passives)
+    if omega.shape != load.shape or not np.allclose(omega, 2 * math.pi * np.linspace(*BAND_HZ, BAND_POINTS)):
+        raise MeasurementError(f"{folder}: the bypass and follower runs differ in frequency")
+    rfin, xs, outc = (NODES.index(node) for node in ("rfin", "xs", "outc"))
+    admittance[:, outc, outc] -= loaded_input(follower, omega, load)
+    admittance = take_branch(admittance, series_admittance(stack["r_cin"], stack["c_cin"], omega), rfin, xs)
+    branch = -(admittance[:, rfin, outc] + admittance[:, outc, rfin]) / 2
+    r_thru, c_thru = series_branch(omega, branch, "the through path")
+    rest = take_branch(admittance, series_admittance(r_thru, c_thru, omega), rfin, outc)
+    return {"r_thru": r_thru, "c_thru": c_thru, **entries(omega, rest, "b")}
+
+
+# ======================================================================
 # Bench
 # ======================================================================
 def write_curve(path, header, rows):
@@ -397,9 +556,10 @@ class Bench:
         """Model parameters from the stack and follower block runs."""
         stack, impedance = stack_linear(self.where("stack"), self.passives)
         densities, bias_share = stack_noise(self.where("stack"), impedance)
-        polynomial = stack_polynomial(self.where("stack_sweep"), self.where("stack"), stack)
+        polynomial = stack_polynomial(self.where("stack_sweep"), self.where("stack"))
         follower, bias = buffer_linear(self.where("buffer"))
-        parameters = {**self.passives, **stack, **polynomial, **densities, **follower}
+        bypass = bypass_linear(self.where("bypass"), self.passives, stack, follower, bias["load"])
+        parameters = {**self.passives, **stack, **polynomial, **densities, **follower, **bypass}
 
         def run_model(where, trial):
             simulate(os.path.join(DECKS, "follower.sp"), where, self.header, self.netlist,
@@ -420,7 +580,8 @@ class Bench:
 
     def block_runs(self):
         """Names and extra lines of the block runs that the fit reads."""
-        return [("stack", self.tank), ("stack_sweep", self.tank), ("buffer", ()), ("buffer_sweep", ())]
+        return [("stack", self.tank), ("stack_sweep", self.tank), ("buffer", ()), ("buffer_sweep", ()),
+                ("bypass", self.tank)]
 
     def fit_card(self, corner):
         """Fit, and keep the model card in the run folder."""
@@ -449,17 +610,56 @@ class Bench:
                 "model_gain_db": small["gain_db"], "model_nf_db": small["nf_db"]}
 
 
+def band_response(folder):
+    """Gain from the available voltage and S11, both in dB, of a run with
+    a 1 V EMF behind 50 ohm across the band."""
+    frequency, values = band_table(os.path.join(folder, "band.txt"), ["v(rfin)", "i(vsrc)", "v(rfout)"])
+    vin, isrc, vout = values.T
+    if np.any(isrc == 0) or np.any(vout == 0):
+        raise MeasurementError(f"{folder}: no signal across the band")
+    zin = vin / -isrc
+    return frequency, 20 * np.log10(2 * np.abs(vout)), 20 * np.log10(np.abs((zin - SOURCE_OHM) / (zin + SOURCE_OHM)))
+
+
+def band_errors(transistor, model):
+    """Gain and S11 of the model against the transistors at both band
+    edges, in dB."""
+    _, gain, s11 = band_response(transistor)
+    _, model_gain, model_s11 = band_response(model)
+    figures = {}
+    for row, edge in ((0, "2g0"), (-1, "2g5")):
+        figures[f"gain_error_{edge}_db"] = abs(model_gain[row] - gain[row])
+        figures[f"s11_error_{edge}_db"] = abs(model_s11[row] - s11[row])
+    return figures
+
+
+def bypass_errors(transistor, model):
+    """Bypass gain of the model against the transistors at 2.2 GHz and at
+    both band edges, in dB."""
+    stack_a = read_values(os.path.join(transistor, "op.txt"), ["stack_a"])["stack_a"]
+    if abs(stack_a) > MOST_STACK_A:
+        raise MeasurementError(f"the stack carries {abs(stack_a) * 1e6:.3g} uA in bypass")
+    frequency, gain, _ = band_response(transistor)
+    _, model_gain, _ = band_response(model)
+    row = centre(frequency)
+    return {"bypass_gain_db": gain[row], "model_bypass_gain_db": model_gain[row],
+            "bypass_gain_error_db": abs(model_gain[row] - gain[row]),
+            "bypass_gain_error_2g0_db": abs(model_gain[0] - gain[0]),
+            "bypass_gain_error_2g5_db": abs(model_gain[-1] - gain[-1])}
+
+
 def main():
     folder, header, netlist, corner = command_environment()
     bench = Bench(folder, header, netlist)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        runs = [pool.submit(bench.run, name, lines) for name, lines in bench.block_runs() + [("lna", ())]]
+        runs = [pool.submit(bench.run, name, lines)
+                for name, lines in bench.block_runs() + [("lna", ()), ("lna_bypass", ())]]
         for job in runs:
             job.result()
         parameters, knee_error, card = bench.fit_card(corner)
         runs = [pool.submit(bench.run, name, [card])
-                for name in ("model_lna", "model_p1db", "model_two_tone")]
+                for name in ("model_lna", "model_bypass", "model_p1db", "model_two_tone")]
         for job in runs:
             job.result()
 
@@ -470,6 +670,8 @@ def main():
         "transistor_gain_db": transistor["gain_db"],
         "transistor_nf_db": transistor["nf_db"],
         "nf_error_db": abs(figures["model_nf_db"] - transistor["nf_db"]),
+        **band_errors(bench.where("lna"), bench.where("model_lna")),
+        **bypass_errors(bench.where("lna_bypass"), bench.where("model_bypass")),
         "follower_fit_db": knee_error,
         "follower_rest_ua": parameters["i_rest"] * 1e6,
     })

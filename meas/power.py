@@ -13,7 +13,7 @@ from meas.spicedata import (MeasurementError, check_current, main, read_values,
 STANDBY_WINDOW_S = (50e-9, 190e-9)
 POWER_WINDOW_S = (2.2e-6, 3.2e-6)
 LIVE_TOLERANCE = 0.15
-BLOCKS = ("stack", "ref", "bias", "buffer", "pd")
+BLOCKS = ("stack", "ref", "bias", "buffer", "pd", "bypass")
 
 
 def window_mean(time, values, window):

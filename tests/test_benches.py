@@ -109,12 +109,25 @@ def test_model_block_decks_carry_the_core_estimates():
     nets, OUTC's on the follower side only, so the fitted blocks see what
     the whole LNA sees."""
     core = instance_lines("spice/himra_core.spice", ESTIMATES)
-    decks = {"stack.sp": {"xwgn", "xwpbias", "xwnbias", "xwenb", "xwdn", "xwdp", "xwrfin"},
-             "stack_sweep.sp": {"xwgn", "xwpbias", "xwnbias", "xwenb", "xwdn", "xwdp", "xwrfin"},
-             "buffer.sp": {"xwoutc", "xwrfout", "xwpbias", "xwnbias", "xwenb"},
-             "buffer_sweep.sp": {"xwoutc", "xwrfout", "xwpbias", "xwnbias", "xwenb"}}
+    stack = {"xwgn", "xwpbias", "xwnbias", "xwenb", "xwstop", "xwbyp", "xwdn", "xwdp", "xwrfin"}
+    follower = {"xwoutc", "xwrfout", "xwpbias", "xwnbias", "xwenb", "xwstop", "xwbyp"}
+    decks = {"stack.sp": stack, "stack_sweep.sp": stack, "buffer.sp": follower,
+             "buffer_sweep.sp": follower, "bypass.sp": ESTIMATES}
     for deck, names in decks.items():
         found = instance_lines(f"benches/model/{deck}", ESTIMATES)
         assert set(found) == names, deck
         for name in names:
             assert found[name] == renamed(core[name], {"vss": "0"}), (deck, name)
+
+
+def test_model_block_decks_carry_the_bypass_cell():
+    """The bypass cell, off, sits on RFIN in the stack decks and on OUTC in
+    the follower's small-signal deck, with the other side grounded, so
+    each side is counted once; the bypass deck holds the whole core."""
+    core = instance_lines("spice/himra_core.spice", BLOCKS)
+    whole = {name: renamed(line, {"vss": "0"}) for name, line in core.items()}
+    sides = {"stack.sp": {"outc": "0"}, "stack_sweep.sp": {"outc": "0"}, "buffer.sp": {"rfin": "0"}}
+    for deck, grounded in sides.items():
+        found = instance_lines(f"benches/model/{deck}", {"xbypass"})
+        assert found["xbypass"] == renamed(whole["xbypass"], grounded), deck
+    assert instance_lines("benches/model/bypass.sp", BLOCKS) == whole

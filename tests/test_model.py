@@ -180,9 +180,9 @@ def test_spice_numbers():
 
 
 def test_stack_run_short_of_the_second_harmonic_fails(tmp_path):
-    for name in ("drive", "inject_dn", "inject_dp", "inject_outc"):
+    for name in ("drive", "inject_xs", "inject_dn", "inject_dp", "inject_outc"):
         write_table(tmp_path / f"{name}.txt",
-                    [("frequency", [2.2e9])] + [(f"v({node})", [1 + 1j]) for node in model.NODES])
+                    [("frequency", [2.2e9])] + [(model.probe(node), [1 + 1j]) for node in model.NODES])
     with pytest.raises(MeasurementError, match="row 3 is needed"):
         model.stack_matrix(str(tmp_path), 2)
 
@@ -193,31 +193,45 @@ def test_stack_run_short_of_the_second_harmonic_fails(tmp_path):
 PUSH_GM = 5e-3
 PULL_GM = 0.7e-3
 COUPLING = 0.95
+BAND = np.linspace(2.0e9, 2.5e9, 11)
+FOLLOWER = {"g_bi": 1e-4, "c_bi": 100e-15, "c_gs": 50e-15, "c_f": -10e-15, "g_s": 1e-3, "c_s": 70e-15}
+LOAD_F = 150e-15
+
+
+def follower_matrix(omega, g_f, values=FOLLOWER):
+    """Two-port of a lumped follower, OUTC then RFOUT."""
+    v = values
+    return np.array([[v["g_bi"] + 1j * omega * (v["c_bi"] + v["c_gs"]), -1j * omega * v["c_gs"]],
+                     [-g_f - 1j * omega * (v["c_gs"] + v["c_f"]),
+                      g_f + v["g_s"] + 1j * omega * (v["c_gs"] + v["c_f"] + v["c_s"])]])
 
 
 def follower_block(folder, supply_a=330e-6, push_gm=PUSH_GM):
     """Block run of a follower whose two-ports, free and with PGATE held,
-    and whose PGATE coupling are known."""
+    whose PGATE coupling and whose load are known across the band."""
+    whole_gm = PUSH_GM + COUPLING * PULL_GM
+    ports = {"outc": [], "out": []}
+    for frequency in BAND:
+        omega = 2 * math.pi * frequency
+        load = 1j * omega * LOAD_F
+        loaded = follower_matrix(omega, whole_gm)
+        loaded[1, 1] += load
+        impedance = np.linalg.inv(loaded)
+        # PGATE follows OUTC through XC4 and RFOUT through XM7's gate
+        pgate = COUPLING * impedance[0] + 0.01 * impedance[1]
+        for name, column in (("outc", 0), ("out", 1)):
+            ports[name].append((impedance[0, column], impedance[1, column], pgate[column]))
+    for name, rows in ports.items():
+        outc, rfout, pgate = np.array(rows).T
+        write_table(folder / f"inject_{name}.txt", [("frequency", BAND), ("v(outc)", outc),
+                                                   ("v(rfout)", rfout), ("v(xbuffer.pgate)", pgate)])
     omega = 2 * math.pi * FREQUENCY
-
-    def two_port(g_f):
-        admittance = np.array([[1e-4 + 1j * omega * 100e-15, -1j * omega * 50e-15],
-                               [-g_f - 1j * omega * 50e-15, g_f + 1e-3 + 1j * omega * 70e-15]])
-        return np.linalg.inv(admittance)
-
-    impedance = two_port(PUSH_GM + COUPLING * PULL_GM)
-    held = two_port(push_gm)
-    # PGATE follows OUTC through XC4 and RFOUT through XM7's gate
-    pgate = COUPLING * impedance[0] + 0.01 * impedance[1]
+    held = np.linalg.inv(follower_matrix(omega, push_gm) + np.diag([0, 1j * omega * LOAD_F]))
     for name, column in (("outc", 0), ("out", 1)):
-        write_table(folder / f"inject_{name}.txt",
-                    [("frequency", [FREQUENCY]), ("v(outc)", [impedance[0, column]]),
-                     ("v(rfout)", [impedance[1, column]]), ("v(xbuffer.pgate)", [pgate[column]])])
-        write_table(folder / f"held_{name}.txt",
-                    [("frequency", [FREQUENCY]), ("v(outc)", [held[0, column]]),
-                     ("v(rfout)", [held[1, column]])])
-    write_table(folder / "zout.txt", [("frequency", [FREQUENCY]), ("v(rfout)", [1 + 0.5j]),
-                                      ("i(vload)", [0j])])
+        write_table(folder / f"held_{name}.txt", [("frequency", [FREQUENCY]), ("v(outc)", [held[0, column]]),
+                                                  ("v(rfout)", [held[1, column]])])
+    write_table(folder / "zout.txt", [("frequency", BAND), ("v(rfout)", np.full(BAND.size, 1 + 0.5j)),
+                                      ("i(vload)", -2j * math.pi * BAND * LOAD_F)])
     write_values(folder / "noise_out.txt", {"onoise_spectrum": 1e-9})
     write_values(folder / "op.txt", {"buffer_a": supply_a})
 
@@ -230,6 +244,38 @@ def test_follower_splits_g_f_between_push_and_pull(tmp_path):
     assert bias["coupling"] == pytest.approx(COUPLING)
     assert parameters["pull_share"] == pytest.approx(share)
     assert bias["i_rest"] == pytest.approx(330e-6)
+
+
+def test_follower_lumped_elements_across_the_band(tmp_path):
+    follower_block(tmp_path)
+    parameters, bias = model.buffer_linear(str(tmp_path))
+    for name, value in FOLLOWER.items():
+        assert parameters[name] == pytest.approx(value, rel=1e-6, abs=1e-20), name
+    assert parameters["s_b"] == pytest.approx(1e-18 / abs(1 + 0.5j) ** 2)
+    assert bias["load"] == pytest.approx(2j * math.pi * BAND * LOAD_F)
+
+
+def test_follower_loaded_input():
+    omega = 2 * math.pi * np.array([2.0e9, 2.5e9])
+    values = dict(FOLLOWER, g_f=8e-3)
+    load = 1j * omega * LOAD_F
+    loaded = model.loaded_input(values, omega, load)
+    # OUTC driven, RFOUT free: y11 - y12 y21 / (y22 + load)
+    for index, w in enumerate(omega):
+        two_port = follower_matrix(w, 8e-3)
+        expected = two_port[0, 0] - two_port[0, 1] * two_port[1, 0] / (two_port[1, 1] + load[index])
+        assert loaded[index] == pytest.approx(expected)
+    # without c_gs the follower input is its own g + j w c
+    alone = model.loaded_input(dict(values, c_gs=0.0), omega, load)
+    assert alone == pytest.approx(values["g_bi"] + 1j * omega * values["c_bi"])
+
+
+def test_follower_run_off_the_band_fails(tmp_path):
+    follower_block(tmp_path)
+    text = (tmp_path / "zout.txt").read_text().splitlines()
+    (tmp_path / "zout.txt").write_text("\n".join(text[:-1]) + "\n")
+    with pytest.raises(MeasurementError, match="expected 11 points"):
+        model.buffer_linear(str(tmp_path))
 
 
 def test_push_above_the_whole_follower_fails(tmp_path):
@@ -310,8 +356,8 @@ def stack_noise_run(folder, nmos, pmos, bias=0.0, tanks=1e-18):
 
 
 def outc_impedance():
-    impedance = np.zeros((4, 3), dtype=complex)
-    impedance[3, 1:3] = [50 + 20j, 40 - 10j]
+    impedance = np.zeros((5, 5), dtype=complex)
+    impedance[4, 2:4] = [50 + 20j, 40 - 10j]
     return impedance
 
 
@@ -356,3 +402,306 @@ def test_garbled_stack_noise_fails(tmp_path):
 def test_drain_noise_missing_fails(tmp_path):
     with pytest.raises(MeasurementError, match="missing"):
         model.stack_noise(str(tmp_path), outc_impedance())
+
+
+# ======================================================================
+# Lumped equivalents across the band
+# ======================================================================
+PASSIVES = {"l_tank": 7e-9, "r_tank": 9.676, "c_tank": 65e-15, "c_pad": 100e-15}
+OMEGA_BAND = 2 * math.pi * BAND
+
+
+def test_lumped_fit_of_a_known_admittance():
+    g, c = model.lumped(OMEGA_BAND, 2e-3 + 1j * OMEGA_BAND * 300e-15)
+    assert g == pytest.approx(2e-3)
+    assert c == pytest.approx(300e-15)
+    g, c = model.lumped(OMEGA_BAND, -2e-3 - 1j * OMEGA_BAND * 300e-15)
+    assert (g, c) == (pytest.approx(-2e-3), pytest.approx(-300e-15))
+
+
+def test_lumped_fit_refuses_a_gap():
+    admittance = 2e-3 + 1j * OMEGA_BAND * 300e-15
+    admittance[3] = np.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        model.lumped(OMEGA_BAND, admittance)
+
+
+def test_series_branch_of_a_known_rc():
+    admittance = 1 / (96 + 1 / (1j * OMEGA_BAND * 1e-12))
+    resistance, capacitance = model.series_branch(OMEGA_BAND, admittance, "path")
+    assert resistance == pytest.approx(96)
+    assert capacitance == pytest.approx(1e-12)
+
+
+@pytest.mark.parametrize("admittance", [1 / (-5 + 1 / (1j * OMEGA_BAND * 1e-12)),
+                                        1 / (96 + 1j * OMEGA_BAND * 1e-9),
+                                        np.full(BAND.size, np.nan + 0j)])
+def test_series_branch_refuses_what_is_not_a_series_rc(admittance):
+    with pytest.raises(MeasurementError, match="not a series RC"):
+        model.series_branch(OMEGA_BAND, admittance, "path")
+
+
+def test_branch_comes_out_of_the_matrix():
+    branch = np.full(3, 1 + 2j)
+    admittance = np.zeros((3, 5, 5), complex)
+    admittance[:, 0, 0] = admittance[:, 4, 4] = branch
+    admittance[:, 0, 4] = admittance[:, 4, 0] = -branch
+    assert np.allclose(model.take_branch(admittance, branch, 0, 4), 0)
+
+
+def network_values(seed, prefix, branch):
+    """Entries of a 5-node network, each a different g and c. The series
+    branch takes what the two entries between its nodes share, so there
+    they are opposite."""
+    generator = np.random.default_rng(seed)
+    values = {}
+    for first in model.LETTERS:
+        for second in model.LETTERS:
+            values[f"g{prefix}_{first}{second}"] = float(generator.uniform(-1e-3, 1e-3))
+            values[f"c{prefix}_{first}{second}"] = float(generator.uniform(-50e-15, 200e-15))
+    for kind in "gc":
+        values[f"{kind}{prefix}_{branch[1]}{branch[0]}"] = -values[f"{kind}{prefix}_{branch}"]
+    return values
+
+
+def write_block(folder, networks, suffix=""):
+    """Drive and test-current runs of a block whose nodal admittance, less
+    the 50 ohm source and the tanks, is networks(omega)."""
+    drive, responses = [], {node: [] for node in model.NODES[1:]}
+    for omega in OMEGA_BAND:
+        admittance = networks(omega).copy()
+        tank = 1 / (PASSIVES["r_tank"] + 1j * omega * PASSIVES["l_tank"]) + 1j * omega * PASSIVES["c_tank"]
+        admittance[0, 0] += 1 / 50
+        admittance[2, 2] += tank
+        admittance[3, 3] += tank
+        impedance = np.linalg.inv(admittance)
+        drive.append(impedance[:, 0] / 50)
+        for index, node in enumerate(model.NODES[1:], 1):
+            responses[node].append(impedance[:, index])
+    for name, rows in [("drive", drive)] + [(f"inject_{node}", rows) for node, rows in responses.items()]:
+        rows = np.array(rows).T
+        write_table(folder / f"{name}{suffix}.txt",
+                    [("frequency", BAND)] + [(model.probe(node), rows[index])
+                                             for index, node in enumerate(model.NODES)])
+
+
+def branch_matrix(admittance, first, second):
+    matrix = np.zeros((5, 5), complex)
+    matrix[first, first] = matrix[second, second] = admittance
+    matrix[first, second] = matrix[second, first] = -admittance
+    return matrix
+
+
+def stack_network(values):
+    def networks(omega):
+        matrix = model.entry_admittance(values, "", omega)[0]
+        return matrix + branch_matrix(1 / (0.03 + 1 / (1j * omega * 10e-12)), 0, 1)
+    return networks
+
+
+def stack_values(seed=1):
+    values = network_values(seed, "", "rx")
+    values["g_nx"], values["g_px"] = -13e-3, -9e-3
+    return values
+
+
+def test_stack_linear_finds_cin_and_every_entry(tmp_path):
+    values = stack_values()
+    write_block(tmp_path, stack_network(values), "_band")
+    parameters, impedance = model.stack_linear(str(tmp_path), PASSIVES)
+    assert parameters["r_cin"] == pytest.approx(0.03, rel=1e-6)
+    assert parameters["c_cin"] == pytest.approx(10e-12, rel=1e-9)
+    for name, value in values.items():
+        assert parameters[name] == pytest.approx(value, rel=1e-6, abs=1e-12 if name[0] == "g" else 1e-24), name
+    assert impedance.shape == (5, 5)
+
+
+def test_stack_without_transconductance_fails(tmp_path):
+    values = stack_values()
+    values["g_px"] = 9e-3
+    write_block(tmp_path, stack_network(values), "_band")
+    with pytest.raises(MeasurementError, match="no forward transconductance"):
+        model.stack_linear(str(tmp_path), PASSIVES)
+
+
+def bypass_block(folder, values, follower, load, stack_a=8e-9):
+    def networks(omega):
+        matrix = model.entry_admittance(values, "b", omega)[0]
+        matrix += branch_matrix(1 / (0.03 + 1 / (1j * omega * 10e-12)), 0, 1)
+        matrix += branch_matrix(1 / (96 + 1 / (1j * omega * 1e-12)), 0, 4)
+        matrix[4, 4] += model.loaded_input(follower, np.array([omega]), np.array([load(omega)]))[0]
+        return matrix
+    write_block(folder, networks)
+    write_values(folder / "op.txt", {"stack_a": stack_a, "supply_a": 290e-6})
+
+
+def test_bypass_linear_finds_the_through_path_and_every_entry(tmp_path):
+    values = network_values(2, "b", "ro")
+    follower = dict(FOLLOWER, g_f=8e-3)
+    bypass_block(tmp_path, values, follower, lambda omega: 1j * omega * LOAD_F)
+    parameters = model.bypass_linear(str(tmp_path), PASSIVES, {"r_cin": 0.03, "c_cin": 10e-12}, follower,
+                                     1j * OMEGA_BAND * LOAD_F)
+    assert parameters["r_thru"] == pytest.approx(96, rel=1e-6)
+    assert parameters["c_thru"] == pytest.approx(1e-12, rel=1e-9)
+    for name, value in values.items():
+        assert parameters[name] == pytest.approx(value, rel=1e-6, abs=1e-12 if name[0] == "g" else 1e-24), name
+
+
+def test_bypass_block_with_the_stack_on_fails(tmp_path):
+    follower = dict(FOLLOWER, g_f=8e-3)
+    bypass_block(tmp_path, network_values(2, "b", "ro"), follower, lambda omega: 1j * omega * LOAD_F, stack_a=500e-6)
+    with pytest.raises(MeasurementError, match="stack carries"):
+        model.bypass_linear(str(tmp_path), PASSIVES, {"r_cin": 0.03, "c_cin": 10e-12}, follower,
+                            1j * OMEGA_BAND * LOAD_F)
+
+
+def test_bypass_block_missing_fails(tmp_path):
+    write_values(tmp_path / "op.txt", {"stack_a": 0.0})
+    with pytest.raises(MeasurementError, match="missing"):
+        model.bypass_linear(str(tmp_path), PASSIVES, {"r_cin": 0.03, "c_cin": 10e-12},
+                            dict(FOLLOWER, g_f=8e-3), 1j * OMEGA_BAND * LOAD_F)
+
+
+def test_band_run_needs_its_centre(tmp_path):
+    write_table(tmp_path / "band.txt", [("frequency", np.linspace(2.0e9, 2.5e9, 11) + 1e6),
+                                        ("v(rfin)", np.ones(11, complex))])
+    with pytest.raises(MeasurementError, match="expected 11 points"):
+        model.band_table(str(tmp_path / "band.txt"), ["v(rfin)"])
+    with pytest.raises(MeasurementError, match="no point"):
+        model.centre(np.linspace(2.0e9, 2.5e9, 10))
+    assert model.centre(BAND) == 4
+
+
+# ======================================================================
+# Stack polynomial in the XS voltage
+# ======================================================================
+DRAIN_G = 2e-3
+FORWARD = {"n": (12e-3, 30e-3, -0.2), "p": (8e-3, -20e-3, -0.1)}
+
+
+def polynomial_stack(folder, square_sign=1):
+    """Tone runs of a stack whose drains are resistors fed by a memoryless
+    polynomial of the XS voltage, and whose XS follows the source."""
+    stack, sweep = folder / "stack", folder / "sweep"
+    stack.mkdir()
+    sweep.mkdir()
+    names = [model.probe(node) for node in model.NODES]
+    frequencies = np.array([2.2e9, 3.3e9, 4.4e9])
+    admittance = np.diag([1 / 50 + 1e-3, 1e-3, DRAIN_G, DRAIN_G, 1e-3]).astype(complex)
+    admittance[0, 1] = admittance[1, 0] = -1e-4
+    admittance[2, 1], admittance[3, 1] = -FORWARD["n"][0], -FORWARD["p"][0]
+    impedance = np.linalg.inv(admittance)
+    files = [("drive", impedance[:, 0] / 50)] + [(f"inject_{node}", impedance[:, index])
+                                               for index, node in enumerate(model.NODES[1:], 1)]
+    for name, values in files:
+        write_table(stack / f"{name}.txt", [("frequency", frequencies)]
+                    + [(probe, np.full(3, values[index])) for index, probe in enumerate(names)])
+
+    points = 32
+    level_time = model.STACK_PERIODS / FREQUENCY
+    time = np.arange(int(model.STACK_LEVELS * model.STACK_PERIODS * points) + 1) / (FREQUENCY * points)
+    level = np.minimum((time / level_time).astype(int), model.STACK_LEVELS - 1)
+    amplitude = 0.01 * 10 ** (3 * level / 20)
+    xs = amplitude * np.sin(2 * np.pi * FREQUENCY * time)
+    columns = [("time", time), ("v(src)", 2 * xs), ("v(rfin)", xs), ("v(xstack.xs)", xs)]
+    for drain in "np":
+        a1, a2, a3 = FORWARD[drain]
+        columns.append((f"v(d{drain})", (a1 * xs + square_sign * a2 * xs ** 2 + a3 * xs ** 3) / DRAIN_G))
+    columns.append(("v(outc)", np.zeros(time.size)))
+    write_table(sweep / "tran.txt", columns)
+    return str(sweep), str(stack)
+
+
+@pytest.mark.parametrize("square_sign", [1, -1])
+def test_stack_polynomial_of_known_terms(tmp_path, square_sign):
+    terms = model.stack_polynomial(*polynomial_stack(tmp_path, square_sign))
+    for drain in "np":
+        _, a2, a3 = FORWARD[drain]
+        assert terms[f"a2{drain}"] == pytest.approx(square_sign * a2, rel=0.02)
+        assert terms[f"a3{drain}"] == pytest.approx(a3, rel=0.05)
+
+
+def test_stack_polynomial_without_xs_fails(tmp_path):
+    sweep, stack = polynomial_stack(tmp_path)
+    text = (tmp_path / "sweep" / "tran.txt").read_text().replace("v(xstack.xs)", "v(xs)")
+    (tmp_path / "sweep" / "tran.txt").write_text(text)
+    with pytest.raises(MeasurementError, match="no vector v\\(xstack.xs\\)"):
+        model.stack_polynomial(sweep, stack)
+
+
+# ======================================================================
+# Model against transistors across the band and in bypass
+# ======================================================================
+def band_run(folder, gain_db, zin):
+    """A band run of a 1 V EMF behind 50 ohm into a known input impedance
+    and gain from the available voltage."""
+    folder.mkdir(exist_ok=True)
+    zin = np.broadcast_to(np.asarray(zin, complex), BAND.shape)
+    vin = zin / (zin + 50)
+    vout = 0.5 * 10 ** (np.asarray(gain_db) / 20) * np.ones(BAND.size)
+    write_table(folder / "band.txt", [("frequency", BAND), ("v(rfin)", vin), ("i(vsrc)", -vin / zin),
+                                      ("v(rfout)", vout.astype(complex))])
+    return str(folder)
+
+
+def s11_db(zin):
+    return 20 * math.log10(abs((zin - 50) / (zin + 50)))
+
+
+def test_band_response_of_a_known_port(tmp_path):
+    _, gain, s11 = model.band_response(band_run(tmp_path / "run", np.linspace(9, 7, 11), 60 + 10j))
+    assert gain[0] == pytest.approx(9)
+    assert gain[-1] == pytest.approx(7)
+    assert s11 == pytest.approx(s11_db(60 + 10j))
+
+
+@pytest.mark.parametrize("offset", [0.3, -0.3])
+def test_band_errors_in_both_orders(tmp_path, offset):
+    gain = np.linspace(9, 7, 11)
+    transistor = band_run(tmp_path / "transistor", gain, 60 + 10j)
+    fitted = band_run(tmp_path / "model", gain + offset * np.linspace(1, 2, 11), 55 + 10j)
+    figures = model.band_errors(transistor, fitted)
+    assert figures["gain_error_2g0_db"] == pytest.approx(0.3)
+    assert figures["gain_error_2g5_db"] == pytest.approx(0.6)
+    error = abs(s11_db(55 + 10j) - s11_db(60 + 10j))
+    assert figures["s11_error_2g0_db"] == pytest.approx(error)
+    assert figures["s11_error_2g5_db"] == pytest.approx(error)
+    swapped = model.band_errors(fitted, transistor)
+    assert swapped == pytest.approx(figures)
+
+
+def test_band_run_without_signal_fails(tmp_path):
+    folder = band_run(tmp_path / "run", 9.0, 60 + 10j)
+    write_table(tmp_path / "run" / "band.txt", [("frequency", BAND), ("v(rfin)", np.ones(11, complex)),
+                                                ("i(vsrc)", np.zeros(11, complex)),
+                                                ("v(rfout)", np.ones(11, complex))])
+    with pytest.raises(MeasurementError, match="no signal"):
+        model.band_response(folder)
+
+
+@pytest.mark.parametrize("model_db", [-6.2, -6.8])
+def test_bypass_gain_error(tmp_path, model_db):
+    transistor = band_run(tmp_path / "transistor", np.linspace(-7.5, -5.0, 11), 45 - 20j)
+    write_values(tmp_path / "transistor" / "op.txt", {"stack_a": 8e-9})
+    gain = np.linspace(-7.5, -5.0, 11)
+    gain[4] = model_db
+    fitted = band_run(tmp_path / "model", gain, 45 - 20j)
+    figures = model.bypass_errors(transistor, fitted)
+    assert figures["bypass_gain_db"] == pytest.approx(-6.5)
+    assert figures["model_bypass_gain_db"] == pytest.approx(model_db)
+    assert figures["bypass_gain_error_db"] == pytest.approx(0.3)
+    assert figures["bypass_gain_error_2g0_db"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_bypass_with_the_stack_on_fails(tmp_path):
+    transistor = band_run(tmp_path / "transistor", -3.6, 45 - 20j)
+    write_values(tmp_path / "transistor" / "op.txt", {"stack_a": 560e-6})
+    with pytest.raises(MeasurementError, match="stack carries"):
+        model.bypass_errors(transistor, band_run(tmp_path / "model", -3.6, 45 - 20j))
+
+
+def test_bypass_without_its_model_run_fails(tmp_path):
+    transistor = band_run(tmp_path / "transistor", -3.6, 45 - 20j)
+    write_values(tmp_path / "transistor" / "op.txt", {"stack_a": 8e-9})
+    with pytest.raises(MeasurementError, match="missing"):
+        model.bypass_errors(transistor, str(tmp_path / "model"))

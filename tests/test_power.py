@@ -12,7 +12,7 @@ VDD = 1.2
 
 
 SPLIT = {"split_stack_a": 7e-4, "split_ref_a": 2e-5, "split_bias_a": 1.2e-4,
-         "split_buffer_a": 5.6e-4, "split_pd_a": 1e-9}
+         "split_buffer_a": 5.6e-4, "split_pd_a": 1e-9, "split_bypass_a": 1e-9}
 
 
 NOMINAL_LIB = ".lib /kit/models/cornerMOSlv.lib mos_tt\n"

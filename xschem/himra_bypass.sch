@@ -10,7 +10,9 @@ T {termination} 160 -100 0 0 0.3 0.3 {}
 T {driver} 160 160 0 0 0.3 0.3 {}
 T {Every switch sits at 0 V DC, so a gate at VDD turns it fully on.
 In the amplifier mode MSH grounds MID, and OUTC sees only MS2's
-off capacitance in series with CB.} 160 -480 0 0 0.18 0.18 {}
+off capacitance in series with CB. The switches use the kit's
+quasi-static card: the RF card's channel sections stopped every
+transient as a switch turned on at 0 V across it.} 160 -480 0 0 0.18 0.18 {}
 C {iopin.sym} 0 -360 0 1 {name=p1 lab=RFIN}
 C {iopin.sym} 1100 -360 0 0 {name=p2 lab=OUTC}
 C {iopin.sym} 0 240 0 1 {name=p3 lab=BYP}
@@ -27,8 +29,7 @@ N 120 -360 220 -360 {lab=RFIN}
 N 220 -360 220 -330 {lab=RFIN}
 N 120 -360 120 -30 {lab=RFIN}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -300 0 0 {name=MS1 w=20u l=0.13u ng=4 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -300 0 0 {name=MS1 w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {4 fingers of 5 um: 31 ohm on, 13 fF off} 240 -340 0 0 0.15 0.15 {}
 N 150 -300 180 -300 {lab=BON}
 C {lab_pin.sym} 150 -300 0 0 {name=l3 lab=BON}
@@ -42,8 +43,7 @@ N 500 -360 620 -360 {lab=MID}
 N 620 -360 620 -330 {lab=MID}
 C {lab_wire.sym} 320 -240 0 0 {name=l5 lab=MID}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -180 0 0 {name=MSH w=10u l=0.13u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -180 0 0 {name=MSH w=10u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {carries only the off
 switches' current} 440 -170 0 0 0.15 0.15 {}
 N 420 -240 420 -210 {lab=MID}
@@ -55,8 +55,7 @@ N 420 -150 440 -150 {lab=VSS}
 N 420 -150 420 -120 {lab=VSS}
 C {lab_pin.sym} 420 -120 0 0 {name=l7 lab=VSS}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=MS2 w=10u l=0.13u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=MS2 w=10u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {2 fingers of 5 um: 62 ohm on, 7 fF off;
 each fF at OUTC costs about 0.03 dB
 of gain at ss_cold} 640 -250 0 0 0.15 0.15 {}
@@ -74,10 +73,18 @@ T {1 pF, -j72 ohm at 2.2 GHz
 against about 0.4 kohm at OUTC;
 bottom plate on BLK} 820 -290 0 0 0.15 0.15 {}
 N 800 -330 800 -360 {lab=OUTC}
+
+C {sg13g2_pr/rhigh.sym} 960 -170 0 0 {name=RHOLD w=0.5u l=31u m=1 b=0 body=VSS model=rhigh spiceprefix=X}
+T {100 kohm, holds BLK at 0 V while MS2 is off,
+so that OUTC's fall at power-down cannot pull it
+under VSS; it loads OUTC through CB with 0.4% of
+OUTC's 0.4 kohm} 980 -180 0 0 0.15 0.15 {}
+N 800 -200 960 -200 {lab=BLK}
+N 960 -140 960 -120 {lab=VSS}
+C {lab_pin.sym} 960 -120 0 0 {name=l52 lab=VSS}
 N 800 -360 1100 -360 {lab=OUTC}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=MST w=20u l=0.13u ng=4 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=MST w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as MS1, its drain junction
 is the only load it puts on RFIN} 140 -40 0 0 0.15 0.15 {}
 N 40 0 80 0 {lab=BON}
@@ -156,35 +163,3 @@ N 720 345 760 345 {lab=BONB}
 C {lab_pin.sym} 760 345 0 1 {name=l36 lab=BONB}
 T {BON drives MS1, MS2 and MST, about
 0.15 pF, within 1 ns from the NOR} 740 420 0 0 0.15 0.15 {}
-
-T {wire estimates} 900 100 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 920 200 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-T {5 fF, 40 um of Metal2
-across the T} 930 250 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 170 0 0 {name=l40 lab=MID}
-C {lab_pin.sym} 920 230 0 0 {name=l41 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1080 200 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
-T {3 fF, 20 um of Metal2
-from MS2 to CB} 1090 250 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1080 170 0 0 {name=l42 lab=BLK}
-C {lab_pin.sym} 1080 230 0 0 {name=l43 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1240 200 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
-T {3 fF, 20 um of Metal2
-from MST to RT} 1250 250 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1240 170 0 0 {name=l44 lab=TERM}
-C {lab_pin.sym} 1240 230 0 0 {name=l45 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 920 360 0 0 {name=CW4 model=cparasitic C=8f spiceprefix=X}
-T {8 fF, 80 um of Metal1
-to the three switch gates} 930 410 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 330 0 0 {name=l46 lab=BON}
-C {lab_pin.sym} 920 390 0 0 {name=l47 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1080 360 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
-T {3 fF, 30 um of Metal1
-to MSH's gate} 1090 410 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1080 330 0 0 {name=l48 lab=BONB}
-C {lab_pin.sym} 1080 390 0 0 {name=l49 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1240 360 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
-T {2 fF, 20 um of Metal1
-to the NOR} 1250 410 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1240 330 0 0 {name=l50 lab=BYPB}
-C {lab_pin.sym} 1240 390 0 0 {name=l51 lab=VSS}

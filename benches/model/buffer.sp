@@ -1,6 +1,6 @@
 HIMRA model: follower block, small signal and noise
 * ----------------------------------------------------------------------
-* buffer.sp    follower with its bias, ports at 2.2 GHz
+* buffer.sp    follower with its bias, ports across the band
 * ----------------------------------------------------------------------
 
 * supply and enable
@@ -13,10 +13,13 @@ REN   enin  en   1k
 VBYP  bypin 0    0
 RBYP  bypin byp  1k
 
-* follower and the blocks that bias it
+* follower, the blocks that bias it, and the bypass cell off
+* Only the bypass cell's OUTC side is counted here; its RFIN side is the
+* stack's.
 Xbuffer outc rfout pbias nbias feed feed vddb 0 himra_buffer
 Xref    pbias nbias enb vdd 0           himra_ref
 Xpd     en byp enb stop gn pbias nbias vdd 0     himra_pd
+Xbypass 0 outc byp enb vdd 0            himra_bypass
 RGN     gn    0  1g noisy=0
 
 * wire estimates of himra_core; OUTC's is counted here, on the follower side
@@ -25,6 +28,8 @@ XWRFOUT rfout 0  cparasitic C=10f
 XWPBIAS pbias 0  cparasitic C=15f
 XWNBIAS nbias 0  cparasitic C=15f
 XWENB   enb   0  cparasitic C=10f
+XWSTOP  stop  0  cparasitic C=10f
+XWBYP   byp   0  cparasitic C=15f
 
 * mixer-gate load
 XCL   rfout 0    cap_cmim w=10u l=10u m=1
@@ -64,16 +69,16 @@ print onoise_spectrum > noise_out.txt
 
 * output impedance into the load, OUTC at AC ground
 alter iout acmag=1
-ac lin 1 2.2e9 2.2e9
+ac lin 11 2.0e9 2.5e9
 wrdata zout.txt v(rfout) i(vload)
 
 * two-port of the follower with OUTC let go
 alter cdrv=1e-18
-ac lin 1 2.2e9 2.2e9
+ac lin 11 2.0e9 2.5e9
 wrdata inject_out.txt v(outc) v(rfout) v(xbuffer.pgate)
 alter iout acmag=0
 alter ioutc acmag=1
-ac lin 1 2.2e9 2.2e9
+ac lin 11 2.0e9 2.5e9
 wrdata inject_outc.txt v(outc) v(rfout) v(xbuffer.pgate)
 
 * the same two-port with PGATE held, so that only the push transconducts

@@ -13,6 +13,9 @@ VBYP  bypin 0    0
 RBYP  bypin byp  1k
 
 * follower and the blocks that bias it
+* The drive holds OUTC, so the bypass cell's OUTC side would load only the
+* drive. It is left out because it nearly doubles the run time and moves
+* the response by under 0.01 dB.
 Xbuffer outc rfout pbias nbias feed feed vdd 0 himra_buffer
 Xref    pbias nbias enb vdd 0           himra_ref
 Xpd     en byp enb stop gn pbias nbias vdd 0     himra_pd
@@ -24,6 +27,8 @@ XWRFOUT rfout 0  cparasitic C=10f
 XWPBIAS pbias 0  cparasitic C=15f
 XWNBIAS nbias 0  cparasitic C=15f
 XWENB   enb   0  cparasitic C=10f
+XWSTOP  stop  0  cparasitic C=10f
+XWBYP   byp   0  cparasitic C=15f
 
 * mixer-gate load
 XCL   rfout 0    cap_cmim w=10u l=10u m=1
@@ -37,6 +42,8 @@ BDRV  drive 0    V = first_v*pow(10, step_db*min(floor(time/slot), levels-1)/20)
 CDRV  drive outc 100p
 
 .nodeset v(pbias)={vdd - 0.5} v(nbias)=0.35
+
+.save v(outc) v(rfout)
 
 .control
 set num_threads=1

@@ -3,8 +3,8 @@ HIMRA model: follower alone, single-tone sweep
 * follower.sp    model follower into the load, stepped tone at OUTC
 * ----------------------------------------------------------------------
 
-* model with OUTC driven and RFIN at rest
-NDUT  rfin  rfout outc 0   himra_fit
+* model in the amplifier mode with OUTC driven and RFIN at rest
+NDUT  rfin  rfout outc 0 0 himra_fit
 RSRC  rfin  0    50
 
 * mixer-gate load

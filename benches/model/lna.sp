@@ -1,6 +1,6 @@
-HIMRA model: whole LNA on transistors at 2.2 GHz
+HIMRA model: whole LNA on transistors
 * ----------------------------------------------------------------------
-* lna.sp    gain and noise of himra for the model comparison
+* lna.sp    gain, noise and match of himra for the model comparison
 * ----------------------------------------------------------------------
 .include ../../spice/himra_core.spice
 .include ../../spice/himra.spice
@@ -40,5 +40,9 @@ print emf_gain > gain.txt
 
 noise v(rfout) vsrc lin 1 2.2e9 2.2e9 1
 print onoise_spectrum > noise.txt
+
+* across the band
+ac lin 11 2.0e9 2.5e9
+wrdata band.txt v(rfin) i(vsrc) v(rfout)
 .endc
 .end

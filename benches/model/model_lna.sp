@@ -1,6 +1,6 @@
-HIMRA model: whole LNA on the model at 2.2 GHz
+HIMRA model: whole LNA on the model
 * ----------------------------------------------------------------------
-* model_lna.sp    gain and noise of the fitted model
+* model_lna.sp    gain, noise and match of the fitted model
 * ----------------------------------------------------------------------
 .include ../../model/himra_model.spice
 
@@ -17,6 +17,8 @@ VEN   en    0    {vdd}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 option noacct
 
 ac lin 1 2.2e9 2.2e9
@@ -25,5 +27,9 @@ print emf_gain > gain.txt
 
 noise v(rfout) vsrc lin 1 2.2e9 2.2e9 1
 print onoise_spectrum > noise.txt
+
+* across the band
+ac lin 11 2.0e9 2.5e9
+wrdata band.txt v(rfin) i(vsrc) v(rfout)
 .endc
 .end

@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# function_bypass.py    transient gain of the whole LNA in bypass
+# ----------------------------------------------------------------------
+import math
+import os
+
+from meas.function import BIAS_WINDOW_S, TONE_START_S, WINDOW_DELAY_S, WINDOW_PERIODS, window_gain
+from meas.power import window_mean
+from meas.spicedata import (FREQUENCY_HZ, MeasurementError, check_current, main, read_values,
+                            read_vectors)
+
+LIVE_TOLERANCE = 0.05
+MOST_STACK_A = 1e-6
+
+
+def check_bypass(supply, stack, live):
+    """The stack is off in bypass, so the guard takes the supply current,
+    which is the reference's and the buffer's."""
+    check_current(supply, live["supply_a"], LIVE_TOLERANCE, "supply current in bypass")
+    if abs(stack) > MOST_STACK_A:
+        raise MeasurementError(f"the stack carries {abs(stack) * 1e6:.3g} uA in bypass")
+
+
+def measure(folder):
+    small_signal = read_values(os.path.join(folder, "ac.txt"), ["ac_gain"])
+    live = read_values(os.path.join(folder, "op_live.txt"), ["supply_a", "stack_a"])
+    time, source, output, supply, stack = read_vectors(
+        folder, "tran.txt", ["time", "v(src)", "v(rfout)", "supply_a", "stack_a"])
+    check_bypass(window_mean(time, supply, BIAS_WINDOW_S), window_mean(time, stack, BIAS_WINDOW_S),
+                 live)
+
+    start = TONE_START_S + WINDOW_DELAY_S
+    half = WINDOW_PERIODS // 2
+    gain = window_gain(time, source, output, start, WINDOW_PERIODS)
+    first = window_gain(time, source, output, start, half)
+    second = window_gain(time, source, output, start + half / FREQUENCY_HZ, half)
+    ac_gain = 20 * math.log10(small_signal["ac_gain"])
+    return {
+        "gain_db": gain,
+        "halves_db": abs(second - first),
+        "ac_gain_db": ac_gain,
+        "ac_delta_db": abs(gain - ac_gain),
+    }
+
+
+if __name__ == "__main__":
+    main(measure)

@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# mode.py    bypass entry, exit, power and standby
+# ----------------------------------------------------------------------
+import os
+
+import numpy as np
+
+from meas.power import LIVE_TOLERANCE, window_mean
+from meas.spicedata import MeasurementError, check_current, main, read_values, read_vectors
+from meas.startup import edges, enable_settle
+
+STANDBY_WINDOW_S = (50e-9, 190e-9)
+SETTLED_S = 0.2e-6          # level windows end at the next edge
+ENTRY_SHARE = 0.01
+GLITCH_WINDOW_S = 1e-6
+MOST_STACK_A = 1e-6
+
+
+def entry_time(time, stack, start, stop, amplifier):
+    """Time from start until the stack current stays under ENTRY_SHARE of
+    its amplifier-mode value, up to stop; a current still above it at stop
+    counts as the whole window."""
+    inside = (time >= start) & (time <= stop)
+    t, i = time[inside], stack[inside]
+    if t.size < 2:
+        raise MeasurementError(f"no samples between {start:g} and {stop:g} s")
+    above = np.nonzero(np.abs(i) > ENTRY_SHARE * abs(amplifier))[0]
+    if above.size == 0:
+        return 0.0
+    if above[-1] + 1 >= t.size:
+        return stop - start
+    return float(t[above[-1] + 1] - start)
+
+
+def level(time, values, stop):
+    return window_mean(time, values, (stop - SETTLED_S, stop))
+
+
+def glitch(time, values, edge, before):
+    """Largest excursion from the level before an edge, within
+    GLITCH_WINDOW_S after it."""
+    inside = (time >= edge) & (time <= edge + GLITCH_WINDOW_S)
+    if inside.sum() < 2:
+        raise MeasurementError(f"no samples after the edge at {edge:g} s")
+    return float(np.max(np.abs(values[inside] - before)))
+
+
+def measure(folder):
+    names = ["stack_a", "supply_a", "rfout_v"]
+    amplifier = read_values(os.path.join(folder, "op_amplifier.txt"), names)
+    bypass = read_values(os.path.join(folder, "op_bypass.txt"), names)
+    if abs(bypass["stack_a"]) > MOST_STACK_A:
+        raise MeasurementError(f"the stack carries {abs(bypass['stack_a']) * 1e6:.3g} uA "
+                               "in the bypass operating point")
+    time, enable, bypass_pin, stack, supply, rfout = read_vectors(
+        folder, "tran.txt", ["time", "v(en)", "v(byp)", "stack_a", "supply_a", "v(rfout)"])
+    vdd = float(np.max(enable))
+
+    enables, _ = edges(time, enable, vdd / 2)
+    rises, falls = edges(time, bypass_pin, vdd / 2)
+    if len(enables) != 1 or len(falls) != 1 or len(rises) != 1 or not enables[0] < falls[0] < rises[0]:
+        raise MeasurementError("expected EN to rise once, then BYP to fall and rise")
+    enable_at, exit_at, entry_at = enables[0], falls[0], rises[0]
+    end = float(time[-1])
+
+    # in bypass after the enable
+    # The guard takes the supply current, since the stack is off by design.
+    bypass_supply = level(time, supply, exit_at)
+    check_current(bypass_supply, bypass["supply_a"], LIVE_TOLERANCE, "supply current in bypass")
+    bypass_stack = level(time, stack, exit_at)
+    if abs(bypass_stack) > MOST_STACK_A:
+        raise MeasurementError(f"the stack carries {abs(bypass_stack) * 1e6:.3g} uA in bypass")
+    power = level(time, supply * vdd, exit_at)
+
+    # exit and entry
+    exit_settle, exit_live = enable_settle(time, stack, exit_at, entry_at, amplifier["stack_a"])
+    if not exit_live:
+        raise MeasurementError("the stack does not reach its live current after BYP falls")
+    amplifier_stack = level(time, stack, entry_at)
+    entry_settle = entry_time(time, stack, entry_at, end, amplifier_stack)
+
+    # RFOUT's level in each mode and its excursion at each change
+    rfout_bypass = level(time, rfout, exit_at)
+    rfout_amplifier = level(time, rfout, entry_at)
+    rfout_back = level(time, rfout, end)
+    return {
+        "standby_ua": window_mean(time, supply, STANDBY_WINDOW_S) * 1e6,
+        "power_mw": power * 1e3,
+        "supply_ua": bypass_supply * 1e6,
+        "exit_us": exit_settle * 1e6,
+        "entry_us": entry_settle * 1e6,
+        "rfout_bypass_v": rfout_bypass,
+        "rfout_exit_step_mv": (rfout_amplifier - rfout_bypass) * 1e3,
+        "rfout_entry_step_mv": (rfout_back - rfout_amplifier) * 1e3,
+        "rfout_exit_glitch_mv": glitch(time, rfout, exit_at, rfout_bypass) * 1e3,
+        "rfout_entry_glitch_mv": glitch(time, rfout, entry_at, rfout_amplifier) * 1e3,
+    }
+
+
+if __name__ == "__main__":
+    main(measure)
