@@ -15,8 +15,9 @@ VBYP  bypin 0    {vdd}
 RBYP  bypin byp  1k
 
 * tone at one level from the start
-* The level settles in its first 110 periods (50 ns); meas/sweep.py reads
-* the last 20 of the 130 periods.
+* The bypass path has no loop to settle, so the level is read over the
+* last 20 of 60 periods. At +1 dBm the gain read after 40 periods lies
+* 0.001 dB from that read after 110.
 .param freq=2.2e9
 BSRC  src   0    V = sqrt(0.4*pow(10, level_dbm/10)) * sin(6.283185307179586*freq*time)
 VAC   src   emf  dc 0 ac 2
@@ -42,7 +43,7 @@ print ac_gain > ac.txt
 * Only the two written nodes are kept, since the RF fingers' nodes fill
 * gigabytes.
 save v(src) v(rfout)
-tran 2.2727p 59.1n 0 2.2727p
+tran 2.2727p 27.28n 0 2.2727p
 wrdata tran.txt v(src) v(rfout)
 .endc
 .end

@@ -10,9 +10,10 @@ from meas.model import simulate, write_curve
 from meas.spicedata import command_environment, report, run_command
 
 DECK = os.path.join("benches", "p1db_bypass.sp")
-FIRST_DBM = -20.0
+SETTLE_PERIODS = 40    # as in benches/p1db_bypass.sp
+FIRST_DBM = -14.0
 STEP_DB = 3.0
-LEVELS = 8             # -20 to +1 dBm
+LEVELS = 6             # -14 to +1 dBm
 MORE_LEVELS = 2
 TOP_DBM = 13.0
 
@@ -27,7 +28,7 @@ def level_name(index):
 
 def compressed(folders):
     """True once the levels run so far reach 1 dB of compression."""
-    _, gain, _ = zip(*(p1db.level_point(folder) for folder in folders))
+    _, gain, _ = zip(*(p1db.level_point(folder, SETTLE_PERIODS) for folder in folders))
     small_signal = sum(gain[:p1db.REFERENCE_LEVELS]) / p1db.REFERENCE_LEVELS
     return small_signal - min(gain) >= 1.0
 
@@ -61,7 +62,7 @@ def main():
             folders = [os.path.join(folder, level_name(index)) for index in range(count)]
             more = more_levels(count, compressed(folders))
 
-    figures, (power, gain) = p1db.measure(folders)
+    figures, (power, gain) = p1db.measure(folders, SETTLE_PERIODS)
     write_curve(os.path.join(folder, "sweep.txt"), ["pin_dbm", "gain_db"], zip(power, gain))
     report(figures)
 

@@ -83,12 +83,12 @@ def ac_gain_db(folder):
     return 20 * math.log10(ac_gain)
 
 
-def measure(folders):
+def measure(folders, settle_periods=SETTLE_PERIODS):
     """Compression point of the levels, one run folder each in rising order,
     with the small-signal gain against the ac point of the first level."""
     if len(folders) < REFERENCE_LEVELS + 2:
         raise MeasurementError(f"the sweep holds only {len(folders)} levels")
-    power, gain, halves = zip(*(level_point(folder) for folder in folders))
+    power, gain, halves = zip(*(level_point(folder, settle_periods) for folder in folders))
     ip1db, small_signal = compression_point(power, gain)
     reference = ac_gain_db(folders[0])
     # settling is judged up to the first level past the compression point

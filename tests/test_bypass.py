@@ -227,7 +227,7 @@ def test_function_bypass_dead_buffer_fails(tmp_path):
 
 
 def test_sweep_levels_rise_in_steps():
-    assert bypass_sweep.levels(3) == [-20.0, -17.0, -14.0]
+    assert bypass_sweep.levels(3) == [-14.0, -11.0, -8.0]
     assert bypass_sweep.more_levels(8, True) == 0
     assert bypass_sweep.more_levels(8, False) == bypass_sweep.MORE_LEVELS
     top = int(round((bypass_sweep.TOP_DBM - bypass_sweep.FIRST_DBM) / bypass_sweep.STEP_DB)) + 1
