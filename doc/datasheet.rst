@@ -20,8 +20,10 @@ antenna port without a choke or a matching network.
 Each drain has its own off-core 7 nH tank inductor. Two capacitors combine
 the drains into a push-pull source follower, which drives the 150 fF gate
 of the mixer. A replica loop sets the stack current from a beta-multiplier
-reference, and the EN pin powers the whole amplifier down. The block
-diagram is shown below.
+reference, and the EN pin powers the whole amplifier down. For strong
+signals the BYP pin switches the stack off and passes RFIN through a
+switched path to the follower, with the input terminated in about 50 ohm
+(section 6). The block diagram is shown below.
 
 ::
 
@@ -37,7 +39,15 @@ diagram is shown below.
 
    [ref: beta multiplier, start-up] --PBIAS, NBIAS--> [bias: replica at 1/24, 5T OTA] --GN--> MN
                                                   \--> buffer feed loop (replica of one finger each)
-   EN --> [pd: inverter, clamps on GN, PBIAS, NBIAS] --ENB--> ref start-up, OTA header
+   EN, BYP --> [pd: inverter, stop gate, clamps on GN, PBIAS, NBIAS] --ENB--> ref start-up
+                                                                  \--STOP--> OTA headers, GN clamp
+
+          +--[MST]--RT--VSS                 termination, on in bypass
+   RFIN --+--[MS1]--MID--[MS2]--BLK--||CB--OUTC    series T, on in bypass
+                     |           |
+                   [MSH]       RHOLD             MSH grounds MID in the amplifier mode
+                    VSS         VSS
+   BYP, ENB --> [bypass driver: BON = BYP and EN, BONB]
 
 2 Pins
 ======
@@ -64,7 +74,12 @@ of the subcircuit.
      - Digital input
      - Enable, active high, in the VDD domain. It drives gates only. When EN
        is low, GN, PBIAS and NBIAS are clamped and the amplifier draws only
-       leakage.
+       leakage, whatever BYP is.
+   * - BYP
+     - Digital input
+     - Bypass, active high, in the VDD domain, acting only while EN is high.
+       It drives gates only. When BYP is high the stack is off, RFIN is
+       terminated and passed to the follower (section 6).
    * - VDD
      - Supply
      - 1.2 V supply. The NMOS tank inductor LTN is returned to it.
@@ -282,12 +297,65 @@ names the sign-off run that made the curve.
    small-signal gain. The dotted lines extend the slopes of 1 and 3 from
    the lowest level. Run: |run|.
 
-6 Layout
+6 Bypass mode
+=============
+
+For strong signals the amplifier can be taken out of the path. With EN and
+BYP high the power-down cell raises STOP, which turns the bias loop's
+headers off and clamps GN low, so the stack carries no current. The
+reference and the follower keep running. In the bypass cell the driver
+raises BON (BYP and EN), which turns on the termination switch MST in
+series with RT and the series T from RFIN to OUTC: MS1 from RFIN to MID,
+MS2 from MID to BLK, and the DC block CB (1 pF) from BLK to OUTC. Every
+switch sits at 0 V DC, so a gate at VDD turns it fully on. The follower
+drives the mixer gate from OUTC in both modes, and RFOUT keeps its DC
+level.
+
+In the amplifier mode BON is low and BONB grounds MID through MSH. OUTC
+then sees only MS2's off capacitance and BLK's wiring in series with CB,
+and RFIN sees MS1's and MST's drain junctions (about 15 fF in all on the
+extracted cell). Every row of section 4 is taken with the bypass cell in
+place and off. RHOLD (about 100 kohm) holds BLK at 0 V while MS2 is off.
+
+The table below gives the bypass figures at every corner, on transistors
+with the stack, the buffer and the bypass cell extracted. The entry time
+runs from BYP rising until the stack current stays under 1% of its
+amplifier-mode value, and the exit time from BYP falling until it stays
+within 2% of its final value. The RFOUT step is the difference of RFOUT's
+settled level between the two modes, and the excursion the largest
+departure from it within 1 us of the change. The start-up time runs from
+EN rising with BYP already high until the supply current stays within 2%
+of its final value, worst of three enables.
+
+.. include:: datasheet_bypass.rst
+
+The rows held in bypass, with their limits, are listed in section 4
+(bypass_s11, bypass_gain, bypass_p1db, bypass_power, bypass_standby,
+bypass_exit, bypass_entry, bypass_startup, bypass_startup_ramp and
+function_bypass). The curves below are taken in bypass with a 50 ohm
+source at RFIN and 150 fF at RFOUT. The gain falls toward 2.0 GHz,
+because with the stack off the drain tanks in series with the coupling
+capacitors load OUTC in a notch near the low band edge.
+
+.. figure:: datasheet_bypass_s11.png
+
+   Input reflection in bypass from 1 to 4 GHz, with the 100 fF pad
+   estimate. The dashed line is the limit over the 2.0 to 2.5 GHz band.
+   Run: |run|.
+
+.. figure:: datasheet_bypass_gain.png
+
+   Voltage gain in bypass from the available source voltage to RFOUT into
+   150 fF, from 1 to 4 GHz. The bar marks the limits at 2.2 GHz.
+   Run: |run|.
+
+7 Layout
 ========
 
-The stack and the buffer are drawn. The reference, the bias loop and the
-power-down cell are not drawn. The sizes of the drawn blocks, from the GDS
-of commit 4a16a1a, are given in the table below.
+The stack, the buffer and the bypass cell are drawn. The reference, the
+bias loop and the power-down cell are not drawn. The sizes of the drawn
+blocks, from the GDS of the run named in section 4, are given in the table
+below.
 
 .. list-table::
    :header-rows: 1
@@ -302,6 +370,9 @@ of commit 4a16a1a, are given in the table below.
    * - himra_buffer
      - 74.1 x 36.1 um
      - 2,675 um2
+   * - himra_bypass
+     - 40.1 x 28.9 um
+     - 1,157 um2
 
 .. figure:: layout_himra_stack.png
    :width: 80%
@@ -315,55 +386,69 @@ of commit 4a16a1a, are given in the table below.
    Layout of himra_buffer, pictured by ``make plots`` from the GDS of
    ``make layout``.
 
-7 Use of the model
+.. figure:: layout_himra_bypass.png
+   :width: 40%
+
+   Layout of himra_bypass (the switch row, RT and RHOLD, CB and the driver
+   below the switches), pictured by ``make plots`` from the GDS of
+   ``make layout``.
+
+8 Use of the model
 ==================
 
 The behavioural model ``model/himra.va`` is a Verilog-A module for
-system simulation at 2.2 GHz. It is compiled by OpenVAF (``make model``
-writes ``build/model/himra.osdi``) and holds these parts:
+system simulation from 2.0 to 2.5 GHz in both modes. It is compiled by
+OpenVAF (``make model`` writes ``build/model/himra.osdi``) and holds these
+parts:
 
-- the input admittance at RFIN with the 100 fF pad, and the drains'
-  reverse terms into RFIN,
-- a transconductance polynomial (a1, a2, a3) from RFIN into each drain,
-  with a quadrature part of a1,
-- the admittance of each drain node, the drain-to-drain terms through XS,
-  and the off-core tank (7 nH with the series loss of Q = 10 and the
+- a nodal admittance g + j w c between every pair of RFIN, XS, DN, DP and
+  OUTC, one set for the amplifier mode and one for bypass, with the
+  stack's transconductance inside the first set,
+- Cin and the bypass path from RFIN to OUTC as series RC branches, and the
+  100 fF pad,
+- the stack's square and cubic terms from XS into each drain, off in
+  bypass,
+- the off-core tanks (7 nH with the series loss of Q = 10 and the
   inductor's own 65 fF),
-- the two coupling capacitors into OUTC and the admittance at OUTC,
 - the push-pull follower, an NMOS push and a PMOS pull that carry the
   block's rest current and each follow the alpha-power law
   I = I_rest (1 + g v / (alpha I_rest))^alpha with a smooth cutoff, so
   that the pull grows as OUTC falls, with the pull's share of the
-  transconductance, the gate-source capacitance and the output conductance,
+  transconductance, its quadrature part, the gate-source capacitance and
+  the output conductance,
 - white noise at each drain and at the follower output, and the thermal
   noise of the tank losses and of the OUTC bias feed.
 
-The model card ``himra_fit`` is fitted at each corner by the model bench
-(``meas/model.py``), which simulates the stack with its bias and tanks and
-the follower into its 150 fF load, each alone. The admittances come from
-ac runs at 2.2 GHz, the drain noise densities from the stack's .noise at
-OUTC device by device, the stack's a2 and a3 from a stepped tone on the
-stack, the pull's share from the follower's two-port with and without
-PGATE held at AC ground, the rest current from the follower block's
-supply current, and alpha alone from a stepped 2.2 GHz tone at OUTC. The card of each corner is
-written to ``himra_fit.spice`` in that corner's run folder. A deck loads
-the OSDI file (``osdi build/model/himra.osdi`` in its ``.spiceinit``),
-includes ``model/himra_model.spice`` and the card, and places
-``himra_model``, which has the pins of ``himra``. EN and VDD are not
-modelled, and the model has no DC operating point of its own.
+The two sets of admittances are blended by a smooth weight of V(BYP), 0
+under 0.3 V and 1 over 0.9 V. The model card ``himra_fit`` is fitted at
+each corner by the model bench (``meas/model.py``) from block runs only:
+the stack with its bias, tanks and the bypass cell off, the follower into
+its 150 fF load, and the bypass block (the core less the pad, with its
+tanks and BYP high). Each admittance is a lumped equivalent fitted over
+2.0 to 2.5 GHz from the block's ac sweeps. The drain noise densities come
+from the stack's .noise at OUTC device by device, the square and cubic
+terms from a stepped tone on the stack, the pull's share from the
+follower's two-port with and without PGATE held at AC ground, the rest
+current from the follower block's supply current, and alpha alone from a
+stepped 2.2 GHz tone at OUTC. The bypass set is what remains of the
+bypass block once Cin, the model's follower and the through path are
+taken out. The card of each corner is written to ``himra_fit.spice`` in
+that corner's run folder. A deck loads the OSDI file (``osdi
+build/model/himra.osdi`` in its ``.spiceinit``), includes
+``model/himra_model.spice`` and the card, and places ``himra_model``,
+which has the pins of ``himra``. EN and VDD are not modelled, the model
+has no DC operating point of its own, and its bypass path carries no
+noise.
 
 The table below compares the model with the transistors at each corner,
-from the model bench of the run named in section 4. The gain and noise
-figure of the whole LNA on transistors are simulated in the same bench.
+from the model bench of the run named in section 4. The whole LNA on
+transistors is simulated in the same bench, in both modes. Its errors at
+the band edges and in bypass are held by the rows model_gain_2g0,
+model_gain_2g5, model_s11_2g0, model_s11_2g5 and model_bypass_gain.
 
 .. include:: datasheet_model.rst
 
-Every admittance is fitted at exactly 2.2 GHz, so the model is exact only
-there and approximate across the band. Its P1dB at tt reads 0.19 dB under
-the transistor sweep (-13.25 against -13.06 dBm), from the p1db bench of
-the run named in section 4, which fits the model beside the sweep.
-
-8 Limitations
+9 Limitations
 =============
 
 The figures above hold under the following assumptions.

@@ -313,8 +313,8 @@ listed below.
 
 The drawn release was reviewed against the specification and the plan for
 the low-power point. The findings, and the test or run that covers each,
-are listed below. RR-4, NR-2 and NR-5 concern the bypass mode and are
-fixed with it, so they stay open here.
+are listed below. RR-4, NR-2, NR-4 and NR-5 concern the bypass mode and
+were fixed with it.
 
 .. list-table::
    :header-rows: 1
@@ -366,8 +366,15 @@ fixed with it, so they stay open here.
      - The model's gain row tests little, because it is fitted and
        compared at exactly 2.2 GHz.
      - low
-     - Open. Band-edge fits and rows come with the bypass mode.
-     - None yet. Listed in ``signoff/pending`` with the bypass cell.
+     - The model's linear part is a nodal admittance g + j w c between
+       every pair of RFIN, XS, DN, DP and OUTC, each a lumped equivalent
+       fitted over 2.0 to 2.5 GHz from the block runs, with Cin and the
+       bypass path as series RC branches. Rows hold its gain within
+       0.5 dB and its S11 within 1 dB of the whole LNA on transistors at
+       both band edges, at every corner.
+     - ``tests/test_model.py`` (band fits on known admittances). Rows
+       ``model_gain_2g0``, ``model_gain_2g5``, ``model_s11_2g0`` and
+       ``model_s11_2g5`` at every corner: @RR4@
    * - RR-5
      - The p1db bench's 11.4 ps step damped its tone, so its small-signal
        gain read 0.34 dB under the ac gain.
@@ -390,14 +397,19 @@ fixed with it, so they stay open here.
    * - NR-2
      - The bypass's T-switch would load OUTC in the amplifier mode.
      - high
-     - Open. The second series switch comes with the bypass cell.
-     - ``make bypass-load`` runs the ac and noise benches at every corner
-       with 50 fF more at RFIN and 20 fF more at OUTC (on commit 540a491).
-       The worst S11 is -8.64, -8.24, -8.30 and -8.89 dB at tt, ss_cold,
-       ss_hot and ff_cold, the gain 15.58, 11.65, 13.18 and 14.19 dB and
-       the noise figure 4.54, 5.11, 5.71 and 3.82 dB. The load takes the
-       noise figure at ss_hot over the 5.6 dB target and leaves 0.24 dB of
-       S11 margin at ss_cold, which the bypass cell must budget.
+     - A second series switch MS2, at 0 V DC like MS1, sits between the
+       middle node MID and BLK, and the DC block CB (1 pF) runs from BLK to
+       OUTC. In the amplifier mode MSH grounds MID, so OUTC sees MS2's off
+       capacitance and BLK's wiring in series with CB, and RFIN the drain
+       junctions of MS1 and MST. MS2 is 10 um wide, half of MS1, because
+       each fF at OUTC costs about 0.03 dB of gain at ss_cold. Every row is
+       judged with the bypass cell drawn, extracted and off.
+     - The ac and noise benches at every corner with the extracted bypass
+       cell: @NR2@ Before the cell existed, ``make bypass-load`` with 50 fF
+       at RFIN and 20 fF at OUTC read -8.47, -8.08, -8.14 and -8.69 dB of
+       S11 and 4.36, 4.84, 5.58 and 3.54 dB of noise figure (commit
+       4a16a1a). The locked s11 row on the extracted bypass cell alone
+       (``signoff run --release signoff/himra_bypass.toml``): @NR2B@
    * - NR-3
      - The stack_mismatch window, fixed around 836 uA, blocked the
        low-power point.
@@ -407,19 +419,30 @@ fixed with it, so they stay open here.
      - Row ``stack_mismatch`` over the 20 samples at tt: 495 to 617 uA, sigma over mean 7.1% (``signoff run --release signoff/himra.toml`` on commit 008f85c).
    * - NR-4
      - The startup bench read the replica current from a device inside
-       himra_bias and held the replica ratio as a constant.
+       himra_bias and held the replica ratio as a constant, and in bypass
+       the stack current and the live operating point are both zero, so
+       a dead reference would pass the bypass rows.
      - medium
      - The bench takes the replica current from the labelled return
-       RRET, and ``meas/startup.py`` reads the ratio from the netlist.
-       The bypass guards come with the bypass mode.
-     - ``tests/test_startup.py`` (replicas of another scale or length, no
-       replica, extracted fingers). The startup bench at every corner:
-       settle time worst 1.28 us at ss_cold, replica ratio 1.08 to 1.12 of the drawn 1/24 (``signoff run --release signoff/himra.toml`` on commit 008f85c).
+       RRET, and ``meas/startup.py`` reads the ratio from the netlist. In
+       bypass every guard takes the supply current (the reference's and
+       the buffer's) against the live operating point, and requires the
+       stack to stay off. The startup_bypass bench runs the startup
+       bench's three enables and its VDD ramp with BYP already high, as a
+       bench of its own so that each planted start-up fault reruns one of
+       the two. The start-up slip has a second fault entry aimed at the
+       bypass row.
+     - ``tests/test_startup.py`` and ``tests/test_bypass.py`` (dead
+       enables, a stack left on, a dead buffer). Rows ``bypass_startup``
+       and ``bypass_startup_ramp`` at every corner, and the faults
+       ``startup_kick_node`` and ``startup_kick_node_bypass``: @NR4@
    * - NR-5
      - The planted bypass slip improves the row it aims at.
      - medium
-     - Open. The slip is aimed at the nf row with the bypass mode.
-     - None yet.
+     - The slip ``bypass_termination_phase`` drives MST from BONB in the
+       schematic and the layout, so in the amplifier mode about 66 ohm
+       sits across the input. It is aimed at the nf row.
+     - The fault run at every corner: @NR5@
 
 6 Findings of the review of the low-power point
 ===============================================

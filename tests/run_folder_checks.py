@@ -40,7 +40,8 @@ def test_followers_in_rf_mode():
 
 
 def test_drawn_blocks_are_extracted():
-    """The run simulated the extracted stack and buffer, not their schematics."""
-    for cell in ("himra_stack", "himra_buffer"):
+    """The run simulated the extracted stack, buffer and bypass cell, not
+    their schematics."""
+    for cell in ("himra_stack", "himra_buffer", "himra_bypass"):
         assert not os.path.isfile(os.path.join(RUN_NETLISTS, f"{cell}.schematic.spice")), cell
         assert "pre_layout=0" in netlist(cell), cell

@@ -173,3 +173,34 @@ def test_bypass_curves(tmp_path):
         picture = tmp_path / name
         assert picture.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
         assert picture.stat().st_size < 100_000
+
+
+MODEL = {"model_gain_db": 15.5, "transistor_gain_db": 15.6, "gain_error_2g0_db": 0.01,
+         "gain_error_2g5_db": 0.02, "s11_error_2g0_db": 0.1, "s11_error_2g5_db": 0.05,
+         "model_nf_db": 4.3, "transistor_nf_db": 4.28, "ip1db_dbm": -13.4, "iip3_dbm": -4.9,
+         "model_bypass_gain_db": -3.6, "bypass_gain_db": -3.61}
+
+
+def test_model_table(tmp_path):
+    for scale, corner in enumerate(CORNERS, 1):
+        folder = tmp_path / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("".join(f"{name} = {value * scale}\n"
+                                                    for name, value in MODEL.items()))
+    result = run_script(tmp_path, tmp_path, "model")
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "datasheet_model.rst").read_text()
+    assert "   * - Model gain at 2.2 GHz (dB)\n     - 15.50\n     - 31.00" in text
+    assert "   * - S11 error at 2.0 GHz (dB)\n     - 0.100\n     - 0.200" in text
+    assert "   * - Transistor gain in bypass at 2.2 GHz (dB)\n     - -3.61\n     - -7.22" in text
+
+
+def test_model_table_without_a_figure_fails(tmp_path):
+    for corner in CORNERS:
+        folder = tmp_path / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in MODEL.items()
+                                                    if name != "bypass_gain_db"))
+    result = run_script(tmp_path, tmp_path, "model")
+    assert result.returncode != 0
+    assert not (tmp_path / "datasheet_model.rst").exists()

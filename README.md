@@ -9,7 +9,10 @@ transconductance matches the 50 ohm antenna port without a choke or a
 matching network. Each drain has its own off-core 7 nH tank inductor (Q = 10), two
 capacitors combine the drains into a push-pull source follower, which drives
 the 150 fF gate of the mixer. A replica loop sets the stack current from a
-beta-multiplier reference, and the EN pin powers the whole IP down.
+beta-multiplier reference, and the EN pin powers the whole IP down. For
+strong signals the BYP pin turns the stack off, terminates RFIN in about
+50 ohm and passes it through a switched path and a DC block to the
+follower.
 
 ```
                 VDD                         VDD
@@ -24,8 +27,27 @@ RFIN --+-- Cin --XS--[MN]--DN--Ccn--+         |
 
 [ref: beta multiplier, start-up] --PBIAS, NBIAS--> [bias: replica at 1/24, 5T OTA] --GN--> MN
                                                \--> buffer feed loop (replica of one finger each)
-EN --> [pd: inverter, clamps on GN, PBIAS, NBIAS] --ENB--> ref start-up, OTA header
+EN, BYP --> [pd: inverter, stop gate, clamps on GN, PBIAS, NBIAS] --ENB--> ref start-up
+                                                               \--STOP--> OTA headers, GN clamp
+
+       +--[MST]--RT--VSS                       termination, on in bypass
+RFIN --+--[MS1]--MID--[MS2]--BLK--||CB--OUTC   series T, on in bypass
+                  |           |
+                [MSH]       RHOLD              MSH grounds MID in the amplifier mode
+                 VSS         VSS
+BYP, ENB --> [bypass driver: BON = BYP and EN, BONB]
 ```
+
+The pins of `himra` are listed below.
+
+| Pin   | Direction | Description |
+|-------|-----------|-------------|
+| RFIN  | in        | 50 ohm RF input, with its 100 fF pad estimate, AC coupled |
+| RFOUT | out       | follower output into the 150 fF mixer gate |
+| EN    | in        | enable, high is on, 0 to VDD |
+| BYP   | in        | bypass, high is bypass, 0 to VDD, acts only while EN is high |
+| VDD   | supply    | 1.14 to 1.32 V |
+| VSS   | ground    | substrate and return |
 
 ## 1 Results
 
@@ -137,7 +159,7 @@ matplotlib, pytest and KLayout's `klayout` module) are installed into
 ```
 make            # netlists from xschem, layouts, then every bench at tt, with its figures
 make test       # unit tests of the scripts and signoff run on each configuration, side by side
-make layout     # GDS of the stack and the buffer, and the stack's own extracted netlist
+make layout     # GDS of the stack, the buffer and the bypass cell, and the stack's own extracted netlist
 make model      # the Verilog-A model, compiled by OpenVAF into build/model/
 make crossings  # the block benches at the six crossings, outside CI
 make records    # the model's compression and two-tone records at every corner and crossing
@@ -167,10 +189,10 @@ The table below lists where each part lives.
 
 | Path               | Contents |
 |--------------------|----------|
-| `xschem/`          | the five leaf cells, drawn in xschem, with their symbols |
+| `xschem/`          | the six leaf cells (stack, reference, bias loop, buffer, power-down and bypass), drawn in xschem, with their symbols |
 | `spice/`           | the two hand-written upper levels, `himra_core` and `himra` |
 | `model/`           | the Verilog-A model and its subcircuit with the pins of `himra` |
-| `layout/`          | the Magic scripts of the stack and the buffer, and the KLayout steps on their GDS |
+| `layout/`          | the Magic scripts of the stack, the buffer and the bypass cell, and the KLayout steps on their GDS |
 | `benches/`         | plain ngspice decks, one a bench; `benches/model/` holds the decks of the model bench |
 | `meas/`            | the measurement scripts that turn bench output into figures |
 | `tests/`           | their unit tests; `tests/cases/` holds the project's own test inputs and `tests/faults/` the planted faults |
