@@ -41,6 +41,29 @@ def compression_point(power_dbm, gain_db, reference_levels=REFERENCE_LEVELS):
     return power_dbm[k - 1] + share * (power_dbm[k] - power_dbm[k - 1]), small_signal
 
 
+def deviation_point(power_dbm, gain_db, reference_levels=REFERENCE_LEVELS):
+    """Input power where the gain first departs 1 dB from its small-signal
+    value, falling or rising, and the sign of that departure (-1 where it
+    compresses first, +1 where it expands first)."""
+    power_dbm, gain_db = np.asarray(power_dbm), np.asarray(gain_db)
+    if np.any(np.diff(power_dbm) <= 0):
+        raise MeasurementError("input levels do not rise step by step")
+    small_signal = np.mean(gain_db[:reference_levels])
+    spread = np.ptp(gain_db[:reference_levels])
+    if spread > 0.1:
+        raise MeasurementError(f"small-signal gain is not flat over the first levels ({spread:.3g} dB)")
+    departure = np.abs(gain_db - small_signal)
+    beyond = np.nonzero(departure >= 1.0)[0]
+    if beyond.size == 0:
+        raise MeasurementError(f"gain never departs 1 dB up to {power_dbm[-1]:.3g} dBm")
+    k = beyond[0]
+    if k == 0:
+        raise MeasurementError("gain already departs 1 dB at the first level")
+    share = (1.0 - departure[k - 1]) / (departure[k] - departure[k - 1])
+    point = power_dbm[k - 1] + share * (power_dbm[k] - power_dbm[k - 1])
+    return point, small_signal, float(np.sign(gain_db[k] - small_signal))
+
+
 def curve(folder):
     """Available input power and gain at each level of the stepped tone."""
     time, source, output = read_vectors(folder, "tran.txt", ["time", "v(src)", "v(rfout)"])
@@ -83,12 +106,12 @@ def ac_gain_db(folder):
     return 20 * math.log10(ac_gain)
 
 
-def measure(folders, settle_periods=SETTLE_PERIODS):
+def measure(folders):
     """Compression point of the levels, one run folder each in rising order,
     with the small-signal gain against the ac point of the first level."""
     if len(folders) < REFERENCE_LEVELS + 2:
         raise MeasurementError(f"the sweep holds only {len(folders)} levels")
-    power, gain, halves = zip(*(level_point(folder, settle_periods) for folder in folders))
+    power, gain, halves = zip(*(level_point(folder) for folder in folders))
     ip1db, small_signal = compression_point(power, gain)
     reference = ac_gain_db(folders[0])
     # settling is judged up to the first level past the compression point

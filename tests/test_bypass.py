@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from conftest import run_ngspice, write_table, write_values
-from meas import bypass, bypass_sweep, function_bypass, mode, startup_bypass
+from meas import bypass, bypass_sweep, function_bypass, mode, p1db, startup_bypass
 from meas.spicedata import MeasurementError
 
 VDD = 1.2
@@ -228,7 +228,34 @@ def test_function_bypass_dead_buffer_fails(tmp_path):
 
 def test_sweep_levels_rise_in_steps():
     assert bypass_sweep.levels(3) == [-14.0, -11.0, -8.0]
-    assert bypass_sweep.more_levels(8, True) == 0
-    assert bypass_sweep.more_levels(8, False) == bypass_sweep.MORE_LEVELS
+    assert bypass_sweep.more_levels(6, True) == 0
+    assert bypass_sweep.more_levels(6, False) == bypass_sweep.MORE_LEVELS
     top = int(round((bypass_sweep.TOP_DBM - bypass_sweep.FIRST_DBM) / bypass_sweep.STEP_DB)) + 1
     assert bypass_sweep.more_levels(top, False) == 0
+
+
+LEVELS_DBM = np.arange(-14.0, 8.0, 3.0)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_departure_either_way(sign):
+    """A gain that moves 0.5 dB at +1 dBm and 2 dB at +4 dBm departs 1 dB at
+    +2 dBm, rising or falling."""
+    gain = np.full(LEVELS_DBM.size, -3.6)
+    gain[LEVELS_DBM == 1.0] += sign * 0.5
+    gain[LEVELS_DBM == 4.0] += sign * 2.0
+    gain[LEVELS_DBM == 7.0] += sign * 3.0
+    point, small_signal, found = p1db.deviation_point(LEVELS_DBM, gain)
+    assert point == pytest.approx(2.0, abs=1e-9)
+    assert small_signal == pytest.approx(-3.6)
+    assert found == sign
+
+
+def test_departure_not_reached_fails():
+    with pytest.raises(MeasurementError, match="never departs"):
+        p1db.deviation_point(LEVELS_DBM, np.full(LEVELS_DBM.size, -3.6))
+
+
+def test_departure_levels_out_of_order_fail():
+    with pytest.raises(MeasurementError, match="do not rise"):
+        p1db.deviation_point(LEVELS_DBM[::-1], np.full(LEVELS_DBM.size, -3.6))
