@@ -690,3 +690,23 @@ power-down BLK would reach the junction's forward voltage and inject into
 the substrate. RHOLD (rhigh, about 100 kohm) now holds BLK at 0 V through
 CB's time constant of about 0.1 us. Through CB it loads OUTC with 0.4% of
 OUTC's own 0.4 kohm. The same copy then ran through.
+
+29 Bypass gain rises at large tones
+===================================
+
+The first power sweep in bypass never reached 1 dB of compression. From
+-14 to -2 dBm the gain stays within 0.02 dB of -3.63 dB at tt, but it
+reads -3.33 dB at +1 dBm, -1.67 dB at +4 dBm and -0.99 dB at +7 dBm
+(bypass_p1db bench of a sign-off run on commit 52144ea, stopped before its
+last two levels). With the stack off, GN sits at 0 V and MP's gate at VSS,
+so a tone of a few hundred mV at XS turns MN on at its negative peaks and
+MP at its positive peaks, and the stack adds its own class-C drive to
+the drains and OUTC. The levels above +1 dBm also took about ten times
+longer than the small ones, as the devices switch on each peak.
+
+The stack's gates cannot be moved in bypass, because MP's gate is tied to
+VSS and GN cannot go under it. The sweep therefore reads the level where
+the gain first departs 1 dB from its small-signal value in either
+direction, which lies at or under the compression point, and it stops
+there. Each level is read after 40 of 60 periods, since the bypass path
+has no loop to settle.
