@@ -17,7 +17,7 @@ CROSSING_BENCHES := ac noise p1db power startup loop buffer_loop bypass mode sta
 # XS sits at 0.48 V at tt; the n-well junction is sized at that bias
 XS_BIAS  := 0.48
 BUFFER_RESISTOR_BODIES := 2
-BYPASS_RESISTOR_BODIES := 2
+BYPASS_RESISTOR_BODIES := 1
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2

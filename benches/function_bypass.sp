@@ -17,6 +17,12 @@ RBYP  bypin byp  1k
 VSRC  src   0    dc 0 ac 2 sin(0 0.2 2.2g 2.3u)
 RSRC  src   rfin 50
 
+* time step at the enable
+* With the stack off, XS floats between MN's and MP's leakage, and the
+* enable stopped some runs with a time step too small at the default trtol
+* of 7, so the truncation error is held tighter.
+.option trtol=2
+
 * step control
 * An unconnected 20 GHz RC keeps the step short from just before the tone on.
 VTICK tick  0    sin(0 1 20g 2.299u)

@@ -5,18 +5,25 @@ HIMRA mode bench
 .include ../spice/himra_core.spice
 .include ../spice/himra.spice
 
-* charge tolerance
-* As in the startup bench, for the RF fingers in deep subthreshold at ss_cold.
-.option chgtol=1e-12
+* step control
+* The charge tolerance is the startup bench's, for the RF fingers in deep
+* subthreshold at ss_cold. With the stack off, XS floats between MN's and
+* MP's leakage, and a mode change stopped some runs with a time step too
+* small at the default trtol of 7 (a different edge for each small change
+* of options), so the truncation error is held tighter. At trtol 1 the run
+* took over 15 minutes at ss_cold.
+.option chgtol=1e-12 trtol=2
 
-* supply, enable at 0.2 us with BYP high
-* BYP falls at 3.2 us and rises again at 6.2 us. The dc values set the
-* operating points, the transient starts from the waveforms.
+* supply, standby with BYP high, enable at 0.2 us with BYP low
+* BYP falls at 0.15 us, rises at 3.2 us and falls again at 6.2 us, so the
+* entry follows an amplifier-mode start, where BLK has floated up with
+* OUTC. The dc values set the operating points, the transient starts from
+* the waveforms.
 .param byp_dc=0
 VDD   vdd   0    {vdd}
 VEN   enin  0    dc {vdd} pwl(0 0 200n 0 201n {vdd})
 REN   enin  en   1k
-VBYP  bypin 0    dc {byp_dc * vdd} pwl(0 {vdd} 3.2u {vdd} 3.201u 0 6.2u 0 6.201u {vdd})
+VBYP  bypin 0    dc {byp_dc * vdd} pwl(0 {vdd} 150n {vdd} 151n 0 3.2u 0 3.201u {vdd} 6.2u {vdd} 6.201u 0)
 RBYP  bypin byp  1k
 
 * quiet 50 ohm port

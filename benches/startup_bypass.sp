@@ -5,9 +5,14 @@ HIMRA startup bench in bypass
 .include ../spice/himra_core.spice
 .include ../spice/himra.spice
 
-* charge tolerance
-* As in the startup bench, for the RF fingers in deep subthreshold at ss_cold.
-.option chgtol=1e-12
+* step control
+* The charge tolerance is the startup bench's, for the RF fingers in deep
+* subthreshold at ss_cold. With the stack off, XS floats between MN's and
+* MP's leakage, and a mode change stopped some runs with a time step too
+* small at the default trtol of 7 (a different edge for each small change
+* of options), so the truncation error is held tighter. At trtol 1 the run
+* took over 15 minutes at ss_cold.
+.option chgtol=1e-12 trtol=2
 
 * three enables with BYP held high
 * EN rises at 0.2 us, again after 1 us off and again after 100 ns off, as in

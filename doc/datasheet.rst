@@ -45,8 +45,8 @@ switched path to the follower, with the input terminated in about 50 ohm
           +--[MST]--RT--VSS                 termination, on in bypass
    RFIN --+--[MS1]--MID--[MS2]--BLK--||CB--OUTC    series T, on in bypass
                      |           |
-                   [MSH]       RHOLD             MSH grounds MID in the amplifier mode
-                    VSS         VSS
+                   [MSH]       [MHOLD]           MSH grounds MID in the amplifier mode,
+                    VSS         VSS               MHOLD grounds BLK while EN is low
    BYP, ENB --> [bypass driver: BON = BYP and EN, BONB]
 
 2 Pins
@@ -315,7 +315,8 @@ In the amplifier mode BON is low and BONB grounds MID through MSH. OUTC
 then sees only MS2's off capacitance and BLK's wiring in series with CB,
 and RFIN sees MS1's and MST's drain junctions (about 15 fF in all on the
 extracted cell). Every row of section 4 is taken with the bypass cell in
-place and off. RHOLD (about 100 kohm) holds BLK at 0 V while MS2 is off.
+place and off. MHOLD grounds BLK while EN is low. With EN high BLK floats
+and follows OUTC, so CB needs no charge when the amplifier starts.
 
 The table below gives the bypass figures at every corner, on transistors
 with the stack, the buffer and the bypass cell extracted. The entry time
@@ -323,7 +324,10 @@ runs from BYP rising until the stack current stays under 1% of its
 amplifier-mode value, and the exit time from BYP falling until it stays
 within 2% of its final value. The RFOUT step is the difference of RFOUT's
 settled level between the two modes, and the excursion the largest
-departure from it within 1 us of the change. The start-up time runs from
+departure from it within 1 us of the change. On entry after an
+amplifier-mode start RFOUT dips by several hundred mV, because MS2 takes
+BLK, which has floated up with OUTC, to 0 V through CB; the table gives
+the time until RFOUT is back within 10 mV of its level. The start-up time runs from
 EN rising with BYP already high until the supply current stays within 2%
 of its final value, worst of three enables.
 
@@ -371,8 +375,8 @@ below.
      - 74.1 x 36.1 um
      - 2,675 um2
    * - himra_bypass
-     - 40.1 x 28.9 um
-     - 1,157 um2
+     - 40.1 x 27.2 um
+     - 1,091 um2
 
 .. figure:: layout_himra_stack.png
    :width: 80%
@@ -389,7 +393,7 @@ below.
 .. figure:: layout_himra_bypass.png
    :width: 40%
 
-   Layout of himra_bypass (the switch row, RT and RHOLD, CB and the driver
+   Layout of himra_bypass (the switch row, RT, CB, MHOLD and the driver
    below the switches), pictured by ``make plots`` from the GDS of
    ``make layout``.
 

@@ -495,9 +495,10 @@ BYPASS_COLUMNS = [("bypass", "s11_max_db",         "Worst S11, 2.0 to 2.5 GHz (d
                   ("mode",   "entry_us",           "Entry, stack under 1% (us)",       "{:.3f}"),
                   ("mode",   "exit_us",            "Exit, stack within 2% (us)",       "{:.2f}"),
                   ("mode",   "rfout_bypass_v",     "RFOUT level (V)",                  "{:.3f}"),
-                  ("mode",   "rfout_exit_step_mv", "RFOUT step at exit (mV)",          "{:.3f}"),
+                  ("mode",   "rfout_entry_step_mv", "RFOUT step at entry (mV)",        "{:.3f}"),
+                  ("mode",   "rfout_entry_glitch_mv", "RFOUT excursion at entry (mV)", "{:.0f}"),
+                  ("mode",   "rfout_entry_recovery_us", "RFOUT back within 10 mV after entry (us)", "{:.2f}"),
                   ("mode",   "rfout_exit_glitch_mv", "RFOUT excursion at exit (mV)",   "{:.1f}"),
-                  ("mode",   "rfout_entry_glitch_mv", "RFOUT excursion at entry (mV)", "{:.1f}"),
                   ("startup_bypass", "settle_us",  "Start-up after EN, supply within 2% (us)", "{:.2f}")]
 
 

@@ -678,6 +678,16 @@ switches now use the kit's quasi-static card, because they work far below
 their f_T and carry no gain. Their junctions and overlaps are in both
 cards.
 
+With the stack off, XS floats between MN's and MP's leakage, and later
+runs still stopped now and then at a mode change (the mode bench at tt as
+BYP fell, trouble at Cin's inner node, commit 132b028 with the schematic
+blocks). Which edge failed moved with each small change of chgtol, rshunt
+or gmin, so none of these is a fix. The benches that switch modes (mode,
+startup_bypass and function_bypass) run with trtol=2, which passed every
+case tried (trtol=1 did too, but took over 15 minutes for the mode bench
+at ss_cold against 47 s), and their runs at every corner and crossing are
+the check.
+
 28 DC block's bottom plate pulled under VSS at power-down
 =========================================================
 
@@ -687,9 +697,21 @@ OUTC dropped, CB pulled BLK down with it. After 100 ns off it sat at
 in bypass stopped with a time step too small at RFIN (copy of the run
 folder of commit aa7e992, nodes written up to the stop). At a longer
 power-down BLK would reach the junction's forward voltage and inject into
-the substrate. RHOLD (rhigh, about 100 kohm) now holds BLK at 0 V through
-CB's time constant of about 0.1 us. Through CB it loads OUTC with 0.4% of
-OUTC's own 0.4 kohm. The same copy then ran through.
+the substrate.
+
+The first fix held BLK at 0 V through RHOLD (rhigh, about 100 kohm), which
+cleared the stop but made CB's 1 pF a load that the buffer's feed must
+charge at every enable. The supply current less the stack's then settled
+in 2.59 us at ss_cold, over the 2 us of buffer_startup (sign-off run on
+commit 52144ea, stopped before its faults). A 1 Mohm hold read 2.58 us in
+a copy of that run folder, because the charge is the same, and a floating
+BLK read 1.75 us. MHOLD (1 um NMOS on ENB) now grounds BLK only while EN
+is low. With EN high BLK floats up with OUTC, so the start-up needs no
+charge on CB and reads 1.75 us at ss_cold in the same copy. The cost is on
+entry after an amplifier-mode start: BLK, floated up to OUTC's level, is
+taken to 0 V by MS2, and RFOUT dips by about 0.44 V and returns within
+10 mV in about 0.34 us at tt (mode bench). The stack current, which the
+entry row holds, is not affected.
 
 29 Bypass gain rises at large tones
 ===================================

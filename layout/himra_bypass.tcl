@@ -12,8 +12,7 @@ set shunt_nf        2
 set block_side      26     ;# CB, 1 pF
 set term_w          6      ;# RT rppd
 set term_l          0.5
-set hold_w          0.5    ;# RHOLD rhigh
-set hold_l          31
+set hold_w          1      ;# MHOLD
 set lmin            0.13
 
 # ======================================================================
@@ -33,8 +32,9 @@ set y_term          20.2   ;# RT above MST and MS1
 set y_top_tie       22.2
 set x_row           1.2
 set x_block         13.0   ;# CB, its MIM 1.0 um clear of the BLK stack
-set x_hold          0.5    ;# RHOLD lies along the bottom edge
-set y_hold          -1.2
+set x_hold          11.0   ;# MHOLD centre, between driver and CB
+set x_hold_blk      12.3   ;# its BLK stack, 1.1 um clear of the MIM
+set y_enb           3.5    ;# ENB on Metal4 across the driver
 
 set out build/layout/himra_bypass
 file mkdir $out
@@ -110,25 +110,12 @@ proc strap {x y1 y2} {
     rect m2 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
 }
 
-# Place a cell turned by 90 degrees, centred on x y.
-proc place_turned {name x y} {
-    box position 0 0
-    getcell $name 90 child 0 0 parent ${x}um ${y}um
-    return [box values]
-}
-
 proc centre_x {bbox} { return [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}] }
 
 # Magic's box of a resistor is its poly, and the head contacts sit 0.19 um inside.
 proc head {bbox end} {
     set y [expr {$end eq "top" ? [lindex $bbox 3] - 0.19 : [lindex $bbox 1] + 0.19}]
     return [list [centre_x $bbox] $y]
-}
-
-# The same for a resistor turned on its side
-proc side_head {bbox end} {
-    set x [expr {$end eq "left" ? [lindex $bbox 0] + 0.19 : [lindex $bbox 2] - 0.19}]
-    return [list $x [expr {([lindex $bbox 1] + [lindex $bbox 3]) / 2.0}]]
 }
 
 proc ptap {x1 y1 x2 y2} {
@@ -160,7 +147,7 @@ set series  [magic::gencell_makecell sg13g2::sg13_lv_nmos w $series_w l $lmin nf
 set shunt   [magic::gencell_makecell sg13g2::sg13_lv_nmos w $shunt_w l $lmin nf $shunt_nf {*}$gate_low]
 set block   [magic::gencell_makecell sg13g2::cap_cmim w $block_side l $block_side]
 set term    [magic::gencell_makecell sg13g2::rppd w $term_w l $term_l guard 0 bar 0]
-set hold    [magic::gencell_makecell sg13g2::rhigh w $hold_w l $hold_l guard 0 bar 0]
+set hold    [magic::gencell_makecell sg13g2::sg13_lv_nmos w $hold_w l $lmin nf 1 {*}$gate_high]
 
 # driver columns, PMOS over NMOS: MBP/MBN, MNP2/MNN2, MNP1/MNN1, MOP/MON
 set columns {}
@@ -174,7 +161,7 @@ load himra_bypass
 
 set series_width [lindex [size $series] 0]
 set shunt_width  [lindex [size $shunt] 0]
-set hold_length  [lindex [size $hold] 1]
+lassign [size $hold] hold_width hold_height
 
 # ======================================================================
 # Switch row: MST | MS1 | MSH | MS2, then CB
@@ -190,7 +177,6 @@ set msh_box [place $shunt $x_msh $y_row]
 set ms2_box [place $shunt $x_ms2 $y_row]
 set block_box [place $block $x_block 0]
 set term_box  [place $term $x_row $y_term]
-set hold_box  [place_turned $hold [expr {$x_hold + $hold_length / 2.0}] $y_hold]
 
 set mst_strips [strips $mst_box $series_nf]
 set ms1_strips [strips $ms1_box $series_nf]
@@ -246,19 +232,11 @@ stack $x_blk $y_bar_mid 2 5
 rect m5 [expr {$x_blk - 0.2}] $y_bar [expr {$x_block + 1.0}] [expr {$y_bar + 0.5}]
 
 # ======================================================================
-# BLK: RHOLD right head up to the CB bottom plate
-# ======================================================================
-# The stack stands on the head's own Via1, below the plate and 1.6 um clear of the MIM.
-lassign [side_head $hold_box right] x y
-stack $x $y 2 5
-rect m5 [expr {$x - 0.2}] $y [expr {$x + 0.2}] 0.5
-
-# ======================================================================
 # VSS: substrate ties, MSH outer strips, RT upper head
 # ======================================================================
 set x_tie_end [expr {[lindex $msh_box 2] + 0.3}]
 ptap 0.2 0.25 0.5 [expr {$y_top_tie + 0.3}]
-ptap 0.2 0.25 [expr {$column_first + 3 * $column_pitch + 1.2}] 0.55
+ptap 0.2 0.25 [expr {$x_hold + 0.5}] 0.55
 ptap 0.2 $y_top_tie $x_tie_end [expr {$y_top_tie + 0.3}]
 set y_top_mid [expr {$y_top_tie + 0.15}]
 
@@ -272,11 +250,6 @@ stack $msh_centre $y_top_mid 1 2
 lassign [head $term_box top] x y
 set x_term_vss [expr {[lindex $term_box 0] + 0.5}]
 rect m1 [expr {$x_term_vss - 0.15}] [expr {$y - 0.145}] [expr {$x_term_vss + 0.15}] $y_top_mid
-
-# RHOLD left head up into the bottom tie; its own Metal2 is too small for M2.d
-lassign [side_head $hold_box left] x y
-rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] 0.4
-rect m2 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}]
 
 # ======================================================================
 # Driver: BYP inverter, NOR, BON inverter
@@ -368,6 +341,31 @@ rect m2 $x_bonb [expr {$y_bonb - 0.2}] [expr {$msh_centre + 0.2}] [expr {$y_bonb
 strap $msh_centre $y_bonb $y_shunt_gate
 stack $msh_centre $y_shunt_gate 1 2
 rect m1 [expr {$msh_centre - 0.15}] $y_shunt_gate [expr {$msh_centre + 0.15}] [expr {$y_gate_bar + 0.08}]
+
+# ======================================================================
+# MHOLD: BLK to VSS while ENB is high
+# ======================================================================
+place $hold [expr {$x_hold - $hold_width / 2.0}] [expr {$y_nmos_top - $hold_height}]
+
+# source down into the bottom tie
+set x_hold_vss [expr {$x_hold + $left}]
+strap $x_hold_vss [expr {$y_nmos_top - 0.8}] $y_vss
+stack $x_hold_vss $y_vss 1 2
+
+# drain over to the CB bottom plate
+set x_hold_drain [expr {$x_hold + $right}]
+set y_hold_drain [expr {$y_nmos_top - 0.9}]
+rect m2 [expr {$x_hold_drain - 0.1}] [expr {$y_hold_drain - 0.2}] $x_hold_blk [expr {$y_hold_drain + 0.2}]
+stack $x_hold_blk $y_hold_drain 2 5
+rect m5 $x_hold_blk [expr {$y_hold_drain - 0.2}] [expr {$x_block + 0.3}] [expr {$y_hold_drain + 0.2}]
+
+# gate from the NOR's ENB gate on Metal4
+set x_enb [expr {$nor_enb_x - 0.8}]
+rect m1 $x_enb [expr {$y_enb - 0.15}] $nor_enb_x [expr {$y_enb + 0.15}]
+stack $x_enb $y_enb 1 4
+rect m4 $x_enb [expr {$y_enb - 0.2}] $x_hold [expr {$y_enb + 0.2}]
+stack $x_hold $y_enb 1 4
+rect m1 [expr {$x_hold - 0.13}] [expr {$y_nmos_gate - 0.08}] [expr {$x_hold + 0.13}] $y_enb
 
 # ======================================================================
 # Ports

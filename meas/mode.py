@@ -10,10 +10,11 @@ from meas.power import LIVE_TOLERANCE, window_mean
 from meas.spicedata import MeasurementError, check_current, main, read_values, read_vectors
 from meas.startup import edges, enable_settle
 
-STANDBY_WINDOW_S = (50e-9, 190e-9)
+STANDBY_WINDOW_S = (20e-9, 140e-9)   # EN low, BYP high
 SETTLED_S = 0.2e-6          # level windows end at the next edge
 ENTRY_SHARE = 0.01
 GLITCH_WINDOW_S = 1e-6
+RFOUT_BAND_V = 0.01
 MOST_STACK_A = 1e-6
 
 
@@ -46,6 +47,20 @@ def glitch(time, values, edge, before):
     return float(np.max(np.abs(values[inside] - before)))
 
 
+def recovery_time(time, values, start, stop, final, band=RFOUT_BAND_V):
+    """Time from start until values stay within band of final, up to stop."""
+    inside = (time >= start) & (time <= stop)
+    t, v = time[inside], values[inside]
+    if t.size < 2:
+        raise MeasurementError(f"no samples between {start:g} and {stop:g} s")
+    outside = np.nonzero(np.abs(v - final) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] + 1 >= t.size:
+        return stop - start
+    return float(t[outside[-1] + 1] - start)
+
+
 def measure(folder):
     names = ["stack_a", "supply_a", "rfout_v"]
     amplifier = read_values(os.path.join(folder, "op_amplifier.txt"), names)
@@ -59,12 +74,17 @@ def measure(folder):
 
     enables, _ = edges(time, enable, vdd / 2)
     rises, falls = edges(time, bypass_pin, vdd / 2)
-    if len(enables) != 1 or len(falls) != 1 or len(rises) != 1 or not enables[0] < falls[0] < rises[0]:
-        raise MeasurementError("expected EN to rise once, then BYP to fall and rise")
-    enable_at, exit_at, entry_at = enables[0], falls[0], rises[0]
+    if len(enables) != 1 or len(falls) != 2 or len(rises) != 1 \
+            or not falls[0] < enables[0] < rises[0] < falls[1]:
+        raise MeasurementError("expected BYP to fall, EN to rise, then BYP to rise and fall")
+    entry_at, exit_at = rises[0], falls[1]
     end = float(time[-1])
 
-    # in bypass after the enable
+    # amplifier mode after the enable
+    amplifier_stack = level(time, stack, entry_at)
+    check_current(amplifier_stack, amplifier["stack_a"], LIVE_TOLERANCE, "stack current")
+
+    # in bypass after the entry
     # The guard takes the supply current, since the stack is off by design.
     bypass_supply = level(time, supply, exit_at)
     check_current(bypass_supply, bypass["supply_a"], LIVE_TOLERANCE, "supply current in bypass")
@@ -72,29 +92,30 @@ def measure(folder):
     if abs(bypass_stack) > MOST_STACK_A:
         raise MeasurementError(f"the stack carries {abs(bypass_stack) * 1e6:.3g} uA in bypass")
     power = level(time, supply * vdd, exit_at)
+    entry_settle = entry_time(time, stack, entry_at, exit_at, amplifier_stack)
 
-    # exit and entry
-    exit_settle, exit_live = enable_settle(time, stack, exit_at, entry_at, amplifier["stack_a"])
+    # exit
+    exit_settle, exit_live = enable_settle(time, stack, exit_at, end, amplifier["stack_a"])
     if not exit_live:
         raise MeasurementError("the stack does not reach its live current after BYP falls")
-    amplifier_stack = level(time, stack, entry_at)
-    entry_settle = entry_time(time, stack, entry_at, end, amplifier_stack)
 
     # RFOUT's level in each mode and its excursion at each change
-    rfout_bypass = level(time, rfout, exit_at)
     rfout_amplifier = level(time, rfout, entry_at)
+    rfout_bypass = level(time, rfout, exit_at)
     rfout_back = level(time, rfout, end)
     return {
         "standby_ua": window_mean(time, supply, STANDBY_WINDOW_S) * 1e6,
         "power_mw": power * 1e3,
         "supply_ua": bypass_supply * 1e6,
-        "exit_us": exit_settle * 1e6,
         "entry_us": entry_settle * 1e6,
+        "exit_us": exit_settle * 1e6,
         "rfout_bypass_v": rfout_bypass,
-        "rfout_exit_step_mv": (rfout_amplifier - rfout_bypass) * 1e3,
-        "rfout_entry_step_mv": (rfout_back - rfout_amplifier) * 1e3,
-        "rfout_exit_glitch_mv": glitch(time, rfout, exit_at, rfout_bypass) * 1e3,
+        "rfout_entry_step_mv": (rfout_bypass - rfout_amplifier) * 1e3,
+        "rfout_exit_step_mv": (rfout_back - rfout_bypass) * 1e3,
         "rfout_entry_glitch_mv": glitch(time, rfout, entry_at, rfout_amplifier) * 1e3,
+        "rfout_exit_glitch_mv": glitch(time, rfout, exit_at, rfout_bypass) * 1e3,
+        "rfout_entry_recovery_us": recovery_time(time, rfout, entry_at, exit_at, rfout_bypass) * 1e6,
+        "rfout_exit_recovery_us": recovery_time(time, rfout, exit_at, end, rfout_back) * 1e6,
     }
 
 

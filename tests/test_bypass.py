@@ -64,21 +64,23 @@ def test_bypass_missing_sweep_fails(series_resistor):
 # ======================================================================
 # mode bench
 # ======================================================================
-ENABLE_AT, EXIT_AT, ENTRY_AT, END = 0.2e-6, 3.2e-6, 6.2e-6, 8.2e-6
+BYP_LOW_AT, ENABLE_AT, ENTRY_AT, EXIT_AT, END = 0.15e-6, 0.2e-6, 3.2e-6, 6.2e-6, 8.2e-6
 
 
 def mode_trace(folder, exit_tau=0.2e-6, entry_tau=5e-9, rfout_bypass=0.49, rfout_amplifier=0.50,
                bypass_supply=SUPPLY, amplifier_stack=STACK):
     time = np.linspace(0, END, 82001)
     enable = np.where(time > ENABLE_AT, VDD, 0.0)
-    pin = np.where((time > EXIT_AT) & (time < ENTRY_AT), 0.0, VDD)
+    pin = np.where((time > BYP_LOW_AT) & (time < ENTRY_AT) | (time > EXIT_AT), 0.0, VDD)
     stack = np.zeros_like(time)
-    on = (time > EXIT_AT) & (time < ENTRY_AT)
-    stack[on] = amplifier_stack * (1 - np.exp(-(time[on] - EXIT_AT) / exit_tau))
-    after = time >= ENTRY_AT
-    stack[after] = amplifier_stack * np.exp(-(time[after] - ENTRY_AT) / entry_tau)
+    start = (time > ENABLE_AT) & (time < ENTRY_AT)
+    stack[start] = STACK * (1 - np.exp(-(time[start] - ENABLE_AT) / 0.1e-6))
+    bypass = (time >= ENTRY_AT) & (time <= EXIT_AT)
+    stack[bypass] = STACK * np.exp(-(time[bypass] - ENTRY_AT) / entry_tau)
+    back = time > EXIT_AT
+    stack[back] = amplifier_stack * (1 - np.exp(-(time[back] - EXIT_AT) / exit_tau))
     supply = np.where(time > ENABLE_AT, bypass_supply, 1e-8) + stack
-    rfout = np.where(on, rfout_amplifier, rfout_bypass)
+    rfout = np.where(bypass, rfout_bypass, rfout_amplifier)
     write_table(folder / "tran.txt", [("time", time), ("v(en)", enable), ("v(byp)", pin),
                                       ("stack_a", stack), ("supply_a", supply), ("v(rfout)", rfout)])
     write_values(folder / "op_amplifier.txt", {"stack_a": STACK, "supply_a": STACK + SUPPLY,
@@ -98,15 +100,30 @@ def test_mode_known_times(tmp_path):
 def test_mode_steps_keep_their_signs(tmp_path):
     mode_trace(tmp_path, rfout_bypass=0.49, rfout_amplifier=0.52)
     figures = mode.measure(str(tmp_path))
-    assert figures["rfout_exit_step_mv"] == pytest.approx(30.0, abs=0.01)
     assert figures["rfout_entry_step_mv"] == pytest.approx(-30.0, abs=0.01)
-    assert figures["rfout_exit_glitch_mv"] == pytest.approx(30.0, abs=0.01)
+    assert figures["rfout_exit_step_mv"] == pytest.approx(30.0, abs=0.01)
+    assert figures["rfout_entry_glitch_mv"] == pytest.approx(30.0, abs=0.01)
 
 
-def test_mode_stack_that_never_stops_reads_the_whole_window(tmp_path):
+def test_mode_rfout_recovery():
+    time = np.linspace(0, 1e-6, 10001)
+    rfout = 0.5 - 0.4 * np.exp(-time / 0.1e-6)
+    assert mode.recovery_time(time, rfout, 0.0, 1e-6, 0.5) == pytest.approx(0.1e-6 * math.log(40), rel=1e-3)
+    assert mode.recovery_time(time, rfout + 0.05, 0.0, 1e-6, 0.5) == pytest.approx(1e-6)
+
+
+def test_mode_stack_that_never_stops_fails(tmp_path):
     mode_trace(tmp_path, entry_tau=1e-3)
-    figures = mode.measure(str(tmp_path))
-    assert figures["entry_us"] == pytest.approx((END - ENTRY_AT) * 1e6, rel=1e-3)
+    with pytest.raises(MeasurementError, match="supply current in bypass|stack carries"):
+        mode.measure(str(tmp_path))
+
+
+def test_mode_entry_time_is_read_to_under_one_percent():
+    time = np.linspace(0, 1e-6, 10001)
+    stack = STACK * np.exp(-time / 0.1e-6)
+    assert mode.entry_time(time, stack, 0.0, 1e-6, STACK) == pytest.approx(0.1 * math.log(100) * 1e-6,
+                                                                           rel=1e-3)
+    assert mode.entry_time(time, np.full_like(time, STACK), 0.0, 1e-6, STACK) == pytest.approx(1e-6)
 
 
 def test_mode_dead_buffer_fails(tmp_path):
@@ -125,8 +142,8 @@ def test_mode_missing_edge_fails(tmp_path):
     mode_trace(tmp_path)
     path = tmp_path / "tran.txt"
     lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:40000]) + "\n")
-    with pytest.raises(MeasurementError):
+    path.write_text("\n".join(lines[:50000]) + "\n")
+    with pytest.raises(MeasurementError, match="expected BYP"):
         mode.measure(str(tmp_path))
 
 

@@ -124,8 +124,8 @@ def test_supply_split_without_a_block_fails(tmp_path):
 
 BYPASS = {"bypass": {"s11_max_db": -10.0, "gain_db": -3.5, "gain_2g0_db": -5.0, "gain_2g5_db": -4.0},
           "mode": {"power_mw": 0.35, "standby_ua": 0.01, "entry_us": 0.005, "exit_us": 0.8,
-                   "rfout_bypass_v": 0.5, "rfout_exit_step_mv": 0.001, "rfout_exit_glitch_mv": 10.0,
-                   "rfout_entry_glitch_mv": 6.0},
+                   "rfout_bypass_v": 0.5, "rfout_entry_step_mv": 0.001, "rfout_exit_glitch_mv": 10.0,
+                   "rfout_entry_glitch_mv": 440.0, "rfout_entry_recovery_us": 0.34},
           "startup_bypass": {"settle_us": 1.5}}
 
 

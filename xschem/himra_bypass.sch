@@ -74,12 +74,16 @@ against about 0.4 kohm at OUTC;
 bottom plate on BLK} 820 -290 0 0 0.15 0.15 {}
 N 800 -330 800 -360 {lab=OUTC}
 
-C {sg13g2_pr/rhigh.sym} 960 -170 0 0 {name=RHOLD w=0.5u l=31u m=1 b=0 body=VSS model=rhigh spiceprefix=X}
-T {100 kohm, holds BLK at 0 V while MS2 is off,
-so that OUTC's fall at power-down cannot pull it
-under VSS; it loads OUTC through CB with 0.4% of
-OUTC's 0.4 kohm} 980 -180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 -170 0 0 {name=MHOLD w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds BLK at 0 V while EN is low, so that
+OUTC's fall at power-down cannot pull it under
+VSS; with EN high BLK floats and follows OUTC,
+so CB needs no charge at start-up} 980 -180 0 0 0.15 0.15 {}
 N 800 -200 960 -200 {lab=BLK}
+N 880 -170 920 -170 {lab=ENB}
+C {lab_pin.sym} 880 -170 0 0 {name=l53 lab=ENB}
+N 960 -170 1000 -170 {lab=VSS}
+C {lab_pin.sym} 1000 -170 0 1 {name=l54 lab=VSS}
 N 960 -140 960 -120 {lab=VSS}
 C {lab_pin.sym} 960 -120 0 0 {name=l52 lab=VSS}
 N 800 -360 1100 -360 {lab=OUTC}

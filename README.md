@@ -33,8 +33,8 @@ EN, BYP --> [pd: inverter, stop gate, clamps on GN, PBIAS, NBIAS] --ENB--> ref s
        +--[MST]--RT--VSS                       termination, on in bypass
 RFIN --+--[MS1]--MID--[MS2]--BLK--||CB--OUTC   series T, on in bypass
                   |           |
-                [MSH]       RHOLD              MSH grounds MID in the amplifier mode
-                 VSS         VSS
+                [MSH]       [MHOLD]            MSH grounds MID in the amplifier mode,
+                 VSS         VSS                MHOLD grounds BLK while EN is low
 BYP, ENB --> [bypass driver: BON = BYP and EN, BONB]
 ```
 
