@@ -440,7 +440,7 @@ were fixed with it.
      - The planted bypass slip improves the row it aims at.
      - medium
      - The slip ``bypass_termination_phase`` drives MST from BONB in the
-       schematic and the layout, so in the amplifier mode about 66 ohm
+       schematic and the layout, so in the amplifier mode about 65 ohm
        sits across the input. It is aimed at the nf row.
      - The fault run at every corner: @NR5@
 

@@ -22,7 +22,10 @@ at ss_cold, where sign-off runs it only at tt.
 =========
 
 The tables below are written by ``meas/records.py`` from ``make records``
-on commit 9d5e2c2, which took 17 min 20 s with 8 cores. A corner whose
+on commit 9d5e2c2, which took 17 min 20 s with 8 cores. That commit
+precedes the bypass mode and the model's admittances fitted over the band,
+so the tables hold the earlier form of the model; ``make records`` has not
+been rerun on the present model. A corner whose
 bench gave no figures would be listed as failed with its reason; none was.
 
 .. include:: model_records_table.rst
