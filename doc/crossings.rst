@@ -8,13 +8,14 @@ HIMRA crossings
 
 The four sign-off corners do not cross every extreme of supply, temperature
 and passives. Six crossings are run outside CI by ``make crossings``, which
-runs the ac, noise, p1db, power, startup, loop and buffer_loop benches once
-at each, with ``signoff sim`` on ``signoff/crossings/crossings.toml``. The
-stack and the buffer are simulated from their extracted netlists (the stack
-with its n-well junction added) and the reference, the bias loop and the
-power-down cell from their schematics. Every figure below is from one such
-run on commit 618f91c, the final commit of the margin work's circuits,
-benches and model (48 min 48 s with 8 cores, four benches at a time).
+runs the ac, noise, p1db, power, startup, loop, buffer_loop, bypass, mode
+and startup_bypass benches once at each, with ``signoff sim`` on
+``signoff/crossings/crossings.toml``. The drawn blocks are simulated from
+their extracted netlists (the stack with its n-well junction added) and
+the reference, the bias loop and the power-down cell from their
+schematics. Every figure in section 2 is from one such run on commit
+618f91c, before the bypass cell (48 min 48 s with 8 cores, four benches at
+a time), and section 3 gives the bypass cell's runs.
 
 1 Crossings
 ===========
@@ -123,3 +124,94 @@ stands in ``signoff/pending``.
 - power_target (1.2 mW at tt) reads 1.61, 1.41 and 1.32 mW at
   ff_hot_high, ff_hot_low and ss_hot_high, and nf_stretch (4.5 dB at tt)
   5.06 and 4.52 dB at ss_hot_high and ff_hot_low.
+
+3 Bypass cell at the crossings
+==============================
+
+The bypass, mode and startup_bypass benches were run at each crossing on
+commit efc2d7a, with the stack, the buffer and the bypass cell extracted,
+by the same ``signoff sim`` calls that ``make crossings`` makes. The
+figures are given in the table below. The entry dip is RFOUT's largest
+excursion on entry into bypass after an amplifier-mode start, and its
+recovery the time until RFOUT is back within 10 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Crossing
+     - Bypass S11 (dB)
+     - Bypass gain (dB)
+     - Power (mW)
+     - Exit (us)
+     - Entry dip (mV)
+     - Recovery (us)
+     - Start-up in bypass (us)
+   * - ss_cold_bcs
+     - -11.32
+     - -4.30
+     - 0.238
+     - 1.04
+     - 442
+     - 0.54
+     - 1.75
+   * - ff_hot_low
+     - -11.06
+     - -4.18
+     - 0.445
+     - 0.59
+     - 326
+     - 0.16
+     - 0.80
+   * - ff_hot_high
+     - -10.64
+     - -3.41
+     - 0.516
+     - 0.50
+     - 336
+     - 0.21
+     - 1.02
+   * - ss_hot_high
+     - -10.05
+     - -3.70
+     - 0.424
+     - 0.85
+     - 450
+     - 0.39
+     - 1.57
+   * - tt_cold_low
+     - -10.62
+     - -3.77
+     - 0.265
+     - 0.91
+     - 436
+     - 0.41
+     - 1.76
+   * - ff_cold_wcs
+     - -10.24
+     - -3.81
+     - 0.338
+     - 0.57
+     - 402
+     - 0.42
+     - 1.89
+
+Every bypass row holds at every crossing. The standby current with BYP
+high is closest to its 1 uA at the hot fast crossings (0.86 uA at
+ff_hot_high, 0.81 uA at ff_hot_low), where the power bench's standby
+current with BYP low reads about the same.
+The bypass_standby row reads 0.2 nA at ss_cold_bcs, which sign-off takes
+for a figure without its unit's prefix, so the mode bench now lists
+standby_ua as printed. The stack's leakage in bypass reaches 0.6 uA at
+the hot fast crossings, under the 1 uA that the bypass guards allow.
+
+The same run of ``make crossings`` was stopped for time after the
+amplifier-mode benches at ss_cold_bcs and ff_hot_low. There the worst S11
+reads -7.99 dB at ss_cold_bcs, over the locked -8 dB, against -8.10 dB
+before the bypass cell, and -8.25 dB at ff_hot_low. The noise figure reads
+4.13 and 4.58 dB, the stack's start-up 1.10 us at ss_cold_bcs, and the
+bias loop's phase margin 71.3 and 62.6 degrees. The p1db sweep at
+ss_cold_bcs passed its 45 minutes with the machine shared and gave no
+value. The amplifier-mode figures of section 2 at the other four
+crossings are from before the bypass cell. Both gaps stand in
+``signoff/pending``.

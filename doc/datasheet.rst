@@ -140,7 +140,8 @@ The amplifier is specified over the conditions in the table below.
 The tanks are centred on 95 fF at each drain outside the core: 65 fF of
 the inductor's own capacitance and 30 fF of route. An inductor and route
 that add 20 fF less or 40 fF more detune the tanks, with the figures given
-in the table below (``make drain-load`` on commit 4a16a1a). At 40 fF more
+in the table below (``make drain-load`` on commit 4a16a1a, before the
+bypass cell, and not rerun with it). At 40 fF more
 the locked rows still hold, but the gain at ss_cold falls under 11 dB and
 the noise figure at ss_hot rises over 5.6 dB.
 
@@ -455,7 +456,8 @@ model_gain_2g5, model_s11_2g0, model_s11_2g5 and model_bypass_gain.
 9 Limitations
 =============
 
-The figures above hold under the following assumptions.
+The figures above hold under the following assumptions. The figures in
+this section come from the run named in section 4.
 
 - The tank inductors LTN and LTP are off core. They are simulated as a
   lumped 7 nH with the series loss that gives Q = 10 at 2.2 GHz, because
@@ -464,11 +466,24 @@ The figures above hold under the following assumptions.
 - The pad at RFIN is a 100 fF estimate, not an extracted pad. The input
   match depends on it directly.
 - There is no ESD device at any pin.
-- The worst S11 is -8.77 dB at tt and -8.35 dB at ss_cold, inside the
-  limit of section 4 but over the design target of -9 dB, which only
-  ff_cold meets. HIMRA crossings, section 2, gives the crossings.
-- The bypass mode is not built yet. Its cell is estimated to add about
-  50 fF at RFIN and 20 fF at OUTC, and with that load the worst S11 is
-  -8.47, -8.08, -8.14 and -8.69 dB and the noise figure 4.36, 4.84, 5.58
-  and 3.54 dB at tt, ss_cold, ss_hot and ff_cold (``make bypass-load`` on
-  commit 4a16a1a), against design targets of -8.5 dB and 5.6 dB.
+- With the bypass cell drawn and off, the worst S11 is -8.61 dB at tt and
+  -8.23 dB at ss_cold, inside the limit of section 4 but over the design
+  target of -9 dB at every corner, and the noise figure at ss_hot is
+  5.61 dB, over the design target of 5.6 dB. The cell's off load on OUTC
+  costs about 0.8 dB of gain at the slow corners. HIMRA crossings,
+  section 2, gives the crossings.
+- In bypass the stack is off but not isolated. A tone of a few hundred mV
+  at XS turns MN and MP on at its peaks, so the gain rises with level
+  from about +1 dBm (by 2 dB at +4 dBm at tt) before it falls. The bypass
+  row is held at the level where the gain first departs 1 dB either way.
+- In bypass the gain falls toward 2.0 GHz (to -11.6 dB at ff_cold), as
+  the drain tanks in series with the coupling capacitors notch OUTC.
+- After an enable with BYP high, the supply current settles within 2% in
+  up to 2.51 us (ss_cold), against 1.75 us in the amplifier mode, because
+  the feed must also charge CB to OUTC's level.
+- On entry into bypass after an amplifier-mode start, RFOUT dips by up to
+  0.45 V and returns within 10 mV in up to 0.75 us (ss_cold), as BLK is
+  taken from OUTC's level to 0 V through CB.
+- The switches MS1, MSH, MS2 and MST use the kit's quasi-static card,
+  because the RF card stopped every transient that switched them. The
+  model's bypass path carries no noise.

@@ -92,18 +92,8 @@ def model_table(folder, filename, names):
 # ----------------------------------------------------------------------
 # Curves
 # ----------------------------------------------------------------------
-def ac_curves(run, corner):
-    path = os.path.join(bench_folder(run, "ac", corner), "ac.txt")
-    frequency, vin, isrc, vout = read_vectors(os.path.dirname(path), "ac.txt",
-                                              ["frequency", "v(rfin)", "i(vsrc)", "v(rfout)"])
-    zin = ac.input_impedance(vin, isrc, path)
-    s11_db = 20 * np.log10(np.abs(ac.s11_of(zin)))
-    gain_db = 20 * np.log10(np.abs(vout) / ac.AVAILABLE_V)
-    return band(path, frequency.real, s11_db, gain_db)
-
-
-def bypass_curves(run, corner):
-    path = os.path.join(bench_folder(run, "bypass", corner), "ac.txt")
+def ac_curves(run, corner, bench="ac"):
+    path = os.path.join(bench_folder(run, bench, corner), "ac.txt")
     frequency, vin, isrc, vout = read_vectors(os.path.dirname(path), "ac.txt",
                                               ["frequency", "v(rfin)", "i(vsrc)", "v(rfout)"])
     zin = ac.input_impedance(vin, isrc, path)
@@ -201,15 +191,15 @@ def corner_plot(curves, xlabel, ylabel):
     return figure, axes
 
 
-def plot_s11(run, run_name, path, limit):
-    figure, axes = corner_plot(lambda corner: ac_curves(run, corner)[:2],
+def plot_s11(run, run_name, path, limit, bench="ac", title="Input reflection at the 50 ohm port"):
+    figure, axes = corner_plot(lambda corner: ac_curves(run, corner, bench)[:2],
                                "Frequency (GHz)", "S11 (dB)")
     if limit is not None:
         axes[0].hlines(limit, ac.BAND_HZ[0] / 1e9, ac.BAND_HZ[1] / 1e9, color="#888888",
                        linestyle="--", linewidth=1.0, label=f"limit {limit:g} dB")
     mark_frequency(axes[0])
     axes[0].legend(fontsize=7, loc="lower right")
-    return finish(figure, axes, "Input reflection at the 50 ohm port", run_name, path)
+    return finish(figure, axes, title, run_name, path)
 
 
 def plot_gain(run, run_name, path):
@@ -221,19 +211,8 @@ def plot_gain(run, run_name, path):
                   run_name, path)
 
 
-def plot_bypass_s11(run, run_name, path, limit):
-    figure, axes = corner_plot(lambda corner: bypass_curves(run, corner)[:2],
-                               "Frequency (GHz)", "S11 (dB)")
-    if limit is not None:
-        axes[0].hlines(limit, ac.BAND_HZ[0] / 1e9, ac.BAND_HZ[1] / 1e9, color="#888888",
-                       linestyle="--", linewidth=1.0, label=f"limit {limit:g} dB")
-    mark_frequency(axes[0])
-    axes[0].legend(fontsize=7, loc="lower right")
-    return finish(figure, axes, "Input reflection in bypass", run_name, path)
-
-
 def plot_bypass_gain(run, run_name, path, window):
-    figure, axes = corner_plot(lambda corner: bypass_curves(run, corner)[::2],
+    figure, axes = corner_plot(lambda corner: ac_curves(run, corner, "bypass")[::2],
                                "Frequency (GHz)", "Gain (dB)")
     if None not in window:
         axes[0].vlines(FREQUENCY_HZ / 1e9, *window, color="#888888", linewidth=3.0, alpha=0.5,
@@ -598,7 +577,7 @@ def make(name, run, run_name, out, config_path):
         return bypass_table(run, run_name, path)
     if name == "bypass_s11":
         limit = read_config(config_path)[0].get("bypass_s11", {}).get("max")
-        return plot_bypass_s11(run, run_name, path, limit)
+        return plot_s11(run, run_name, path, limit, "bypass", "Input reflection in bypass")
     if name == "bypass_gain":
         row = read_config(config_path)[0].get("bypass_gain", {})
         return plot_bypass_gain(run, run_name, path, (row.get("min"), row.get("max")))

@@ -374,7 +374,7 @@ were fixed with it.
        both band edges, at every corner.
      - ``tests/test_model.py`` (band fits on known admittances). Rows
        ``model_gain_2g0``, ``model_gain_2g5``, ``model_s11_2g0`` and
-       ``model_s11_2g5`` at every corner: @RR4@
+       ``model_s11_2g5`` at every corner: gain errors at most 0.028 dB (ss_cold, 2.5 GHz), S11 errors at most 0.131 dB (ff_cold, 2.5 GHz) (``signoff run signoff/himra.toml`` in ``.ci/run`` on a clean clone of commit f7a53b3). In a scratch run across the band on the tree of commit aa7e992, the model fitted at 2.2 GHz alone was off by up to 0.42 dB of gain (2.35 GHz) and 1.64 dB of S11 (2.1 GHz) at tt.
    * - RR-5
      - The p1db bench's 11.4 ps step damped its tone, so its small-signal
        gain read 0.34 dB under the ac gain.
@@ -405,11 +405,11 @@ were fixed with it.
        each fF at OUTC costs about 0.03 dB of gain at ss_cold. Every row is
        judged with the bypass cell drawn, extracted and off.
      - The ac and noise benches at every corner with the extracted bypass
-       cell: @NR2@ Before the cell existed, ``make bypass-load`` with 50 fF
+       cell: worst S11 -8.61, -8.23, -8.30 and -8.79 dB at tt, ss_cold, ss_hot and ff_cold, gain 15.17, 11.82, 12.27 and 14.60 dB, noise figure 4.38, 4.87, 5.61 and 3.55 dB (``signoff run signoff/himra.toml`` in ``.ci/run`` on a clean clone of commit f7a53b3). Every locked row holds; the cell costs about 0.8 dB of gain at the slow corners, more than the estimate, because BLK's plate and wiring add about 13 fF to MS2's off capacitance. Before the cell existed, ``make bypass-load`` with 50 fF
        at RFIN and 20 fF at OUTC read -8.47, -8.08, -8.14 and -8.69 dB of
        S11 and 4.36, 4.84, 5.58 and 3.54 dB of noise figure (commit
        4a16a1a). The locked s11 row on the extracted bypass cell alone
-       (``signoff run --release signoff/himra_bypass.toml``): @NR2B@
+       (``signoff run --release signoff/himra_bypass.toml``): worst -10.21 dB at ss_cold (commit efc2d7a, SIGNOFF PASS).
    * - NR-3
      - The stack_mismatch window, fixed around 836 uA, blocked the
        low-power point.

@@ -30,17 +30,23 @@ def measure(folder):
                                                ["time", "v(src)", "v(rfout)", "stack_a"])
     check_live(window_mean(time, stack, BIAS_WINDOW_S), live["stack_a"])
 
+    return tone_figures(time, source, output, small_signal["ac_gain"])
+
+
+def tone_figures(time, source, output, ac_gain):
+    """Gain over the window after the tone starts, the step between its
+    halves, and the gain against the same run's small-signal gain."""
     start = TONE_START_S + WINDOW_DELAY_S
     half = WINDOW_PERIODS // 2
     gain = window_gain(time, source, output, start, WINDOW_PERIODS)
     first = window_gain(time, source, output, start, half)
     second = window_gain(time, source, output, start + half / FREQUENCY_HZ, half)
-    ac_gain = 20 * math.log10(small_signal["ac_gain"])
+    ac_gain_db = 20 * math.log10(ac_gain)
     return {
         "gain_db": gain,
         "halves_db": abs(second - first),
-        "ac_gain_db": ac_gain,
-        "ac_delta_db": abs(gain - ac_gain),
+        "ac_gain_db": ac_gain_db,
+        "ac_delta_db": abs(gain - ac_gain_db),
     }
 
 

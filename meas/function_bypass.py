@@ -2,13 +2,11 @@
 # ----------------------------------------------------------------------
 # function_bypass.py    transient gain of the whole LNA in bypass
 # ----------------------------------------------------------------------
-import math
 import os
 
-from meas.function import BIAS_WINDOW_S, TONE_START_S, WINDOW_DELAY_S, WINDOW_PERIODS, window_gain
+from meas.function import BIAS_WINDOW_S, TONE_START_S, tone_figures
 from meas.power import window_mean
-from meas.spicedata import (FREQUENCY_HZ, MeasurementError, check_current, main, read_values,
-                            read_vectors)
+from meas.spicedata import MeasurementError, check_current, main, read_values, read_vectors
 
 LIVE_TOLERANCE = 0.05
 MOST_STACK_A = 1e-6
@@ -30,19 +28,7 @@ def measure(folder):
     check_bypass(window_mean(time, supply, BIAS_WINDOW_S), window_mean(time, stack, BIAS_WINDOW_S),
                  live)
 
-    start = TONE_START_S + WINDOW_DELAY_S
-    half = WINDOW_PERIODS // 2
-    gain = window_gain(time, source, output, start, WINDOW_PERIODS)
-    first = window_gain(time, source, output, start, half)
-    second = window_gain(time, source, output, start + half / FREQUENCY_HZ, half)
-    ac_gain = 20 * math.log10(small_signal["ac_gain"])
-    return {
-        "gain_db": gain,
-        "halves_db": abs(second - first),
-        "ac_gain_db": ac_gain,
-        "ac_delta_db": abs(gain - ac_gain),
-    }
-
+    return tone_figures(time, source, output, small_signal["ac_gain"])
 
 if __name__ == "__main__":
     main(measure)

@@ -21,15 +21,21 @@ def available_dbm(emf_amplitude):
     return 10 * math.log10(emf_amplitude ** 2 / (8 * SOURCE_OHM) / 1e-3)
 
 
-def compression_point(power_dbm, gain_db, reference_levels=REFERENCE_LEVELS):
-    """Input power where the gain falls 1 dB under its small-signal value."""
+def reference_gain(power_dbm, gain_db, reference_levels):
+    """The levels as arrays and the small-signal gain over the first ones,
+    which must rise step by step and lie flat."""
     power_dbm, gain_db = np.asarray(power_dbm), np.asarray(gain_db)
     if np.any(np.diff(power_dbm) <= 0):
         raise MeasurementError("input levels do not rise step by step")
-    small_signal = np.mean(gain_db[:reference_levels])
     spread = np.ptp(gain_db[:reference_levels])
     if spread > 0.1:
         raise MeasurementError(f"small-signal gain is not flat over the first levels ({spread:.3g} dB)")
+    return power_dbm, gain_db, np.mean(gain_db[:reference_levels])
+
+
+def compression_point(power_dbm, gain_db, reference_levels=REFERENCE_LEVELS):
+    """Input power where the gain falls 1 dB under its small-signal value."""
+    power_dbm, gain_db, small_signal = reference_gain(power_dbm, gain_db, reference_levels)
     drop = small_signal - gain_db
     beyond = np.nonzero(drop >= 1.0)[0]
     if beyond.size == 0:
@@ -45,13 +51,7 @@ def deviation_point(power_dbm, gain_db, reference_levels=REFERENCE_LEVELS):
     """Input power where the gain first departs 1 dB from its small-signal
     value, falling or rising, and the sign of that departure (-1 where it
     compresses first, +1 where it expands first)."""
-    power_dbm, gain_db = np.asarray(power_dbm), np.asarray(gain_db)
-    if np.any(np.diff(power_dbm) <= 0):
-        raise MeasurementError("input levels do not rise step by step")
-    small_signal = np.mean(gain_db[:reference_levels])
-    spread = np.ptp(gain_db[:reference_levels])
-    if spread > 0.1:
-        raise MeasurementError(f"small-signal gain is not flat over the first levels ({spread:.3g} dB)")
+    power_dbm, gain_db, small_signal = reference_gain(power_dbm, gain_db, reference_levels)
     departure = np.abs(gain_db - small_signal)
     beyond = np.nonzero(departure >= 1.0)[0]
     if beyond.size == 0:

@@ -55,38 +55,56 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst), with its curves
 over the corners, the layouts and the use of the model.
 
 The table below gives every row of the specification as the last whole
-sign-off run measured it (`signoff run --release signoff/himra.toml` at
-commit 4a16a1a, SIGNOFF PASS). In that run the
-stack and the buffer are simulated from their extracted layouts (the stack
-from Magic's netlist with MP's n-well junction added) and the reference, the
-bias loop and the power-down cell from their schematics. Sign-off prints
-such rows as "met on the schematic" because three blocks are not drawn; the
-netlist of each run (`cells.spice`) holds the two extracted blocks. The
-typical column is at tt, 1.2 V and 27 C. The worst column names the corner
-where the figure is worst of tt, ss_cold, ss_hot and ff_cold, or the sample
-of the 20 mismatch samples at tt. The three model rows are measured on the
-Verilog-A model, whose parameters the model bench fits at each corner from
-simulations of the stack and the follower alone.
+sign-off run measured it (`signoff run signoff/himra.toml` in `.ci/run` on a
+clean clone of commit f7a53b3, SIGNOFF PASS). In that run the stack, the
+buffer and the bypass cell are simulated from their extracted layouts (the
+stack from Magic's netlist with MP's n-well junction added) and the
+reference, the bias loop and the power-down cell from their schematics.
+Sign-off prints such rows as "met on the schematic" because three blocks are
+not drawn; the netlist of each run (`cells.spice`) holds the three extracted
+blocks. The typical column is at tt, 1.2 V and 27 C. The worst column names
+the corner where the figure is worst of tt, ss_cold, ss_hot and ff_cold, or
+the sample of the 20 mismatch samples at tt. The model rows are measured on
+the Verilog-A model, whose parameters the model bench fits at each corner
+from simulations of the stack, the follower and the bypass block alone.
 
 | Row           | Limit            | Typical      | Worst                    |
 |---------------|------------------|--------------|--------------------------|
-| s11           | at most -8 dB    | -8.77 dB     | -8.35 dB at ss_cold      |
-| gain          | at least 9 dB    | 15.57 dB     | 12.66 dB at ss_cold      |
-| gain_mismatch | at least 9 dB    |              | 15.28 dB, sample 8 of 20 |
-| nf            | at most 6 dB     | 4.28 dB      | 5.43 dB at ss_hot        |
-| nf_stretch    | at most 4.5 dB   | 4.28 dB      | met (stretch row)        |
-| p1db          | at least -22 dBm | -13.06 dBm   |                          |
-| p1db_model    | at least -22 dBm | -13.25 dBm   | -13.25 dBm at tt         |
-| model_gain    | at most 0.5 dB   | 0.049 dB     | 0.049 dB at tt           |
-| iip3_stretch  | at least -10 dBm | -4.56 dBm    | -4.56 dBm at tt (stretch row) |
+| s11           | at most -8 dB    | -8.61 dB     | -8.23 dB at ss_cold      |
+| gain          | at least 9 dB    | 15.17 dB     | 11.82 dB at ss_cold      |
+| gain_mismatch | at least 9 dB    |              | 14.87 dB, sample 8 of 20 |
+| nf            | at most 6 dB     | 4.38 dB      | 5.61 dB at ss_hot        |
+| nf_stretch    | at most 4.5 dB   | 4.38 dB      | met (stretch row)        |
+| p1db          | at least -22 dBm | -12.44 dBm   |                          |
+| p1db_model    | at least -22 dBm | -13.41 dBm   | -13.41 dBm at tt         |
+| model_gain    | at most 0.5 dB   | 0.002 dB     | 0.006 dB at ss_hot       |
+| iip3_stretch  | at least -10 dBm | -4.89 dBm    | -4.89 dBm at tt (stretch row) |
 | power         | at most 2.2 mW   | 1.083 mW     |                          |
 | power_mismatch| at most 2.2 mW   |              | 1.18 mW, sample 11 of 20 |
 | headroom      | at least 60 mV   |              | 122 mV at ss_cold        |
-| startup       | at most 2 us     | 0.81 us      | 1.28 us at ss_cold       |
+| startup       | at most 2 us     | 0.80 us      | 1.28 us at ss_cold       |
 | loop_pm       | at least 50 deg  | 67.5 deg     | 63.1 deg at ff_cold      |
 
-The supply current splits as below at each corner, from the power
-bench's copy of the core with each block on its own supply (same run).
+The bypass mode has rows of the project's own, on transistors with the
+same netlists, listed below. Its figures at every corner are in the
+datasheet, section 6.
+
+| Row              | Limit              | Typical    | Worst                  |
+|------------------|--------------------|------------|------------------------|
+| bypass_s11       | at most -8 dB      | -10.68 dB  | -9.67 dB at ss_hot     |
+| bypass_gain      | -8 to 0 dB         | -3.62 dB   | -4.23 dB at ss_cold    |
+| bypass_p1db      | at least -10 dBm   | @P1DB@     |                        |
+| bypass_power     | at most 0.6 mW     | 0.346 mW   |                        |
+| bypass_standby   | at most 1 uA       | 0.013 uA   | 0.025 uA at ss_hot     |
+| bypass_exit      | at most 2 us       | 0.78 us    | 1.23 us at ss_cold     |
+| bypass_entry     | at most 1 us       | 0.004 us   | 0.007 us at ss_hot     |
+| bypass_startup   | 3 of 3 enables live| 3          | 3 at every corner      |
+| function_bypass  | -8 to 0 dB         | -3.63 dB   |                        |
+| model_bypass_gain| at most 0.5 dB     | 0.004 dB   | 0.008 dB at ff_cold    |
+
+The supply current splits as below at each corner in the amplifier mode,
+from the power bench's copy of the core with each block on its own supply
+(same run).
 
 | Block     | tt       | ss_cold  | ss_hot   | ff_cold  |
 |-----------|----------|----------|----------|----------|
@@ -95,19 +113,21 @@ bench's copy of the core with each block on its own supply (same run).
 | Bias loop | 59.6 uA  | 39.5 uA  | 55.2 uA  | 66.7 uA  |
 | Reference | 18.9 uA  | 13.2 uA  | 19.3 uA  | 19.5 uA  |
 | Power-down| 0.0 uA   | 0.0 uA   | 0.0 uA   | 0.0 uA   |
+| Bypass driver | 0.0 uA | 0.0 uA | 0.0 uA   | 0.0 uA   |
 | Buffer over reference | 13.87 | 12.55 | 12.81 | 14.88 |
 
 The drawn blocks have configurations of their own, which pass DRC, LVS and
 extraction and hold their locked row at every corner with the other blocks
-as schematics (`signoff run --release signoff/himra_stack.toml` and
-`signoff run --release signoff/himra_buffer.toml` at commit 4a16a1a, both
-SIGNOFF PASS, where sign-off marks the figures as taken on the layout).
-Their sizes and rows are given below.
+as schematics (`signoff run --release signoff/himra_stack.toml`,
+`signoff/himra_buffer.toml` and `signoff/himra_bypass.toml` at commit
+efc2d7a, all SIGNOFF PASS, where sign-off marks the figures as taken on the
+layout). Their sizes and rows are given below.
 
 | Block        | Size               | Area         | Row on its extracted netlist |
 |--------------|--------------------|--------------|------------------------------|
 | himra_stack  | 161.3 x 125.4 um   | 20,227 um2   | s11, worst -8.45 dB at ss_cold |
 | himra_buffer | 74.1 x 36.1 um     | 2,675 um2    | gain, worst 11.31 dB at ss_cold |
+| himra_bypass | 40.1 x 27.2 um     | 1,091 um2    | s11 in the amplifier mode, worst -10.21 dB at ss_cold |
 
 The project's own rows hold the power of the low-power point
 (power_target, at most 1.2 mW at tt), the standby current, the least real
@@ -121,14 +141,19 @@ and the settling of each of its levels. The buffer's feed loop has rows of
 its own: the buffer's current over the reference's within 20% of its tt
 ratio at every corner, the phase margin of the feed loop, and the settling
 of the supply current less the stack's after each enable and after the
-supply ramp. Three more hold the model to the transistors and to its
-intercept: its P1dB within 1 dB of the transistor sweep at tt, its noise
-figure within 0.5 dB at every corner, and its IIP3 at the stretch row's
--10 dBm at every corner. Their figures are in the datasheet, section 4.
-A planted slip that draws the pull device XM7 in 5 of its 45 fingers, a
-dropped digit (`tests/faults/buffer_pull_fingers.patch`), fails the
-model's IIP3 row, and one that wires the reference's start-up kick to the
-wrong nodes (`startup_kick_node`) fails the startup row. The crossings of
+supply ramp. More hold the model to the transistors and to its intercept:
+its P1dB within 1 dB of the transistor sweep at tt, its noise figure within
+0.5 dB at every corner, its IIP3 at the stretch row's -10 dBm at every
+corner, and its gain within 0.5 dB and its S11 within 1 dB of the
+transistors at 2.0 and 2.5 GHz at every corner. Their figures are in the
+datasheet, section 4. A planted slip that draws the pull device XM7 in 5
+of its 45 fingers, a dropped digit (`tests/faults/buffer_pull_fingers.patch`),
+fails the model's IIP3 row. One that wires the reference's start-up kick
+to the wrong nodes (`startup_kick_node`) fails the startup row, and again,
+with BYP held high, the bypass_startup row. One that drives the
+termination switch from the wrong phase of the bypass driver
+(`bypass_termination_phase`) puts about 65 ohm across the input in the
+amplifier mode and fails the nf row. The crossings of
 supply, temperature and passives are run outside CI (`make crossings`) and
 recorded in HIMRA crossings (`doc/crossings.rst`), and the model's records
 at every corner and crossing, with a transistor power sweep at ss_cold
@@ -138,6 +163,8 @@ ablation`), with a bypass cell's estimated load (`make bypass-load`) and
 with 40 fF more and 20 fF less on each drain (`make drain-load`) are in
 the design review table (`doc/design_review.rst`) and the datasheet,
 section 3. Every specification row is built and met at the four corners.
+The bypass cell is drawn; the reference, the bias loop, the power-down cell
+and the core that joins the blocks are not drawn yet.
 The figures not met are listed in `signoff/pending`, which `make test`
 prints.
 
