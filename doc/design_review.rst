@@ -435,14 +435,14 @@ were fixed with it.
      - ``tests/test_startup.py`` and ``tests/test_bypass.py`` (dead
        enables, a stack left on, a dead buffer). Rows ``bypass_startup``
        and ``bypass_startup_ramp`` at every corner, and the faults
-       ``startup_kick_node`` and ``startup_kick_node_bypass``: @NR4@
+       ``startup_kick_node`` and ``startup_kick_node_bypass``: bypass_startup reads 3 of 3 enables and bypass_startup_ramp 1 at every corner; the start-up slip is caught by startup (5.98 us at every corner) and, with BYP high, by bypass_startup (0 of 3 enables at every corner) (``signoff run signoff/himra.toml`` in ``.ci/run`` on a clean clone of commit f7a53b3).
    * - NR-5
      - The planted bypass slip improves the row it aims at.
      - medium
      - The slip ``bypass_termination_phase`` drives MST from BONB in the
        schematic and the layout, so in the amplifier mode about 65 ohm
        sits across the input. It is aimed at the nf row.
-     - The fault run at every corner: @NR5@
+     - The fault run at every corner: caught by nf at every corner, 7.16 to 8.87 dB (worst at ss_hot) (``signoff run signoff/himra.toml`` in ``.ci/run`` on a clean clone of commit f7a53b3). In a patched copy of the tree before the cell was drawn (bypass cell from its schematic), the slip read S11 -9.83 dB and gain 11.80 dB at tt, against -8.72 dB and 15.28 dB without it, so it would not have failed s11 or gain.
 
 6 Findings of the review of the low-power point
 ===============================================

@@ -91,9 +91,9 @@ datasheet, section 6.
 
 | Row              | Limit              | Typical    | Worst                  |
 |------------------|--------------------|------------|------------------------|
-| bypass_s11       | at most -8 dB      | -10.68 dB  | -9.67 dB at ss_hot     |
+| bypass_s11       | at most -8 dB      | -10.67 dB  | -9.66 dB at ss_hot     |
 | bypass_gain      | -8 to 0 dB         | -3.62 dB   | -4.23 dB at ss_cold    |
-| bypass_p1db      | at least -10 dBm   | @P1DB@     |                        |
+| bypass_p1db      | at least -10 dBm   | +2.27 dBm  | 1 dB point, gain rising |
 | bypass_power     | at most 0.6 mW     | 0.346 mW   |                        |
 | bypass_standby   | at most 1 uA       | 0.013 uA   | 0.025 uA at ss_hot     |
 | bypass_exit      | at most 2 us       | 0.78 us    | 1.23 us at ss_cold     |
@@ -197,13 +197,16 @@ make plots      # the layout pictures in doc/
 make datasheet RUN="..."  # the datasheet's curves and tables from build/signoff/himra
 ```
 
-On a clean clone with 8 cores and an empty HOME, `.ci/run` took 17 min 51 s
-(commit 8ee41b1), of which `make test` took 1052 s. Its three sign-off runs
-and the unit tests run side by side: `signoff/himra.toml` took about 17.5
-minutes (its rows 848 s, its two planted faults 200 s), and each drawn
-block's configuration and the unit tests under a minute (the blocks' DRC
-16 and 17 s, the 186 unit tests 42 s). The p1db bench, which runs every
-level of the power sweep side by side, sets the length of the first.
+On a clean clone of commit f7a53b3 with 8 cores and an empty HOME,
+`.ci/run` took 34 min 43 s, of which `make test` took 2063 s. For its first
+twenty minutes or so the machine also ran crossing benches at the lowest
+priority. Its three sign-off runs and the unit tests run side by side:
+`signoff/himra.toml` took about 34 minutes (its rows 1739 s, its four
+planted faults 319 s), and each drawn block's configuration under a
+minute. The bypass power sweep, whose level at +4 dBm runs alone for
+about ten minutes after the other levels, sets the length of the rows.
+This is over the 30 minutes that CI aims at; the bypass sweep's high
+level is the lever.
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails
