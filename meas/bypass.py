@@ -16,16 +16,25 @@ LEAST_SUPPLY_A = 100e-6     # the buffer alone draws about 250 uA at tt
 MOST_STACK_A = 1e-6
 
 
-def check_start(live, zero):
-    """The stack is off in bypass, so the supply current (reference and
-    buffer) shows whether the reference has started."""
+def check_stack_off(stack, where="in bypass"):
+    if abs(stack) > MOST_STACK_A:
+        raise MeasurementError(f"the stack carries {abs(stack) * 1e6:.3g} uA {where}")
+
+
+def check_live(live):
+    """The stack is off in bypass, so the live operating point's supply
+    current (reference and buffer) shows whether the reference has
+    started."""
     if live["supply_a"] < LEAST_SUPPLY_A:
         raise MeasurementError(f"live operating point draws only {live['supply_a'] * 1e6:.3g} uA "
                                "in bypass, so the buffer is not running")
+    check_stack_off(live["stack_a"])
+
+
+def check_start(live, zero):
+    check_live(live)
     check_current(zero["supply_a"], live["supply_a"], ZERO_START_TOLERANCE,
                   "supply current from the zero state")
-    if abs(live["stack_a"]) > MOST_STACK_A:
-        raise MeasurementError(f"the stack carries {abs(live['stack_a']) * 1e6:.3g} uA in bypass")
 
 
 def measure(folder):

@@ -4,20 +4,19 @@
 # ----------------------------------------------------------------------
 import os
 
-from meas.function import BIAS_WINDOW_S, TONE_START_S, tone_figures
+from meas.bypass import check_stack_off
+from meas.function import BIAS_WINDOW_S, tone_figures
 from meas.power import window_mean
-from meas.spicedata import MeasurementError, check_current, main, read_values, read_vectors
+from meas.spicedata import check_current, main, read_values, read_vectors
 
 LIVE_TOLERANCE = 0.05
-MOST_STACK_A = 1e-6
 
 
 def check_bypass(supply, stack, live):
     """The stack is off in bypass, so the guard takes the supply current,
     which is the reference's and the buffer's."""
     check_current(supply, live["supply_a"], LIVE_TOLERANCE, "supply current in bypass")
-    if abs(stack) > MOST_STACK_A:
-        raise MeasurementError(f"the stack carries {abs(stack) * 1e6:.3g} uA in bypass")
+    check_stack_off(stack)
 
 
 def measure(folder):

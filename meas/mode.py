@@ -6,32 +6,23 @@ import os
 
 import numpy as np
 
+from meas.bypass import check_stack_off
 from meas.power import LIVE_TOLERANCE, window_mean
 from meas.spicedata import MeasurementError, check_current, main, read_values, read_vectors
-from meas.startup import edges, enable_settle
+from meas.startup import edges, enable_settle, time_inside
 
 STANDBY_WINDOW_S = (20e-9, 140e-9)   # EN low, BYP high
 SETTLED_S = 0.2e-6          # level windows end at the next edge
 ENTRY_SHARE = 0.01
 GLITCH_WINDOW_S = 1e-6
 RFOUT_BAND_V = 0.01
-MOST_STACK_A = 1e-6
 
 
 def entry_time(time, stack, start, stop, amplifier):
     """Time from start until the stack current stays under ENTRY_SHARE of
     its amplifier-mode value, up to stop; a current still above it at stop
     counts as the whole window."""
-    inside = (time >= start) & (time <= stop)
-    t, i = time[inside], stack[inside]
-    if t.size < 2:
-        raise MeasurementError(f"no samples between {start:g} and {stop:g} s")
-    above = np.nonzero(np.abs(i) > ENTRY_SHARE * abs(amplifier))[0]
-    if above.size == 0:
-        return 0.0
-    if above[-1] + 1 >= t.size:
-        return stop - start
-    return float(t[above[-1] + 1] - start)
+    return time_inside(time, stack, start, stop, lambda i: np.abs(i) > ENTRY_SHARE * abs(amplifier))
 
 
 def level(time, values, stop):
@@ -49,25 +40,14 @@ def glitch(time, values, edge, before):
 
 def recovery_time(time, values, start, stop, final, band=RFOUT_BAND_V):
     """Time from start until values stay within band of final, up to stop."""
-    inside = (time >= start) & (time <= stop)
-    t, v = time[inside], values[inside]
-    if t.size < 2:
-        raise MeasurementError(f"no samples between {start:g} and {stop:g} s")
-    outside = np.nonzero(np.abs(v - final) > band)[0]
-    if outside.size == 0:
-        return 0.0
-    if outside[-1] + 1 >= t.size:
-        return stop - start
-    return float(t[outside[-1] + 1] - start)
+    return time_inside(time, values, start, stop, lambda v: np.abs(v - final) > band)
 
 
 def measure(folder):
     names = ["stack_a", "supply_a", "rfout_v"]
     amplifier = read_values(os.path.join(folder, "op_amplifier.txt"), names)
     bypass = read_values(os.path.join(folder, "op_bypass.txt"), names)
-    if abs(bypass["stack_a"]) > MOST_STACK_A:
-        raise MeasurementError(f"the stack carries {abs(bypass['stack_a']) * 1e6:.3g} uA "
-                               "in the bypass operating point")
+    check_stack_off(bypass["stack_a"], "in the bypass operating point")
     time, enable, bypass_pin, stack, supply, rfout = read_vectors(
         folder, "tran.txt", ["time", "v(en)", "v(byp)", "stack_a", "supply_a", "v(rfout)"])
     vdd = float(np.max(enable))
@@ -88,9 +68,7 @@ def measure(folder):
     # The guard takes the supply current, since the stack is off by design.
     bypass_supply = level(time, supply, exit_at)
     check_current(bypass_supply, bypass["supply_a"], LIVE_TOLERANCE, "supply current in bypass")
-    bypass_stack = level(time, stack, exit_at)
-    if abs(bypass_stack) > MOST_STACK_A:
-        raise MeasurementError(f"the stack carries {abs(bypass_stack) * 1e6:.3g} uA in bypass")
+    check_stack_off(level(time, stack, exit_at))
     power = level(time, supply * vdd, exit_at)
     entry_settle = entry_time(time, stack, entry_at, exit_at, amplifier_stack)
 

@@ -34,19 +34,24 @@ def final_value(time, current, stop):
     return float(np.mean(current[inside]))
 
 
-def settle_time(time, current, start, stop, final):
-    """Time from start until current stays within BAND of final, up to stop."""
+def time_inside(time, values, start, stop, outside):
+    """Time from start until outside(values) stays false, up to stop; still
+    outside at stop counts as the whole window."""
     inside = (time >= start) & (time <= stop)
-    t, i = time[inside], current[inside]
+    t, v = time[inside], values[inside]
     if t.size < 2:
         raise MeasurementError(f"no samples between {start:g} and {stop:g} s")
-    outside = np.nonzero(np.abs(i - final) > BAND * abs(final))[0]
-    if outside.size == 0:
+    out = np.nonzero(outside(v))[0]
+    if out.size == 0:
         return 0.0
-    last = outside[-1]
-    if last + 1 >= t.size:
+    if out[-1] + 1 >= t.size:
         return stop - start
-    return float(t[last + 1] - start)
+    return float(t[out[-1] + 1] - start)
+
+
+def settle_time(time, current, start, stop, final):
+    """Time from start until current stays within BAND of final, up to stop."""
+    return time_inside(time, current, start, stop, lambda i: np.abs(i - final) > BAND * abs(final))
 
 
 def enable_settle(time, current, start, stop, live):

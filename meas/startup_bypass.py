@@ -6,11 +6,9 @@ import os
 
 import numpy as np
 
+from meas.bypass import check_live, check_stack_off
 from meas.spicedata import MeasurementError, main, read_values, read_vectors
 from meas.startup import RAMP_END_S, edges, enable_settle, final_value
-
-LEAST_SUPPLY_A = 100e-6     # the buffer alone draws about 250 uA at tt
-MOST_STACK_A = 1e-6
 
 
 def measure(folder):
@@ -18,11 +16,7 @@ def measure(folder):
     supply current (the reference's and the buffer's) against the live
     operating point, and the stack must stay off."""
     live = read_values(os.path.join(folder, "op_live.txt"), ["stack_a", "supply_a", "rfout_v"])
-    if live["supply_a"] < LEAST_SUPPLY_A:
-        raise MeasurementError(f"the live operating point draws only {live['supply_a'] * 1e6:.3g} uA "
-                               "in bypass, so the buffer is not running")
-    if abs(live["stack_a"]) > MOST_STACK_A:
-        raise MeasurementError(f"the stack carries {abs(live['stack_a']) * 1e6:.3g} uA in bypass")
+    check_live(live)
     time, enable, supply_v, supply, stack, rfout, ramp_v, ramp_supply, ramp_stack, ramp_rfout = \
         read_vectors(folder, "tran.txt", ["time", "v(en)", "v(vdd)", "supply_a", "stack_a", "v(rfout)",
                                           "v(vramp)", "ramp_supply_a", "ramp_stack_a", "v(rfoutr)"])
@@ -45,8 +39,7 @@ def measure(folder):
     # the stack stays off at the end of every start
     stack_final = max(abs(final_value(time, stack, stop)) for stop in stops)
     stack_final = max(stack_final, abs(final_value(time, ramp_stack, float(time[-1]))))
-    if stack_final > MOST_STACK_A:
-        raise MeasurementError(f"the stack carries {stack_final * 1e6:.3g} uA after a start in bypass")
+    check_stack_off(stack_final, "after a start in bypass")
     return {
         "settle_us": max(settles) * 1e6,
         "enables_started": float(sum(started)),

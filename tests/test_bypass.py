@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from conftest import run_ngspice, write_table, write_values
-from meas import bypass, bypass_sweep, function_bypass, mode, p1db, startup_bypass
+from meas import bypass, bypass_sweep, function, function_bypass, mode, p1db, startup_bypass
 from meas.spicedata import MeasurementError
 
 VDD = 1.2
@@ -213,9 +213,9 @@ def test_start_two_enables_fail(tmp_path):
 def bypass_tone(folder, gain_db, supply=SUPPLY, stack=1e-9):
     frequency, emf = 2.2e9, 0.2
     time = np.concatenate([np.linspace(0, 2.29e-6, 400), 2.29e-6 + np.arange(1, 70 * 64) / (frequency * 64)])
-    after = np.clip(time - function_bypass.TONE_START_S, 0, None)
+    after = np.clip(time - function.TONE_START_S, 0, None)
     phase = 2 * np.pi * frequency * after
-    source = np.where(time > function_bypass.TONE_START_S, emf * np.sin(phase), 0.0)
+    source = np.where(time > function.TONE_START_S, emf * np.sin(phase), 0.0)
     output = 0.5 + 10 ** (gain_db / 20) * emf / 2 * np.sin(phase + 0.4) * (after > 0)
     write_table(folder / "tran.txt", [("time", time), ("v(src)", source), ("v(rfout)", output),
                                       ("supply_a", np.full_like(time, supply)),
