@@ -65,7 +65,8 @@ of the subcircuit.
    * - RFIN
      - RF input
      - Input from the 50 ohm antenna port. It is coupled through Cin (about
-       10 pF) to XS, so it carries no DC. The pad adds about 100 fF.
+       10 pF) to XS, so it carries no DC. The pad adds about 100 fF. In
+       bypass, the input level is limited as given in section 9.
    * - RFOUT
      - RF output
      - Source-follower output, DC coupled. It drives the mixer gate
@@ -90,7 +91,9 @@ of the subcircuit.
 3 Operating conditions
 ======================
 
-The amplifier is specified over the conditions in the table below.
+The amplifier is specified over the conditions in the table below,
+except that at 135 fF on each drain the noise figure at ss_hot fails its
+6 dB limit.
 
 .. list-table::
    :header-rows: 1
@@ -141,9 +144,8 @@ The tanks are centred on 95 fF at each drain outside the core: 65 fF of
 the inductor's own capacitance and 30 fF of route. An inductor and route
 that add 20 fF less or 40 fF more detune the tanks, with the figures given
 in the table below (``make drain-load`` on commit 4a16a1a, before the
-bypass cell, and not rerun with it). At 40 fF more
-the locked rows still hold, but the gain at ss_cold falls under 11 dB and
-the noise figure at ss_hot rises over 5.6 dB.
+bypass cell, and not rerun with it). With the bypass cell in place, 40 fF
+more on each drain fails the noise figure row at ss_hot.
 
 .. list-table::
    :header-rows: 1
@@ -476,6 +478,11 @@ this section come from the run named in section 4.
   at XS turns MN and MP on at its peaks, so the gain rises with level
   from about +1 dBm (by 2 dB at +4 dBm at tt) before it falls. The bypass
   row is held at the level where the gain first departs 1 dB either way.
+- In bypass GN is held at 0 V while DN swings about VDD with the signal.
+  At the upper levels of the bypass power sweep, MN's gate-drain voltage
+  therefore exceeds the kit's 1.65 V gate rating. The bypass mode is
+  specified for available input power up to -10 dBm, the bypass_p1db
+  limit.
 - In bypass the gain falls toward 2.0 GHz (to -11.6 dB at ff_cold), as
   the drain tanks in series with the coupling capacitors notch OUTC.
 - After an enable with BYP high, the supply current settles within 2% in

@@ -443,6 +443,13 @@ were fixed with it.
        schematic and the layout, so in the amplifier mode about 65 ohm
        sits across the input. It is aimed at the nf row.
      - The fault run at every corner: caught by nf at every corner, 7.16 to 8.87 dB (worst at ss_hot) (``signoff run signoff/himra.toml`` in ``.ci/run`` on a clean clone of commit f7a53b3). In a patched copy of the tree before the cell was drawn (bypass cell from its schematic), the slip read S11 -9.83 dB and gain 11.80 dB at tt, against -8.72 dB and 15.28 dB without it, so it would not have failed s11 or gain.
+   * - NR-6
+     - The bypass release's datasheet claimed 135 fF drains hold every
+       row (nf fails at ss_hot) and gave no bypass input limit (MN's
+       gate-drain voltage exceeds 1.65 V at strong tones).
+     - medium
+     - Datasheet sections 2, 3 and 9 corrected.
+     - None.
 
 6 Findings of the review of the low-power point
 ===============================================
